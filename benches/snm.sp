@@ -1,0 +1,59 @@
+snm: bitcell read butterfly by the Seevinck method, and read current
+* ==============================================================================
+* snm.sp  Bitcell read margin and read current
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply and read bias
+* ------------------------------------------------------------------------------
+vsup  vdd 0 {vdd}
+vss   vss 0 0
+
+* ------------------------------------------------------------------------------
+* Butterfly
+* ------------------------------------------------------------------------------
+* Each lobe is searched along lines q - qb = offset. The sweep runs on a
+* normalised source, since a .dc range cannot take {vdd}. The two E sources
+* close each half on the line, a loop with gain below one, so every point has
+* exactly one solution.
+vsweep  sweep  0  0
+eoffset offset 0  sweep 0 {vdd}
+
+xhq   qb_in   q_out  vdd vdd vdd vss bitcell_half
+eqb   qb_in   0      q_out offset 1
+
+xhqb  q_in    qb_out vdd vdd vdd vss bitcell_half
+eq    q_in    offset qb_out 0 1
+
+* ------------------------------------------------------------------------------
+* Read current
+* ------------------------------------------------------------------------------
+vbl   bl  0 {vdd}
+vblb  blb 0 {vdd}
+xcell bl blb vdd vdd vss bitcell
+.nodeset v(xcell.q)=0 v(xcell.qb)={vdd}
+
+.control
+set num_threads=1
+
+op
+let icell_ua = -(i(vbl) + i(vblb)) * 1e6
+print icell_ua
+
+* Side of the square is the qb distance between the curves along a line,
+* read in the upper lobe (offset above 0) and the lower lobe apart.
+dc vsweep -1 1 0.002
+let side  = v(qb_in) - v(qb_out)
+let upper = v(offset) gt 0
+let lower = v(offset) lt 0
+let snm_upper_mv = 1000 * vecmax(side * upper - (1 - upper))
+let snm_lower_mv = 1000 * vecmax(-side * lower - (1 - lower))
+let rsnm_mv = snm_upper_mv
+if snm_lower_mv < snm_upper_mv
+  let rsnm_mv = snm_lower_mv
+end
+print snm_upper_mv snm_lower_mv
+print rsnm_mv
+.endc
+
+.end

@@ -1,0 +1,24 @@
+* ==============================================================================
+* bitcell.sp  Six-transistor bitcell on logic rules
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Half cell: inverter in -> out, pass gate out <-> bit
+* ------------------------------------------------------------------------------
+* Drain areas take a 0.29 um diffusion extension on every device.
+.subckt bitcell_half in out bit wl vdd vss
+* PU: 0.42/0.15, weaker than PG in current, so a write wins
+xpu  out in  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PD: W/L 6.7 against PG 2.3 gives cell ratio 2.9 for read margin
+xpd  out in  vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+* PG: long L 0.18 trims read current and raises the cell ratio
+xpg  bit wl  out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends bitcell_half
+
+* ------------------------------------------------------------------------------
+* Bitcell: two halves cross-coupled, q on the bl side
+* ------------------------------------------------------------------------------
+.subckt bitcell bl blb wl vdd vss
+xhq  qb q  bl  wl vdd vss bitcell_half
+xhqb q  qb blb wl vdd vss bitcell_half
+.ends bitcell
