@@ -7,8 +7,9 @@
 * ------------------------------------------------------------------------------
 * Drain areas take a 0.29 um diffusion extension on every device.
 .subckt bitcell_half in out bit wl vdd vss
-* PU: minimum pfet, weaker than PG, so the write path wins
-xpu  out in  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* PU: L 0.30, because a minimum-L pfet leaks about 8 nA at ff and 105 C.
+* It also stays weaker than PG, so the write path wins.
+xpu  out in  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * PD: W/L 6.7 against PG 2.3 gives cell ratio 2.9
 xpd  out in  vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 * PG: minimum width sets the read current, L 0.18 lifts the cell ratio
