@@ -86,8 +86,8 @@ echo "t_latch_ns = $&t_latch_ns"
 * ------------------------------------------------------------------------------
 * Offset search
 * ------------------------------------------------------------------------------
-* Both reads get the same split, so the first one decides. The +-60 mV
-* reads above bound the flip point.
+* Both reads get the same split and the second one is judged, so it sees the
+* history of a real read. The +-60 mV reads above bound the flip point.
 set low = -60
 set high = 60
 set iterations = 0
@@ -97,8 +97,8 @@ repeat 11
   alterparam pre = $middle
   alterparam test = $middle
   reset
-  tran 5p 1.55n
-  meas tran dend find v(dout) at=1.5n
+  tran 5p 6.5n
+  meas tran dend find v(dout) at=6.4n
   if dend > $half
     set high = "$middle"
   else
