@@ -1,0 +1,102 @@
+// =============================================================================
+// watbank_ctrl.sv  Access controller for the watbank macro
+// =============================================================================
+
+module watbank_ctrl (
+    input  logic       clk,
+    input  logic [3:0] ra,
+    input  logic [1:0] ca,
+    input  logic       we,
+    input  logic [3:0] din,
+    input  logic       done,
+    input  logic       rwl,
+    output logic [3:0] a,
+    output logic       wlen,
+    output logic [3:0] sel,
+    output logic [3:0] sel_b,
+    output logic [3:0] din_q,
+    output logic       wen,
+    output logic       sae,
+    output logic       pre_b
+);
+
+  localparam int DelayStages = 2;
+
+  logic       clk_buf;
+  logic       clk_d;
+  logic [3:0] row_q;
+  logic [3:0] select_q;
+  logic [3:0] select_b_q;
+  logic [3:0] data_q;
+  logic       write_q;
+  logic       start_q;
+  logic       clear;
+  logic       wlen_int;
+  logic       wen_int;
+  logic       sae_int;
+  logic       pre_b_int;
+
+  // ---------------------------------------------------------------------------
+  // Clock
+  // ---------------------------------------------------------------------------
+  sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(clk), .X(clk_buf));
+
+  // The delayed clock holds wlen low until every register output below has
+  // settled. Each stage must stay longer than the slowest flop clk-to-Q plus
+  // its output buffer, at ss_hot and sf_cold as well as typical.
+  logic [DelayStages:0] clk_chain;
+  assign clk_chain[0] = clk_buf;
+  for (genvar stage = 0; stage < DelayStages; stage++) begin : delay
+    sky130_fd_sc_hd__dlygate4sd3_1 gate (.A(clk_chain[stage]), .X(clk_chain[stage+1]));
+  end
+  assign clk_d = clk_chain[DelayStages];
+
+  // ---------------------------------------------------------------------------
+  // Access registers
+  // ---------------------------------------------------------------------------
+  always_ff @(posedge clk_buf) begin
+    row_q      <= ra;
+    select_q   <= 4'b0001 << ca;
+    select_b_q <= ~(4'b0001 << ca);
+    data_q     <= din;
+    write_q    <= we;
+  end
+
+  // Start flop, set by every edge and cleared by done in reads only
+  assign clear = done & ~write_q;
+
+  always_ff @(posedge clk_buf or posedge clear) begin
+    if (clear) start_q <= 1'b0;
+    else       start_q <= 1'b1;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Access control
+  // ---------------------------------------------------------------------------
+  // There is no reset. The clock is held low at power-up, so wlen, and with it
+  // every word line and wen, stays low whatever the flops hold. start_q stays
+  // set after a write, so clk_d rather than clk alone opens wlen.
+  assign wlen_int  = start_q & clk_buf & clk_d;
+
+  // rwl rises one decoder delay after wlen, once sel, sel_b and din_q are stable
+  assign wen_int   = write_q & wlen_int & rwl;
+
+  assign sae_int   = done & ~write_q;
+  assign pre_b_int = clk_buf | rwl;
+
+  // ---------------------------------------------------------------------------
+  // Output drivers
+  // ---------------------------------------------------------------------------
+  for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : drive
+    sky130_fd_sc_hd__buf_2 row_buffer      (.A(row_q[bit_index]),      .X(a[bit_index]));
+    sky130_fd_sc_hd__buf_4 select_buffer   (.A(select_q[bit_index]),   .X(sel[bit_index]));
+    sky130_fd_sc_hd__buf_4 select_b_buffer (.A(select_b_q[bit_index]), .X(sel_b[bit_index]));
+    sky130_fd_sc_hd__buf_2 data_buffer     (.A(data_q[bit_index]),     .X(din_q[bit_index]));
+  end
+
+  sky130_fd_sc_hd__buf_2 wlen_buffer  (.A(wlen_int),  .X(wlen));
+  sky130_fd_sc_hd__buf_4 wen_buffer   (.A(wen_int),   .X(wen));
+  sky130_fd_sc_hd__buf_4 sae_buffer   (.A(sae_int),   .X(sae));
+  sky130_fd_sc_hd__buf_8 pre_b_buffer (.A(pre_b_int), .X(pre_b));
+
+endmodule
