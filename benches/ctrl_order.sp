@@ -237,22 +237,44 @@ if (wlen4 - clk4) * 1e9 > wlen_ns
 end
 
 * wen after rwl in writes
-let wen_lag_ps = 1e9
+let wen_after_rwl_ps = 1e9
 meas tran rwl1 when v(rwl)=$h rise=1 td=4n
 meas tran wen1 when v(wen)=$h rise=1 td=4n
-if (wen1 - rwl1) * 1e12 < wen_lag_ps
-  let wen_lag_ps = (wen1 - rwl1) * 1e12
+if (wen1 - rwl1) * 1e12 < wen_after_rwl_ps
+  let wen_after_rwl_ps = (wen1 - rwl1) * 1e12
 end
 meas tran rwl3 when v(rwl)=$h rise=1 td=44n
 meas tran wen3 when v(wen)=$h rise=1 td=44n
-if (wen3 - rwl3) * 1e12 < wen_lag_ps
-  let wen_lag_ps = (wen3 - rwl3) * 1e12
+if (wen3 - rwl3) * 1e12 < wen_after_rwl_ps
+  let wen_after_rwl_ps = (wen3 - rwl3) * 1e12
+end
+
+* done is masked in writes and ends the word line in reads
+let sae_write_mv = 0
+let read_wlen_ns = 0
+meas tran sae_max1 max v(sae) from=5n to=25n
+if sae_max1 * 1e3 > sae_write_mv
+  let sae_write_mv = sae_max1 * 1e3
+end
+meas tran wlen_fall2 when v(wlen)=$h fall=1 td=24n
+if (wlen_fall2 - clk2) * 1e9 > read_wlen_ns
+  let read_wlen_ns = (wlen_fall2 - clk2) * 1e9
+end
+meas tran sae_max3 max v(sae) from=45n to=65n
+if sae_max3 * 1e3 > sae_write_mv
+  let sae_write_mv = sae_max3 * 1e3
+end
+meas tran wlen_fall4 when v(wlen)=$h fall=1 td=64n
+if (wlen_fall4 - clk4) * 1e9 > read_wlen_ns
+  let read_wlen_ns = (wlen_fall4 - clk4) * 1e9
 end
 
 echo order_ps = $&order_ps
 echo clk_q_ns = $&clk_q_ns
 echo wlen_ns = $&wlen_ns
-echo wen_lag_ps = $&wen_lag_ps
+echo wen_after_rwl_ps = $&wen_after_rwl_ps
+echo sae_write_mv = $&sae_write_mv
+echo read_wlen_ns = $&read_wlen_ns
 .endc
 
 .end
