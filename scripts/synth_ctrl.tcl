@@ -29,6 +29,8 @@ read_slang $rtl --top $top
 hierarchy -check -top $top
 synth -top $top -flatten
 dfflibmap -liberty $liberty
+
+# abc otherwise picks lpflow isolation cells, which belong to power-gated blocks
 abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
@@ -40,7 +42,7 @@ delete t:\$scopeinfo
 check -assert
 select -assert-none t:\$*
 select -assert-none t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlr* t:sky130_fd_sc_hd__sdl*
-select -assert-min 1 t:sky130_fd_sc_hd__dlygate4sd3_1
+select -assert-min 2 t:sky130_fd_sc_hd__dlygate4sd3_1
 tee -o $out_dir/stat.txt stat -liberty $liberty
 
 write_json $json
@@ -49,6 +51,8 @@ write_verilog -noattr $out_dir/$top.v
 # ------------------------------------------------------------------------------
 # Kit pin orders
 # ------------------------------------------------------------------------------
+# write_spice follows the Liberty pin order and drops the supplies, so the
+# netlist is written below from the JSON with the kit's own subcircuit pins.
 set pin_order [dict create]
 set handle [open $kit_cdl r]
 while {[gets $handle line] >= 0} {
@@ -128,6 +132,11 @@ dict for {instance info} [dict get $module cells] {
         error "cell $instance of type $type is not a kit cell"
     }
     set connections [dict get $info connections]
+    foreach pin [dict keys $connections] {
+        if {$pin ni [dict get $pin_order $type]} {
+            error "pin $pin of $type is missing from the kit subcircuit"
+        }
+    }
     set nodes {}
     foreach pin [dict get $pin_order $type] {
         if {[dict exists $power $pin]} {
