@@ -41,9 +41,9 @@ module watbank_ctrl (
   // ---------------------------------------------------------------------------
   sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(clk), .X(clk_buf));
 
-  // The delayed clock holds wlen low until every register output below has
-  // settled. Each stage must stay longer than the slowest flop clk-to-Q plus
-  // its output buffer, at ss_hot and sf_cold as well as typical.
+  // Delay chain. clk_d holds wlen low until every register output below has
+  // settled, so the chain must stay longer than the slowest flop clk-to-Q plus
+  // its output buffer at every corner, ss_hot and sf_cold included.
   logic [DelayStages:0] clk_chain;
   assign clk_chain[0] = clk_buf;
   for (genvar stage = 0; stage < DelayStages; stage++) begin : delay
@@ -74,14 +74,21 @@ module watbank_ctrl (
   // Access control
   // ---------------------------------------------------------------------------
   // There is no reset. The clock is held low at power-up, so wlen, and with it
-  // every word line and wen, stays low whatever the flops hold. start_q stays
-  // set after a write, so clk_d rather than clk alone opens wlen.
+  // every word line and wen, stays low whatever the flops hold.
+  //
+  // start_q stays set after a write. With clk alone, wlen would open at the
+  // next edge onto the previous access's address and data, so clk_d delays
+  // the rising edge. wlen still falls with clk.
   assign wlen_int  = start_q & clk_buf & clk_d;
 
-  // rwl rises one decoder delay after wlen, once sel, sel_b and din_q are stable
+  // Write drive waits for rwl, one decoder delay after wlen, so that an
+  // unselected column is never driven while sel and sel_b switch.
   assign wen_int   = write_q & wlen_int & rwl;
 
+  // Sense enable in reads only
   assign sae_int   = done & ~write_q;
+
+  // Precharge while clk and rwl are both low
   assign pre_b_int = clk_buf | rwl;
 
   // ---------------------------------------------------------------------------
