@@ -9,7 +9,7 @@ YOSYS    ?= yosys
 TCLSH    ?= tclsh
 CTRL_NET := build/ctrl/watbank_ctrl.sp
 
-.PHONY: all ctrl array benches test clean
+.PHONY: all ctrl array benches test din-swap clean
 
 all: ctrl array benches
 
@@ -42,6 +42,10 @@ benches/macro.sp benches/read.sp &: scripts/gen_benches.tcl
 # ------------------------------------------------------------------------------
 test: benches
 	$(TCLSH) tests/read_checks.tcl
+
+# Macro bench at tt on a copy with two data bits crossed, about 25 CPU-min
+din-swap: all
+	$(TCLSH) tests/din_swap.tcl
 
 clean:
 	rm -rf build/ctrl

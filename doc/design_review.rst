@@ -1,0 +1,143 @@
+.. ==============================================================================
+.. design_review.rst  Review findings of the watbank plan
+.. ==============================================================================
+
+========================
+watbank design review
+========================
+
+1. Scope
+========
+
+The plan was reviewed before design work by working concrete cases through it
+(sequences of the controller, headroom and timing at the worst corner, and the
+CPU time of the longest run). Findings DR1 to DR10 come from that review, and O1
+and O2 from a second reading of the access sequence. Each finding is listed below
+with the fix carried into the design and the bench or run that covers it.
+
+Every run named here is a schematic simulation with estimated wire loads. No block
+is drawn or extracted yet.
+
+2. Findings
+===========
+
+The table gives each failing case, its severity, the fix, and the bench or run
+that covers it with the state of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and state
+   * - DR1
+     - Write drive held on from edge to edge fights the precharge through the low
+       phase, costs about 11 pJ a write and leaves the data line near 0.15 V for
+       the next read.
+     - function, power
+     - wen = we_q AND WLEN AND RWL, and pre_b falls only while clk and RWL are
+       both low.
+     - Macro bench (function, power) and read bench (opposite data read right
+       after a write). Both ran at every corner in the sign-off run of section 3.
+   * - DR2
+     - The slow corner taken cold from the kit's Liberty is not the slowest, and
+       the fast corner is cold.
+     - worst corner missed
+     - Corners tt, ss_hot, ff_cold, sf_cold and fs_hot, with leakage at ff and
+       105 C.
+     - Every row at every corner in the sign-off run. The crossings outside CI
+       (ss at 1.62 V and -40 C, ff at 1.62 V and 105 C) ran on the snm,
+       bitcell_write and sa_offset benches, section 4. The macro and read benches
+       were not run at the crossings.
+   * - DR3
+     - At power-up with the clock low a set start flop holds a word line on over
+       bit lines never precharged. A read whose DONE never comes stops precharge
+       for good.
+     - function
+     - WLEN = start_q AND clk_d, so no word line is on while the clock is low.
+     - Macro bench powers up from a supply ramp with the clock low (ran). The
+       controller bench with DONE held low is not built and is pending under
+       logic.
+   * - DR4
+     - WLEN and the address leave the flops on the same edge, so the old row
+       fires for about 0.15 ns.
+     - function
+     - WLEN passes a dummy predecode stage matched to the address path, and RWL
+       comes from a dummy decoder row.
+     - Read bench prints the largest glitch on an unselected word line (12.9 mV at
+       tt). Macro bench changes row with opposite data between accesses.
+   * - DR5
+     - Read delay taken from the paper's precharge-time expression misses by
+       +60% or -80%.
+     - model_delay
+     - The model's read delay is clk to Q, decode, development to the split at
+       SAE, DONE to SAE, sense time and the driver.
+     - Model bench, not built. Pending as model and spec:model_delay.
+   * - DR6
+     - Under bit interleaving the physical checkerboard writes only 0000 and
+       1111, so swapped data or DOUT bits pass.
+     - function
+     - Macro bench adds a data-path pass of 0101, 1010, 0011 and 1100.
+     - Macro bench on a copy with din_q0 and din_q1 crossed (din_swap run,
+       section 4).
+   * - DR7
+     - A 0.30 ns window gives about 440 mV of split, not 120 mV, and the
+       half-selected bit lines discharge fully.
+     - margin
+     - Split target 150 to 400 mV at tt and at least 80 mV at every corner.
+     - Read bench. The split is above its target (725 mV at tt, read bench of
+       the sign-off run). Recorded as a design failure in the notes, with no
+       limit missed.
+   * - DR8
+     - Five corners of a 256-cycle macro bench cost 100 to 200 CPU-min.
+     - CI time
+     - Macro bench held to 250 points a cycle and 25 CPU-min a corner, corners
+       run concurrently.
+     - The README gives the measured CPU time of each bench at tt and the points
+       a cycle of the macro bench.
+   * - DR9
+     - A 4 um2 input pair with minimum latch devices gives 6.6 to 10 mV of
+       offset.
+     - sa_offset
+     - Offset budgeted as a root sum of squares, latch pairs at 1.5 um2 each,
+       C_DL carried as 45 fF.
+     - sa_offset row, 30 samples, in the sign-off run. Goal split_over_offset.
+   * - DR10
+     - The periphery alone leaks about 0.6 nA a bit at minimum L.
+     - stretch
+     - Leakage split 0.7 nA a bit for the array and 0.3 nA a bit for the
+       periphery, with long L in the bitcell pull-up.
+     - Leakage row at ff_cold and 105 C in the sign-off run.
+   * - O1
+     - start_q stays set after a write, so WLEN rises one gate after clk while
+       address, select and data still hold the last access. wen pulses on the old
+       column and the new row opens onto a low bit line.
+     - function
+     - WLEN uses clk_d, a copy of the clock delayed by two dlygate4sd3 stages, so
+       it rises after the slowest register output has settled.
+     - ctrl_order bench and its row ctrl_order: WLEN rises 646 ps after the last
+       address, select or data output settles (tt, Yosys netlist with lumped
+       loads). Run at every corner in the sign-off run.
+   * - O2
+     - wen skips the matched delay, so it can rise while the old column select
+       is still on and discharge an unselected word's bit lines.
+     - function
+     - wen = we_q AND WLEN AND RWL, so the write drive waits for the replica word
+       line, which follows the matched decoder path.
+     - ctrl_order bench prints wen after RWL (231 ps at tt) on the Yosys netlist.
+       The same order on the routed controller with its wire loads needs the flow,
+       which is not built, and stays pending under flow.
+
+3. Sign-off run
+===============
+
+See the results table of the README for the figures of the full sign-off run and
+the rows still pending.
+
+4. Runs outside CI
+==================
+
+SIGNOFF_RUNS_OUTSIDE_CI
