@@ -88,7 +88,7 @@ c_done  done vss  5f
 .control
 set num_threads=1
 save clk wlen rwl wen done sae pre_b a0 a1 a2 a3 sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 din_q0 din_q1 din_q2 din_q3
-tran 5p 80n
+tran 5p 80n 0 50p
 set h = "$&half"
 
 let order_ps = 1e9

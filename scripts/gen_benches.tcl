@@ -233,7 +233,14 @@ proc write_macro {path} {
         puts $out "save [join [lrange $saves 0 7]]"
         set saves [lrange $saves 8 end]
     }
-    puts $out "tran 0.25n ${stop}n"
+    # KLU solves the 15,000-equation matrix faster than the default sparse
+    # solver. A 1 ns step caps only the idle part of each cycle; the edges
+    # are stepped by the truncation-error control, so read_ns, taken at the
+    # first point inside the band, is late by at most one edge step. A
+    # relative tolerance of 2e-3 would save a quarter of the run, but it gave
+    # two false read failures at tt, so the default of 1e-3 stays.
+    puts $out "option klu"
+    puts $out "tran 1n ${stop}n"
     puts $out ""
     write_read_checks $out $accesses
     puts $out ""
@@ -265,6 +272,9 @@ proc write_read {path} {
     puts $out "* =============================================================================="
     puts $out ".control"
     puts $out "set num_threads=1"
+    # The split at SAE moves with the step cap (725 mV at 0.05 ns, 698 mV at
+    # 0.1 ns and 606 mV at 0.25 ns at tt), so the fine cap stays.
+    puts $out "option klu"
     puts $out "tran 0.05n ${stop}n"
     puts $out ""
     puts $out "meas tran supply find v(vdd) at=10n"
@@ -272,7 +282,6 @@ proc write_read {path} {
     puts $out "let split_mv = 1e4"
     puts $out "let wl_on_ns = 0"
     puts $out "let glitch_mv = 0"
-    puts $out "let sae_count = 0"
 
     # Split at SAE, signed so that a wrong polarity counts against it
     set cycle 0
@@ -284,12 +293,12 @@ proc write_read {path} {
         puts $out ""
         puts $out "* Cycle $cycle: $kind row $row word $word"
         if {$kind eq "r"} {
-            puts $out "let sae_count = sae_count + 1"
-            puts $out "meas tran t_sae when v(xdut.sae)=\$&half rise=\$&sae_count"
+            # First SAE rise after this edge, so a power-up pulse is not counted
+            puts $out "meas tran t_sae when v(xdut.sae)=\$&half rise=1 td=${edge}n"
             for {set b 0} {$b < 4} {incr b} {
                 set sign [expr {(($data >> $b) & 1) ? 1 : -1}]
-                puts $out "meas tran dl_at find v(xdut.xs$b.dl) when v(xdut.sae)=\$&half rise=\$&sae_count"
-                puts $out "meas tran dlb_at find v(xdut.xs$b.dlb) when v(xdut.sae)=\$&half rise=\$&sae_count"
+                puts $out "meas tran dl_at find v(xdut.xs$b.dl) when v(xdut.sae)=\$&half rise=1 td=${edge}n"
+                puts $out "meas tran dlb_at find v(xdut.xs$b.dlb) when v(xdut.sae)=\$&half rise=1 td=${edge}n"
                 puts $out "let split = $sign * (dl_at - dlb_at) * 1000"
                 puts $out "if split < split_mv"
                 puts $out "  let split_mv = split"

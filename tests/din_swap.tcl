@@ -26,15 +26,14 @@ exec patch -p1 -i $patch >@ stdout
 # Macro bench at tt
 # ------------------------------------------------------------------------------
 set log [file join $work macro_tt.log]
-if {[catch {exec signoff sim signoff/watbank.toml macro --corner tt --samples 0 > $log 2>@1} message]} {
-    puts "din_swap: signoff sim failed: $message"
-    exit 1
-}
+# signoff sim exits non-zero when a row misses, which the crossed copy must do,
+# so its status is not used; a run that prints no errors figure fails below.
+catch {exec signoff sim signoff/watbank.toml macro --corner tt --samples 0 > $log 2>@1}
 set channel [open $log]
 set text [read $channel]
 close $channel
 
-if {![regexp -line {^\s*errors\s*=\s*([0-9.eE+-]+)} $text -> errors]} {
+if {![regexp {[\s,:]errors=([0-9.eE+-]+)} $text -> errors]} {
     puts "din_swap: no errors figure in $log"
     exit 1
 }
