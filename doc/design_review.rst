@@ -41,14 +41,16 @@ that covers it with the state of that run.
      - wen = we_q AND WLEN AND RWL, and pre_b falls only while clk and RWL are
        both low.
      - Macro bench (function, power) and read bench (opposite data read right
-       after a write). Both ran at every corner in the sign-off run of section 3.
+       after a write). Both ran at every corner in sign-off run 2 (section 3),
+       where the macro bench at ff_cold was stopped by its time-out and was
+       rerun alone.
    * - DR2
      - The slow corner taken cold from the kit's Liberty is not the slowest, and
        the fast corner is cold.
      - worst corner missed
      - Corners tt, ss_hot, ff_cold, sf_cold and fs_hot, with leakage at ff and
        105 C.
-     - Every row at every corner in the sign-off run. The crossings outside CI
+     - Every row at every corner in sign-off run 2. The crossings outside CI
        (ss at 1.62 V and -40 C, ff at 1.62 V and 105 C) ran on the snm,
        bitcell_write and sa_offset benches, section 4. The macro and read benches
        were not run at the crossings.
@@ -67,8 +69,9 @@ that covers it with the state of that run.
      - function
      - WLEN passes a dummy predecode stage matched to the address path, and RWL
        comes from a dummy decoder row.
-     - Read bench prints the largest glitch on an unselected word line (12.9 mV at
-       tt). Macro bench changes row with opposite data between accesses.
+     - Read bench prints the largest glitch on an unselected word line (13.0 mV at
+       tt, 16.1 mV at fs_hot, sign-off run 2). Macro bench changes row with
+       opposite data between accesses.
    * - DR5
      - Read delay taken from the paper's precharge-time expression misses by
        +60% or -80%.
@@ -88,29 +91,32 @@ that covers it with the state of that run.
        half-selected bit lines discharge fully.
      - margin
      - Split target 150 to 400 mV at tt and at least 80 mV at every corner.
-     - Read bench. The split is above its target (725 mV at tt, read bench of
-       the sign-off run). Recorded as a design failure in the notes, with no
-       limit missed.
+     - Read bench. The split is above its target (725 mV at tt, sign-off run 2).
+       Recorded as a design failure in the notes, with no limit missed.
    * - DR8
      - Five corners of a 256-cycle macro bench cost 100 to 200 CPU-min.
      - CI time
      - Macro bench held to 250 points a cycle and 25 CPU-min a corner, corners
        run concurrently.
      - The README gives the measured CPU time of each bench at tt and the points
-       a cycle of the macro bench.
+       a cycle of the macro bench. The macro bench stays near 100 points a cycle
+       but takes about 36 CPU-min at tt, over its budget, and is listed as
+       pending.
    * - DR9
      - A 4 um2 input pair with minimum latch devices gives 6.6 to 10 mV of
        offset.
      - sa_offset
      - Offset budgeted as a root sum of squares, latch pairs at 1.5 um2 each,
        C_DL carried as 45 fF.
-     - sa_offset row, 30 samples, in the sign-off run. Goal split_over_offset.
+     - sa_offset row, 30 samples at tt, in sign-off run 2: 6.46 mV sigma, not
+       met and pending. Goal split_over_offset met at 78.6.
    * - DR10
      - The periphery alone leaks about 0.6 nA a bit at minimum L.
      - stretch
      - Leakage split 0.7 nA a bit for the array and 0.3 nA a bit for the
        periphery, with long L in the bitcell pull-up.
-     - Leakage row at ff_cold and 105 C in the sign-off run.
+     - Leakage row at ff_cold and 105 C in sign-off run 2: 9.06 nA a bit, a
+       missed stretch row, listed as pending.
    * - O1
      - start_q stays set after a write, so WLEN rises one gate after clk while
        address, select and data still hold the last access. wen pulses on the old
@@ -118,26 +124,74 @@ that covers it with the state of that run.
      - function
      - WLEN uses clk_d, a copy of the clock delayed by two dlygate4sd3 stages, so
        it rises after the slowest register output has settled.
-     - ctrl_order bench and its row ctrl_order: WLEN rises 646 ps after the last
-       address, select or data output settles (tt, Yosys netlist with lumped
-       loads). Run at every corner in the sign-off run.
+     - ctrl_order bench and its row ctrl_order: WLEN rises 650 ps after the last
+       address, select or data output settles at tt and 421 ps at ff_cold, the
+       worst corner (Yosys netlist with lumped loads, sign-off run 2).
    * - O2
      - wen skips the matched delay, so it can rise while the old column select
        is still on and discharge an unselected word's bit lines.
      - function
      - wen = we_q AND WLEN AND RWL, so the write drive waits for the replica word
        line, which follows the matched decoder path.
-     - ctrl_order bench prints wen after RWL (231 ps at tt) on the Yosys netlist.
+     - ctrl_order bench prints wen after RWL on the Yosys netlist (237 ps at tt,
+       188 ps at ff_cold, sign-off run 2).
        The same order on the routed controller with its wire loads needs the flow,
        which is not built, and stays pending under flow.
 
 3. Sign-off run
 ===============
 
-See the results table of the README for the figures of the full sign-off run and
-the rows still pending.
+Sign-off run 2 is the second whole run of `signoff run` on the watbank
+configuration, on the schematic. It met function_typical, function and read_access
+at tt, ss_hot, sf_cold and fs_hot, and the dl_split, rsnm, power, write_flip and
+ctrl_order rows at every corner. The macro bench at ff_cold did not finish within
+its 60-minute time-out, and its time-out is now 90 minutes. Run alone with that
+time-out (`signoff sim` at ff_cold, 65 CPU-min), it reported no error and a read
+access of 1.85 ns. The CI run at commit 010fe1b, with the 90-minute time-out,
+finished every corner with the same figures and a verdict of SIGNOFF OPEN. The sa_offset row and
+the leakage stretch row were missed, and the model, logic and flow rows have no
+bench yet. The README gives the figures, and signoff/pending lists every open row.
 
 4. Runs outside CI
 ==================
 
-SIGNOFF_RUNS_OUTSIDE_CI
+The runs below used `signoff sim` or ngspice on the schematic and are not part of
+CI.
+
+The corner crossings of DR2 ran on the short benches without mismatch. The table
+gives their figures, with ss_hot taken to -40 C and ff_cold taken to 105 C and
+1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_hot at -40 C
+     - ff_cold at 105 C, 1.62 V
+   * - snm, rsnm_mv
+     - 428
+     - 369
+   * - bitcell_write, flip_ns
+     - 0.244
+     - 0.177
+   * - sa_offset, offset_mv
+     - 12.9
+     - -3.37
+   * - sa_offset, t_sa_ns
+     - 0.81
+     - 0.59
+
+The macro and read benches were not run at the crossings.
+
+For DR6 the macro bench ran at tt on a copy with din_q0 and din_q1 crossed
+(`make din-swap`, with the deck of sign-off run 2). It reported 8 errors, all in
+the data-path pass: the reads of 0101 and 1010 returned bits 0 and 1 exchanged, on
+DOUT and in the storage nodes. The checkerboard and inverse reads, which store
+only 0000 and 1111 words, reported none.
+
+The macro bench was also run at tt with a relative tolerance of 2e-3 to save CPU
+time. It reported 8 errors, from two reads of row 0 that followed a write to row
+15 and returned 0000 in place of 1111, while the storage nodes held the right data.
+The same deck at the default tolerance of 1e-3 reported no error, and a read bench
+built for that sequence at a 0.05 ns step read it correctly. The looser tolerance
+was therefore dropped.

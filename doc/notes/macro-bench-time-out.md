@@ -17,11 +17,15 @@ take only 13 s of that.
 
 ## Fix
 
-The run now uses the KLU solver and a 1 ns step. Over the same 150 ns window the
-two changes cut the accepted points from 1005 to 667 and the analysis time from
-about 51 s to 43 s (KLU alone had saved 23% in an earlier run at the 0.25 ns step). Moving the input edges onto the falling clock edge saved under
-3% and was not kept. Looser tolerances were tried only to locate the cost: a
-relative tolerance of 2e-3 saved a further 27% of the iterations, but it would
-loosen every figure the bench prints, so the default of 1e-3 stays.
+The run now uses the KLU solver and a 1 ns step cap. Over the same 150 ns window
+the two changes cut the accepted points from 1005 to 667 and the analysis time from
+about 51 s to 43 s (KLU alone had saved 23% in an earlier run at the 0.25 ns step).
+Moving the input edges onto the falling clock edge saved under 3% and was not kept.
+A relative tolerance of 2e-3 saved a further 27% of the iterations, but the whole
+bench at tt then reported two false read failures (see the read after a write to
+row 15 in the design review, section 4), so the default of 1e-3 stays.
 
-The whole bench at tt is given in the simulation cost section of the README.
+In sign-off run 2 the bench finished in about 36 CPU-min at tt, ss_hot and fs_hot
+and about 55 at sf_cold, and ff_cold was still running at the 60-minute time-out.
+The time-out of the macro bench is now 90 minutes. This is still over the budget of
+25 CPU-min a corner, which stays open in signoff/pending.
