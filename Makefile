@@ -43,7 +43,7 @@ benches/macro.sp benches/read.sp &: scripts/gen_benches.tcl
 test: benches
 	$(TCLSH) tests/read_checks.tcl
 
-# Macro bench at tt on a copy with two data bits crossed, about 25 CPU-min
+# Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
 	$(TCLSH) tests/din_swap.tcl
 

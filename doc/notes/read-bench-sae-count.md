@@ -19,3 +19,6 @@ Each read now takes the first SAE rise after its own clock edge, as the word-lin
 measurements already did. The pulse on SAE during the supply ramp was not studied
 further. DOUT is only defined after the first read, and the macro bench, which
 powers up the same way, checks the data of every read.
+
+The bench then went back to its 0.05 ns step, because at 0.25 ns the split read
+606 mV against 725 mV at 0.05 ns.
