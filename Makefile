@@ -7,11 +7,14 @@ export PDK_ROOT
 
 YOSYS    ?= yosys
 TCLSH    ?= tclsh
+MAGIC    ?= magic
 CTRL_NET := build/ctrl/watbank_ctrl.sp
+LAYOUTS  := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all ctrl array benches test din-swap clean
+.PHONY: all ctrl array benches layout test din-swap clean
 
-all: ctrl array benches
+all: ctrl array benches layout
 
 # ------------------------------------------------------------------------------
 # Controller netlist
@@ -22,6 +25,18 @@ ctrl: $(CTRL_NET)
 $(CTRL_NET): rtl/watbank_ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp TERM=xterm $(YOSYS) -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Each script draws one block and writes NAME.gds into the folder it runs in.
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
+	    </dev/null >$*.magic.txt 2>&1
+	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Generated netlists and decks
@@ -48,4 +63,4 @@ din-swap: all
 	$(TCLSH) tests/din_swap.tcl
 
 clean:
-	rm -rf build/ctrl
+	rm -rf build/ctrl build/gds
