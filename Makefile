@@ -57,6 +57,7 @@ benches/macro.sp benches/read.sp &: scripts/gen_benches.tcl
 # ------------------------------------------------------------------------------
 test: benches
 	$(TCLSH) tests/read_checks.tcl
+	$(TCLSH) tests/read_timing.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all

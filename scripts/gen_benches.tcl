@@ -34,11 +34,15 @@ proc macro_sequence {} {
         lappend accesses [list w $row $word [checker $row $word]]
     }
 
-    # Read each word, then write its inverse
-    foreach rw $words {
-        lassign $rw row word
-        lappend accesses [list r $row $word [checker $row $word]]
-        lappend accesses [list w $row $word [expr {15 - [checker $row $word]}]]
+    # Read each word, then write its inverse. Rows of one parity run together,
+    # so a read of row r follows the inverse write of row r - 2 in its own
+    # column, which left the opposite data on the same bit lines. The first
+    # read of each run of eight follows a column or parity change instead.
+    foreach word {0 1 2 3} {
+        foreach row {0 2 4 6 8 10 12 14 1 3 5 7 9 11 13 15} {
+            lappend accesses [list r $row $word [checker $row $word]]
+            lappend accesses [list w $row $word [expr {15 - [checker $row $word]}]]
+        }
     }
 
     # Inverse read back
@@ -58,15 +62,19 @@ proc macro_sequence {} {
     return $accesses
 }
 
-# Farthest word from the sense amplifiers and its neighbour row, opposite data.
-# Every read follows an access to the other row, and no word is read right
-# after it was written.
+# Words in the top two rows, farthest from the sense amplifiers, in columns 3
+# and 0 of each slice. Every read changes DOUT after the first, the first read
+# follows a write of opposite data on its own bit lines, and the reads in
+# cycles 8 and 10 follow a write of opposite data in another column. No word is
+# read right after it was written.
 proc read_sequence {} {
     return {
         {w 15 3 15} {w 14 3 0}
         {r 15 3 15} {r 14 3 0}
-        {w 15 3 0}  {w 14 3 15}
-        {r 15 3 0}  {r 14 3 15}
+        {w 15 3 0}  {w 14 3 15} {w 15 0 0}
+        {r 14 3 15}
+        {w 15 0 15}
+        {r 15 3 0}
     }
 }
 
@@ -172,7 +180,7 @@ proc write_read_checks {out accesses} {
         set sample [expr {$edge + $sample_ns}]
         puts $out ""
         puts $out "* Read row $row word $word, [format %04b $data]"
-        puts $out "meas tran t_clock when v(clk)=\$&half rise=$cycle"
+        puts $out "meas tran t_clock when v(clk)=\$&half rise=1 from=[expr {$edge - 1}]n to=[expr {$edge + 2}]n"
         set terms {}
         for {set b 0} {$b < 4} {incr b} {
             set bit [expr {($data >> $b) & 1}]
@@ -257,13 +265,119 @@ proc write_macro {path} {
 # ------------------------------------------------------------------------------
 # Read bench
 # ------------------------------------------------------------------------------
+# Every event is searched inside its own cycle and stored under a name of that
+# cycle, so a missing word line, SAE or DOUT edge leaves an undefined vector
+# and voids the run instead of taking the next cycle's event.
+proc write_read_timing {out accesses} {
+    global sample_ns period_ns
+    puts $out "meas tran supply find v(vdd) at=10n"
+    puts $out "let half = supply / 2"
+    puts $out "let dout_low = 0.1 * supply"
+    puts $out "let dout_high = 0.9 * supply"
+    puts $out "let split_mv = 1e4"
+    foreach name {clk_to_wl_ns wl_to_sae_ns sae_to_dout_ns read_ns wl_on_ns
+                  glitch_mv sae_write_pct dout_write_pct read_pj write_pj} {
+        puts $out "let $name = 0"
+    }
+    set reads 0
+    set writes 0
+    set held ""
+    set cycle 0
+    foreach access $accesses {
+        lassign $access kind row word data
+        incr cycle
+        set edge [edge_ns [expr {$cycle - 1}]]
+        set end  [expr {$edge + $sample_ns}]
+        set next [expr {$edge + $period_ns}]
+        set window "from=${edge}n to=${end}n"
+        puts $out ""
+        puts $out "* Cycle $cycle: $kind row $row word $word"
+
+        # Energy drawn from vdd over the cycle, precharge included
+        puts $out "meas tran charge_$cycle integ i(vdd) from=${edge}n to=${next}n"
+        puts $out "let energy_$cycle = -charge_$cycle * supply * 1e12"
+
+        if {$kind eq "r"} {
+            incr reads
+            puts $out "let read_pj = read_pj + energy_$cycle"
+            puts $out "meas tran clk_$cycle when v(clk)=\$&half rise=1 from=[expr {$edge - 1}]n to=[expr {$edge + 2}]n"
+            puts $out "meas tran wl_$cycle when v(xdut.wl$row)=\$&half rise=1 $window"
+            puts $out "meas tran wl_off_$cycle when v(xdut.wl$row)=\$&half fall=1 $window"
+            puts $out "meas tran sae_$cycle when v(xdut.sae)=\$&half rise=1 $window"
+            puts $out "let clk_to_wl_ns = max(clk_to_wl_ns, (wl_$cycle - clk_$cycle) * 1e9)"
+            puts $out "let wl_to_sae_ns = max(wl_to_sae_ns, (sae_$cycle - wl_$cycle) * 1e9)"
+            puts $out "let wl_on_ns = max(wl_on_ns, (wl_off_$cycle - wl_$cycle) * 1e9)"
+
+            # Split at SAE, signed so that a wrong polarity counts against it
+            for {set b 0} {$b < 4} {incr b} {
+                set sign [expr {(($data >> $b) & 1) ? 1 : -1}]
+                puts $out "meas tran dl_${cycle}_$b find v(xdut.xs$b.dl) when v(xdut.sae)=\$&half rise=1 $window"
+                puts $out "meas tran dlb_${cycle}_$b find v(xdut.xs$b.dlb) when v(xdut.sae)=\$&half rise=1 $window"
+                puts $out "let split_mv = min(split_mv, $sign * (dl_${cycle}_$b - dlb_${cycle}_$b) * 1000)"
+            }
+
+            # DOUT bits that change, each to within 10% of its new rail
+            if {$held ne ""} {
+                set last ""
+                for {set b 0} {$b < 4} {incr b} {
+                    set bit [expr {($data >> $b) & 1}]
+                    if {$bit == (($held >> $b) & 1)} continue
+                    set level [expr {$bit ? "dout_high" : "dout_low"}]
+                    set edge_kind [expr {$bit ? "rise" : "fall"}]
+                    puts $out "meas tran dout_${cycle}_$b when v(dout$b)=\$&$level $edge_kind=1 $window"
+                    if {$last eq ""} {
+                        puts $out "let dout_$cycle = dout_${cycle}_$b"
+                    } else {
+                        puts $out "let dout_$cycle = max(dout_$cycle, dout_${cycle}_$b)"
+                    }
+                    set last $b
+                }
+                if {$last ne ""} {
+                    puts $out "let sae_to_dout_ns = max(sae_to_dout_ns, (dout_$cycle - sae_$cycle) * 1e9)"
+                    puts $out "let read_ns = max(read_ns, (dout_$cycle - clk_$cycle) * 1e9)"
+                }
+            }
+            set held $data
+        } else {
+            incr writes
+            puts $out "let write_pj = write_pj + energy_$cycle"
+
+            # SAE low and DOUT held through the write
+            puts $out "meas tran sae_peak_$cycle max v(xdut.sae) $window"
+            puts $out "let sae_write_pct = max(sae_write_pct, 100 * sae_peak_$cycle / supply)"
+            if {$held ne ""} {
+                for {set b 0} {$b < 4} {incr b} {
+                    if {($held >> $b) & 1} {
+                        puts $out "meas tran dout_low_${cycle}_$b min v(dout$b) $window"
+                        puts $out "let dout_write_pct = max(dout_write_pct, 100 * (supply - dout_low_${cycle}_$b) / supply)"
+                    } else {
+                        puts $out "meas tran dout_high_${cycle}_$b max v(dout$b) $window"
+                        puts $out "let dout_write_pct = max(dout_write_pct, 100 * dout_high_${cycle}_$b / supply)"
+                    }
+                }
+            }
+        }
+
+        # Largest excursion of every unselected word line in this cycle
+        for {set r 0} {$r < 16} {incr r} {
+            if {$r == $row} continue
+            puts $out "meas tran peak_${cycle}_$r max v(xdut.wl$r) $window"
+            puts $out "let glitch_mv = max(glitch_mv, peak_${cycle}_$r * 1000)"
+        }
+    }
+    puts $out ""
+    puts $out "let read_pj = read_pj / $reads"
+    puts $out "let write_pj = write_pj / $writes"
+    puts $out "print split_mv clk_to_wl_ns wl_to_sae_ns sae_to_dout_ns read_ns"
+    puts $out "print wl_on_ns glitch_mv sae_write_pct dout_write_pct read_pj write_pj"
+}
+
 proc write_read {path} {
-    global sample_ns
     set accesses [read_sequence]
     set cycles [llength $accesses]
     set stop [edge_ns $cycles]
     set out [open $path w]
-    write_header $out "watbank read bench: data-line split, word-line pulse and glitch"
+    write_header $out "watbank read bench: timing chain, data-line split, energy a read and a write"
     write_stimulus $out $accesses
 
     puts $out ""
@@ -277,51 +391,7 @@ proc write_read {path} {
     puts $out "option klu"
     puts $out "tran 0.05n ${stop}n"
     puts $out ""
-    puts $out "meas tran supply find v(vdd) at=10n"
-    puts $out "let half = supply / 2"
-    puts $out "let split_mv = 1e4"
-    puts $out "let wl_on_ns = 0"
-    puts $out "let glitch_mv = 0"
-
-    # Split at SAE, signed so that a wrong polarity counts against it
-    set cycle 0
-    foreach access $accesses {
-        lassign $access kind row word data
-        incr cycle
-        set edge [edge_ns [expr {$cycle - 1}]]
-        set end [expr {$edge + $sample_ns}]
-        puts $out ""
-        puts $out "* Cycle $cycle: $kind row $row word $word"
-        if {$kind eq "r"} {
-            # First SAE rise after this edge, so a power-up pulse is not counted
-            puts $out "meas tran t_sae when v(xdut.sae)=\$&half rise=1 td=${edge}n"
-            for {set b 0} {$b < 4} {incr b} {
-                set sign [expr {(($data >> $b) & 1) ? 1 : -1}]
-                puts $out "meas tran dl_at find v(xdut.xs$b.dl) when v(xdut.sae)=\$&half rise=1 td=${edge}n"
-                puts $out "meas tran dlb_at find v(xdut.xs$b.dlb) when v(xdut.sae)=\$&half rise=1 td=${edge}n"
-                puts $out "let split = $sign * (dl_at - dlb_at) * 1000"
-                puts $out "if split < split_mv"
-                puts $out "  let split_mv = split"
-                puts $out "end"
-            }
-            puts $out "meas tran t_wl_rise when v(xdut.wl$row)=\$&half rise=1 td=${edge}n"
-            puts $out "meas tran t_wl_fall when v(xdut.wl$row)=\$&half fall=1 td=${edge}n"
-            puts $out "let on_ns = (t_wl_fall - t_wl_rise) * 1e9"
-            puts $out "if on_ns > wl_on_ns"
-            puts $out "  let wl_on_ns = on_ns"
-            puts $out "end"
-        }
-        # Largest excursion of every unselected word line in this cycle
-        for {set r 0} {$r < 16} {incr r} {
-            if {$r == $row} continue
-            puts $out "meas tran peak max v(xdut.wl$r) from=${edge}n to=${end}n"
-            puts $out "if peak * 1000 > glitch_mv"
-            puts $out "  let glitch_mv = peak * 1000"
-            puts $out "end"
-        }
-    }
-    puts $out ""
-    puts $out "print split_mv wl_on_ns glitch_mv"
+    write_read_timing $out $accesses
     puts $out ".endc"
     puts $out ".end"
     close $out

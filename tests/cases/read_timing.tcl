@@ -1,0 +1,65 @@
+# ==============================================================================
+# read_timing.tcl  Known waveforms for the read bench's timing checks
+# ==============================================================================
+# Four cycles with edges at 20, 40, 60 and 80 ns, the clock crossing 50% 0.05 ns
+# after each: a write of 1111, a read of it, a write of 0000 and a read of 0000
+# in the next row. Levels are at 1.8 V. Each case gives its waveforms by node
+# and the figures expected, or "error" where the run must fail.
+
+set timing_accesses {{w 15 3 15} {r 15 3 15} {w 14 3 0} {r 14 3 0}}
+
+# Supply load: 2 mA in the writes and 1 mA in the reads, so a read costs 36 pJ
+# and a write 72 pJ over its 20 ns cycle.
+set load "pwl(0 2m 39.99n 2m 40n 1m 59.99n 1m 60n 2m 79.99n 2m 80n 1m 100n 1m)"
+
+# Cycle 2 reads row 15: word line 41.0 to 42.0 ns, SAE at 41.5 ns, 200 mV on
+# the data lines. Cycle 4 reads row 14: word line 81.0 to 82.5 ns, SAE at
+# 81.8 ns, 150 mV of the other sign, DOUT falling from 82.0 to 82.2 ns.
+set base [dict create \
+    wl15 "pwl(0 0 40.95n 0 41.05n 1.8 41.95n 1.8 42.05n 0)" \
+    wl14 "pwl(0 0 80.95n 0 81.05n 1.8 82.45n 1.8 82.55n 0)" \
+    wl3  "pwl(0 0 60n 0 60.5n 0.05 61n 0)" \
+    sae  "pwl(0 0 41.45n 0 41.55n 1.8 43n 1.8 43.1n 0 60n 0 60.5n 0.09 61n 0 81.75n 0 81.85n 1.8 83n 1.8 83.1n 0)" \
+    dl   "pwl(0 1.8 80n 1.8 81.5n 1.65 85n 1.65 85.1n 1.8)" \
+    dlb  "pwl(0 1.8 40n 1.8 41.5n 1.6 45n 1.6 45.1n 1.8)" \
+    dout "pwl(0 0 42n 0 42.2n 1.8 82n 1.8 82.2n 0)" \
+    dout2 "pwl(0 0 42n 0 42.2n 1.8 65n 1.8 65.1n 1.62 65.2n 1.8 82n 1.8 82.2n 0)" \
+]
+
+set timing_expected {
+    split_mv 150 clk_to_wl_ns 0.95 wl_to_sae_ns 0.8 sae_to_dout_ns 0.38
+    read_ns 2.13 wl_on_ns 1.5 glitch_mv 50 sae_write_pct 5 dout_write_pct 10
+    read_pj 36 write_pj 72
+}
+
+# Worst word-line pulse, word line to SAE and split in the first read instead
+set early [dict merge $base [dict create \
+    wl15 "pwl(0 0 40.95n 0 41.05n 1.8 42.95n 1.8 43.05n 0)" \
+    sae  "pwl(0 0 42.05n 0 42.15n 1.8 43n 1.8 43.1n 0 60n 0 60.5n 0.09 61n 0 81.75n 0 81.85n 1.8 83n 1.8 83.1n 0)" \
+    dlb  "pwl(0 1.8 40n 1.8 42.1n 1.7 45n 1.7 45.1n 1.8)" \
+]]
+set early_expected [dict merge $timing_expected \
+    [dict create split_mv 100 wl_to_sae_ns 1.1 wl_on_ns 2.0]]
+
+# SAE held low in the second read
+set no_sae [dict merge $base [dict create \
+    sae "pwl(0 0 41.45n 0 41.55n 1.8 43n 1.8 43.1n 0 100n 0)"]]
+
+# DOUT never falls in the second read
+set no_dout [dict merge $base [dict create dout "pwl(0 0 42n 0 42.2n 1.8)"]]
+
+# Data lines swapped in every slice, so both reads sense the wrong polarity
+set swapped [dict merge $base [dict create dl [dict get $base dlb] dlb [dict get $base dl]]]
+set swapped_expected [dict merge $timing_expected [dict create split_mv -200]]
+
+# The word line of the second read is missing from the waveforms
+set no_wordline [dict remove $base wl14]
+
+set timing_cases [list \
+    [list timing_late    $base    $timing_expected] \
+    [list timing_early   $early   $early_expected] \
+    [list swapped_lines  $swapped $swapped_expected] \
+    [list missing_sae    $no_sae  error] \
+    [list missing_dout   $no_dout error] \
+    [list missing_wordline $no_wordline error] \
+]
