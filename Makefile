@@ -47,9 +47,9 @@ array: cells/array.sp
 cells/array.sp: scripts/gen_array.tcl
 	$(TCLSH) scripts/gen_array.tcl $@
 
-benches: benches/macro.sp benches/read.sp
+benches: benches/macro.sp benches/read.sp benches/ctrl_order.sp
 
-benches/macro.sp benches/read.sp &: scripts/gen_benches.tcl
+benches/macro.sp benches/read.sp benches/ctrl_order.sp &: scripts/gen_benches.tcl
 	$(TCLSH) scripts/gen_benches.tcl benches
 
 # ------------------------------------------------------------------------------

@@ -11,6 +11,7 @@ set first_ns    20
 set setup_ns    2
 set ramp_ns     0.1
 set sample_ns   19
+set runt_ns     0.3
 
 # ------------------------------------------------------------------------------
 # Access sequences
@@ -122,8 +123,9 @@ proc write_header {out title} {
     puts $out ".ends bench_driver"
 }
 
-proc write_stimulus {out accesses} {
-    global period_ns
+# A cycle listed in runts gets a clock high phase of runt_ns only.
+proc write_stimulus {out accesses {runts {}}} {
+    global period_ns ramp_ns runt_ns
     set cycles [llength $accesses]
     set names {clk ra0 ra1 ra2 ra3 ca0 ca1 we din0 din1 din2 din3}
     foreach name $names { set value($name) {} }
@@ -143,7 +145,19 @@ proc write_stimulus {out accesses} {
     puts $out "* Inputs through buf_2 on the bench supply"
     puts $out "* =============================================================================="
     set half [expr {$period_ns / 2}]
-    puts $out "vclk clk_in 0 pulse(0 {vdd} [edge_ns 0]n 0.1n 0.1n [expr {$half - 0.1}]n ${period_ns}n)"
+    if {[llength $runts] == 0} {
+        puts $out "vclk clk_in 0 pulse(0 {vdd} [edge_ns 0]n 0.1n 0.1n [expr {$half - 0.1}]n ${period_ns}n)"
+    } else {
+        set points {0 0}
+        for {set k 1} {$k <= $cycles} {incr k} {
+            set edge [edge_ns [expr {$k - 1}]]
+            set high [expr {$k in $runts ? $runt_ns : $half}]
+            lappend points ${edge}n 0 [format %.2fn [expr {$edge + $ramp_ns}]] {{vdd}}
+            lappend points [format %.2fn [expr {$edge + $high}]] {{vdd}}
+            lappend points [format %.2fn [expr {$edge + $high + $ramp_ns}]] 0
+        }
+        puts $out "vclk clk_in 0 pwl([join $points])"
+    }
     puts $out "xclk clk_in clk vbench bench_driver"
     foreach name [lrange $names 1 end] {
         puts $out "v$name ${name}_in 0 [pwl $value($name)]"
@@ -397,9 +411,101 @@ proc write_read {path} {
     close $out
 }
 
+# ------------------------------------------------------------------------------
+# Controller order bench
+# ------------------------------------------------------------------------------
+# Accesses that change every address, select and data output in turn. Cycle 4
+# has a runt clock, so its word line never opens and the replica never ends
+# it; start_q stays set into cycle 5, where WLEN then waits on clk_d alone.
+proc order_sequence {} {
+    return {
+        {w 15 3 15} {r 0 0 0} {w 5 1 5} {r 10 2 10} {w 15 3 15} {r 0 0 0}
+    }
+}
+
+# Outputs of the controller that change at the start of a cycle
+proc changed_outputs {before after} {
+    lassign $before - row_before word_before data_before
+    lassign $after  - row word data
+    set nodes {}
+    for {set b 0} {$b < 4} {incr b} {
+        if {(($row >> $b) & 1) != (($row_before >> $b) & 1)} { lappend nodes a$b }
+        if {(($data >> $b) & 1) != (($data_before >> $b) & 1)} { lappend nodes din_q$b }
+    }
+    if {$word != $word_before} {
+        lappend nodes sel$word_before sel$word sel_b$word_before sel_b$word
+    }
+    return $nodes
+}
+
+proc write_order_checks {out accesses runts} {
+    global period_ns
+    puts $out "meas tran supply find v(vdd) at=10n"
+    puts $out "let half = supply / 2"
+    puts $out "let order_ps = 1e6"
+    puts $out "let clk_q_ns = 0"
+    puts $out "let wlen_ns = 0"
+    puts $out "let wen_after_rwl_ps = 1e6"
+    set cycle 0
+    set before ""
+    foreach access $accesses {
+        incr cycle
+        lassign $access kind
+        set edge [edge_ns [expr {$cycle - 1}]]
+        set end  [expr {$edge + $period_ns / 2}]
+        set window "from=${edge}n to=${end}n"
+        puts $out ""
+        puts $out "* Cycle $cycle: $access"
+        if {$cycle in $runts || $before eq ""} {
+            set before $access
+            continue
+        }
+        puts $out "meas tran clk_$cycle when v(clk)=\$&half rise=1 from=[expr {$edge - 1}]n to=[expr {$edge + 2}]n"
+        puts $out "meas tran wlen_$cycle when v(xdut.wlen)=\$&half rise=1 $window"
+        puts $out "let last_$cycle = clk_$cycle"
+        foreach node [changed_outputs $before $access] {
+            puts $out "meas tran settle_${cycle}_$node when v(xdut.$node)=\$&half cross=1 $window"
+            puts $out "let last_$cycle = max(last_$cycle, settle_${cycle}_$node)"
+        }
+        puts $out "let order_ps = min(order_ps, (wlen_$cycle - last_$cycle) * 1e12)"
+        puts $out "let clk_q_ns = max(clk_q_ns, (last_$cycle - clk_$cycle) * 1e9)"
+        puts $out "let wlen_ns = max(wlen_ns, (wlen_$cycle - clk_$cycle) * 1e9)"
+        if {$kind eq "w"} {
+            puts $out "meas tran rwl_$cycle when v(xdut.rwl)=\$&half rise=1 $window"
+            puts $out "meas tran wen_$cycle when v(xdut.wen)=\$&half rise=1 $window"
+            puts $out "let wen_after_rwl_ps = min(wen_after_rwl_ps, (wen_$cycle - rwl_$cycle) * 1e12)"
+        }
+        set before $access
+    }
+    puts $out ""
+    puts $out "print order_ps clk_q_ns wlen_ns wen_after_rwl_ps"
+}
+
+proc write_order {path} {
+    set accesses [order_sequence]
+    set runts {4}
+    set out [open $path w]
+    write_header $out "watbank controller order bench: outputs settled before WLEN, wen after RWL"
+    write_stimulus $out $accesses $runts
+    puts $out ""
+    puts $out "* =============================================================================="
+    puts $out "* Run and checks"
+    puts $out "* =============================================================================="
+    puts $out ".control"
+    puts $out "set num_threads=1"
+    puts $out "option klu"
+    puts $out "tran 0.05n [edge_ns [llength $accesses]]n"
+    puts $out ""
+    write_order_checks $out $accesses $runts
+    puts $out ".endc"
+    puts $out ".end"
+    close $out
+}
+
 # The tests source this file for its procedures alone
 if {[info exists argv0] && [file tail $argv0] eq "gen_benches.tcl"} {
     set folder [lindex $argv 0]
     write_macro $folder/macro.sp
     write_read  $folder/read.sp
+    write_order $folder/ctrl_order.sp
 }
