@@ -293,6 +293,7 @@ proc write_read_timing {out accesses} {
                   glitch_mv sae_write_pct dout_write_pct read_pj write_pj} {
         puts $out "let $name = 0"
     }
+    puts $out "let write_on_ns = 1e3"
     set reads 0
     set writes 0
     set held ""
@@ -356,6 +357,11 @@ proc write_read_timing {out accesses} {
             incr writes
             puts $out "let write_pj = write_pj + energy_$cycle"
 
+            # Write drive on the open word line, wen rise to word-line fall
+            puts $out "meas tran wen_$cycle when v(xdut.wen)=\$&half rise=1 $window"
+            puts $out "meas tran wl_end_$cycle when v(xdut.wl$row)=\$&half fall=1 $window"
+            puts $out "let write_on_ns = min(write_on_ns, (wl_end_$cycle - wen_$cycle) * 1e9)"
+
             # SAE low and DOUT held through the write
             puts $out "meas tran sae_peak_$cycle max v(xdut.sae) $window"
             puts $out "let sae_write_pct = max(sae_write_pct, 100 * sae_peak_$cycle / supply)"
@@ -383,7 +389,7 @@ proc write_read_timing {out accesses} {
     puts $out "let read_pj = read_pj / $reads"
     puts $out "let write_pj = write_pj / $writes"
     puts $out "print split_mv clk_to_wl_ns wl_to_sae_ns sae_to_dout_ns read_ns"
-    puts $out "print wl_on_ns glitch_mv sae_write_pct dout_write_pct read_pj write_pj"
+    puts $out "print wl_on_ns write_on_ns glitch_mv sae_write_pct dout_write_pct read_pj write_pj"
 }
 
 proc write_read {path} {

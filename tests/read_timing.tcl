@@ -14,7 +14,7 @@ source $root/tests/cases/read_timing.tcl
 # Deck around the generated checks
 # ------------------------------------------------------------------------------
 # Nodes the checks read inside the macro sit in a stand-in hierarchy of the
-# same names: xdut.wl<r>, xdut.sae and xdut.xs<b>.dl and .dlb.
+# same names: xdut.wl<r>, xdut.sae, xdut.wen and xdut.xs<b>.dl and .dlb.
 proc write_case {path accesses waves} {
     global load
     set out [open $path w]
@@ -31,6 +31,7 @@ proc write_case {path accesses waves} {
         puts $out "vwl$r wl$r 0 $wave"
     }
     puts $out "vsae sae 0 [dict get $waves sae]"
+    puts $out "vwen wen 0 [dict get $waves wen]"
     puts $out ".ends case_top"
     puts $out "xdut case_top"
     puts $out "vdd vdd 0 1.8"

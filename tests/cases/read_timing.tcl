@@ -15,9 +15,12 @@ set load "pwl(0 2m 39.99n 2m 40n 1m 59.99n 1m 60n 2m 79.99n 2m 80n 1m 100n 1m)"
 # Cycle 2 reads row 15: word line 41.0 to 42.0 ns, SAE at 41.5 ns, 200 mV on
 # the data lines. Cycle 4 reads row 14: word line 81.0 to 82.5 ns, SAE at
 # 81.8 ns, 150 mV of the other sign, DOUT falling from 82.0 to 82.2 ns.
+# The writes open row 15 from 21.0 to 22.5 ns and row 14 from 61.0 to 61.8 ns,
+# with wen rising at 21.2 and 61.3 ns.
 set base [dict create \
-    wl15 "pwl(0 0 40.95n 0 41.05n 1.8 41.95n 1.8 42.05n 0)" \
-    wl14 "pwl(0 0 80.95n 0 81.05n 1.8 82.45n 1.8 82.55n 0)" \
+    wl15 "pwl(0 0 20.95n 0 21.05n 1.8 22.45n 1.8 22.55n 0 40.95n 0 41.05n 1.8 41.95n 1.8 42.05n 0)" \
+    wl14 "pwl(0 0 60.95n 0 61.05n 1.8 61.75n 1.8 61.85n 0 80.95n 0 81.05n 1.8 82.45n 1.8 82.55n 0)" \
+    wen  "pwl(0 0 21.15n 0 21.25n 1.8 22.6n 1.8 22.7n 0 61.25n 0 61.35n 1.8 62n 1.8 62.1n 0)" \
     wl3  "pwl(0 0 60n 0 60.5n 0.05 61n 0)" \
     sae  "pwl(0 0 41.45n 0 41.55n 1.8 43n 1.8 43.1n 0 60n 0 60.5n 0.09 61n 0 81.75n 0 81.85n 1.8 83n 1.8 83.1n 0)" \
     dl   "pwl(0 1.8 80n 1.8 81.5n 1.65 85n 1.65 85.1n 1.8)" \
@@ -28,18 +31,19 @@ set base [dict create \
 
 set timing_expected {
     split_mv 150 clk_to_wl_ns 0.95 wl_to_sae_ns 0.8 sae_to_dout_ns 0.38
-    read_ns 2.13 wl_on_ns 1.5 glitch_mv 50 sae_write_pct 5 dout_write_pct 10
+    read_ns 2.13 wl_on_ns 1.5 write_on_ns 0.5 glitch_mv 50 sae_write_pct 5 dout_write_pct 10
     read_pj 36 write_pj 72
 }
 
-# Worst word-line pulse, word line to SAE and split in the first read instead
+# Worst word-line pulse, word line to SAE, split and write drive in the first
+# read or write instead
 set early [dict merge $base [dict create \
-    wl15 "pwl(0 0 40.95n 0 41.05n 1.8 42.95n 1.8 43.05n 0)" \
+    wl15 "pwl(0 0 20.95n 0 21.05n 1.8 21.55n 1.8 21.65n 0 40.95n 0 41.05n 1.8 42.95n 1.8 43.05n 0)" \
     sae  "pwl(0 0 42.05n 0 42.15n 1.8 43n 1.8 43.1n 0 60n 0 60.5n 0.09 61n 0 81.75n 0 81.85n 1.8 83n 1.8 83.1n 0)" \
     dlb  "pwl(0 1.8 40n 1.8 42.1n 1.7 45n 1.7 45.1n 1.8)" \
 ]]
 set early_expected [dict merge $timing_expected \
-    [dict create split_mv 100 wl_to_sae_ns 1.1 wl_on_ns 2.0]]
+    [dict create split_mv 100 wl_to_sae_ns 1.1 wl_on_ns 2.0 write_on_ns 0.4]]
 
 # SAE held low in the second read
 set no_sae [dict merge $base [dict create \
