@@ -1,4 +1,4 @@
-bitcell_write: one bitcell written through the column write path
+bitcell_write: one bitcell written both ways through the column mux and write buffer
 * ==============================================================================
 * bitcell_write.sp  Bitcell write through the column path
 * ==============================================================================
@@ -6,53 +6,137 @@ bitcell_write: one bitcell written through the column write path
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vsup   vdd       0 {vdd}
-vss    vss       0 0
-vbench vdd_bench 0 {vdd}
+vsup   vdd    0 {vdd}
+vss    vss    0 0
+vbench vbench 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Controls through kit buffers
 * ------------------------------------------------------------------------------
-* Precharge off at 1 ns. Write drive and word line share one 1 ns pulse from
-* 1.5 ns, since the drive is gated by the word-line enable.
-vpre  pre_in 0 pwl(0 0 1n 0 1.1n {vdd})
-vwen  wen_in 0 pwl(0 0 1.45n 0 1.55n {vdd} 2.45n {vdd} 2.55n 0)
-vwl   wl_in  0 pwl(0 0 1.45n 0 1.55n {vdd} 2.45n {vdd} 2.55n 0)
-xbpre pre_in vss vss vdd_bench vdd_bench pre_b sky130_fd_sc_hd__buf_2
-xbwen wen_in vss vss vdd_bench vdd_bench wen   sky130_fd_sc_hd__buf_2
-xbwl  wl_in  vss vss vdd_bench vdd_bench wl    sky130_fd_sc_hd__buf_2
-cwl   wl     0   35f
+* Two cycles: q written to 0, then back to 1. Precharge is off from 1 to 4 ns
+* and from 6 to 9 ns, the word line is on for 2 ns in each, far shorter than
+* the 8 ns or more that the controller holds it in a write at 50 MHz.
+vpre   pre_in 0 pwl(0 0 1n 0 1.1n {vdd} 4n {vdd} 4.1n 0 6n 0 6.1n {vdd} 9n {vdd} 9.1n 0)
+vwl    wl_in  0 pwl(0 0 1.2n 0 1.3n {vdd} 3.2n {vdd} 3.3n 0 6.2n 0 6.3n {vdd} 8.2n {vdd} 8.3n 0)
+vdin   din_in 0 pwl(0 0 4.5n 0 4.6n {vdd})
+vsel   on_in  0 {vdd}
+vunsel off_in 0 0
+
+xbpre  pre_in vss vss vbench vbench pre_b  sky130_fd_sc_hd__buf_2
+xbwl   wl_in  vss vss vbench vbench wl     sky130_fd_sc_hd__buf_2
+xbdin  din_in vss vss vbench vbench din    sky130_fd_sc_hd__buf_2
+xbs0   on_in  vss vss vbench vbench sel0   sky130_fd_sc_hd__buf_2
+xbs1   off_in vss vss vbench vbench sel1   sky130_fd_sc_hd__buf_2
+xbs2   off_in vss vss vbench vbench sel2   sky130_fd_sc_hd__buf_2
+xbs3   off_in vss vss vbench vbench sel3   sky130_fd_sc_hd__buf_2
+xbsb0  off_in vss vss vbench vbench sel_b0 sky130_fd_sc_hd__buf_2
+xbsb1  on_in  vss vss vbench vbench sel_b1 sky130_fd_sc_hd__buf_2
+xbsb2  on_in  vss vss vbench vbench sel_b2 sky130_fd_sc_hd__buf_2
+xbsb3  on_in  vss vss vbench vbench sel_b3 sky130_fd_sc_hd__buf_2
+cwl    wl     vss 35f
+
+* Write enable
+* The controller forms wen from WLEN, which leads the word line by a decoder
+* delay, and from RWL, which rises with the word line. The AND with the word
+* line itself holds that order at every corner; the enable falls 0.4 ns
+* before the word line, as WLEN does.
+ven    en_in  0 pwl(0 0 1.0n 0 1.1n {vdd} 2.8n {vdd} 2.9n 0 6.0n 0 6.1n {vdd} 7.8n {vdd} 7.9n 0)
+xand   en_in  wl vss vss vbench vbench wen_in sky130_fd_sc_hd__and2_1
+xbwen  wen_in vss vss vbench vbench wen    sky130_fd_sc_hd__buf_2
+cwen   wen    vss 20f
 
 * ------------------------------------------------------------------------------
-* Bit lines with precharge
+* Selected column: written cell and 15 unselected cells
 * ------------------------------------------------------------------------------
-xcell bl blb wl vdd vss bitcell
-cbl   bl  0 20f
-cblb  blb 0 20f
-xpbl  bl  pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpblb blb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcell  bl0 blb0 wl  vdd vss bitcell
+xld1   bl0 blb0 vss vdd vss bitcell
+xld2   bl0 blb0 vss vdd vss bitcell
+xld3   bl0 blb0 vss vdd vss bitcell
+xld4   bl0 blb0 vss vdd vss bitcell
+xld5   bl0 blb0 vss vdd vss bitcell
+xld6   bl0 blb0 vss vdd vss bitcell
+xld7   bl0 blb0 vss vdd vss bitcell
+xld8   bl0 blb0 vss vdd vss bitcell
+xld9   bl0 blb0 vss vdd vss bitcell
+xld10  bl0 blb0 vss vdd vss bitcell
+xld11  bl0 blb0 vss vdd vss bitcell
+xld12  bl0 blb0 vss vdd vss bitcell
+xld13  bl0 blb0 vss vdd vss bitcell
+xld14  bl0 blb0 vss vdd vss bitcell
+xld15  bl0 blb0 vss vdd vss bitcell
+cbl0   bl0  vss 10f
+cblb0  blb0 vss 10f
+
+* Unselected columns, at the array's 20 fF estimate a line
+cbl1   bl1  vss 20f
+cblb1  blb1 vss 20f
+cbl2   bl2  vss 20f
+cblb2  blb2 vss 20f
+cbl3   bl3  vss 20f
+cblb3  blb3 vss 20f
 
 * ------------------------------------------------------------------------------
-* Write path on bl: selected gate and pull-down
+* Slice periphery
 * ------------------------------------------------------------------------------
-xtgn  bl  vdd dl  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtgp  bl  vss dl  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwpd  dl  wen vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc0   bl0 blb0 pre_b vdd precharge
+xpc1   bl1 blb1 pre_b vdd precharge
+xpc2   bl2 blb2 pre_b vdd precharge
+xpc3   bl3 blb3 pre_b vdd precharge
 
-* Cell starts at q = 1, so the write drives it to 0.
+xmux   bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
++      sel_b0 sel_b1 sel_b2 sel_b3 dl dlb din wen vdd vss column_mux
+
+xpd0   dl dlb pre_b vdd precharge
+xpd1   dl dlb pre_b vdd precharge
+cdl    dl  vss 20f
+cdlb   dlb vss 20f
+
+* Sense amplifier as the data-line load, held off
+xsa    dl dlb vss dout vdd vss sense_amp
+xload  dout vss vss vbench vbench dout_buf sky130_fd_sc_hd__buf_2
+
+* Written cell starts at q = 1; the load cells hold 0, so they oppose the first write
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
+.ic v(xld1.q)=0  v(xld1.qb)={vdd}  v(xld2.q)=0  v(xld2.qb)={vdd}  v(xld3.q)=0  v(xld3.qb)={vdd}
+.ic v(xld4.q)=0  v(xld4.qb)={vdd}  v(xld5.q)=0  v(xld5.qb)={vdd}  v(xld6.q)=0  v(xld6.qb)={vdd}
+.ic v(xld7.q)=0  v(xld7.qb)={vdd}  v(xld8.q)=0  v(xld8.qb)={vdd}  v(xld9.q)=0  v(xld9.qb)={vdd}
+.ic v(xld10.q)=0 v(xld10.qb)={vdd} v(xld11.q)=0 v(xld11.qb)={vdd} v(xld12.q)=0 v(xld12.qb)={vdd}
+.ic v(xld13.q)=0 v(xld13.qb)={vdd} v(xld14.q)=0 v(xld14.qb)={vdd} v(xld15.q)=0 v(xld15.qb)={vdd}
 
 .control
 set num_threads=1
-tran 5p 4n
+save v(vdd) v(wl) v(wen) v(bl0) v(blb0) v(dl) v(dlb) v(xcell.q) v(xcell.qb)
+tran 5p 11n
+
 let half_v = v(vdd)[0] / 2
-let split = v(xcell.qb) - v(xcell.q)
-meas tran flip_s trig v(wl) val=$&half_v rise=1 targ split val=0 rise=1
-let flip_ns = flip_s * 1e9
+let split  = v(xcell.qb) - v(xcell.q)
+
+* ------------------------------------------------------------------------------
+* Write 0: word line on to q crossing qb, inside the pulse
+* ------------------------------------------------------------------------------
+meas tran wl_on0  when v(wl)=$&half_v rise=1 from=1n to=4n
+meas tran wl_off0 when v(wl)=$&half_v fall=1 from=1n to=4n
+meas tran cross0  when split=0 rise=1 from=$&wl_on0 to=$&wl_off0
+let flip_ns = (cross0 - wl_on0) * 1e9
 print flip_ns
-meas tran q_end_v find v(xcell.q) at=3.9n
-let q_end_mv = q_end_v * 1000
-print q_end_mv
+
+* Level 2.5 ns after the word line falls, so a cell that flipped back is seen
+meas tran low0_v find v(xcell.q) at=5.8n
+let low_end_mv = low0_v * 1000
+print low_end_mv
+
+* ------------------------------------------------------------------------------
+* Write 1: the same, with qb written to 0
+* ------------------------------------------------------------------------------
+meas tran wl_on1  when v(wl)=$&half_v rise=1 from=6n to=9n
+meas tran wl_off1 when v(wl)=$&half_v fall=1 from=6n to=9n
+meas tran cross1  when split=0 fall=1 from=$&wl_on1 to=$&wl_off1
+let flip_ns = (cross1 - wl_on1) * 1e9
+print flip_ns
+
+meas tran low1_v find v(xcell.qb) at=10.8n
+let low_end_mv = low1_v * 1000
+print low_end_mv
 .endc
 
 .end
