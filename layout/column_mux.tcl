@@ -81,28 +81,42 @@ snap internal
 set width [expr {4 * $pitch}]
 
 # ------------------------------------------------------------------------------
-# Rows, bottom to top (y of centres or feet, um)
+# Device widths and rows, bottom to top (y of centres or feet, um)
 # ------------------------------------------------------------------------------
-set y_vss_low   0.05
-set y_din       0.93
-set y_din_b     1.53
-set y_wen       2.13
-set y_write     3.90
-set y_invp      6.40
-set y_vdd       7.70
-set y_sel_b     {10.38 9.78 9.18 8.58}
-set y_pmos     11.70
-set y_dl       13.13
-set y_dlb      13.73
-set y_nmos     15.00
-set y_sel       {16.43 17.03 17.63 18.23}
-set y_vss_high 18.80
-set top        19.40
+# A gate pad centre sits w/2 + 0.275 um from an NMOS centre and w/2 + 0.32 um
+# from a PMOS centre.
+set w_pass_n 2.0
+set w_pass_p 1.0
+set w_write  4.0
+
+set y_vss_low  0.05
+set y_din      0.93
+set y_din_b    1.53
+set y_wen      2.13
+set y_write    [expr {2.625 + $w_write / 2 + 0.275}]
+set y_well     [expr {$y_write + $w_write / 2 + 0.70}]
+set y_invp     [expr {$y_well + 0.80}]
+set y_vdd      [expr {$y_well + 2.10}]
+set y_sel_b    {}
+foreach step {4.78 4.18 3.58 2.98} {lappend y_sel_b [expr {$y_well + $step}]}
+set y_pmos     [expr {$y_well + 6.10}]
+set y_well_top [expr {$y_well + 7.30}]
+set y_dl       [expr {$y_well + 7.53}]
+set y_dlb      [expr {$y_well + 8.13}]
+set y_nmos     [expr {$y_dlb + 0.77 + $w_pass_n / 2 + 0.275}]
+set y_sel      {}
+foreach step {0.93 1.53 2.13 2.73} {lappend y_sel [expr {$y_nmos + $w_pass_n / 2 + $step}]}
+set y_vss_high [expr {[lindex $y_sel 3] + 0.57}]
+set top        [expr {$y_vss_high + 0.60}]
+
+set pad_n      [expr {$w_pass_n / 2 + 0.275}]
+set pad_p      [expr {$w_pass_p / 2 + 0.32}]
+set pad_w      [expr {$w_write / 2 + 0.275}]
 
 # ------------------------------------------------------------------------------
 # Wells and taps
 # ------------------------------------------------------------------------------
-rect nwell 0 5.60 $width 12.90
+rect nwell 0 $y_well $width $y_well_top
 tap p 0 $width $y_vss_low
 tap n 0 $width $y_vdd
 tap p 0 $width $y_vss_high
@@ -128,10 +142,10 @@ foreach y [concat $y_din $y_din_b $y_wen $y_sel_b $y_dl $y_dlb $y_sel] {
 for {set c 0} {$c < 4} {incr c} {
     set cx [expr {$pitch * ($c + 0.5)}]
 
-    device nfet xnl$c [expr {$cx - 0.8}] $y_nmos 1.0
-    device nfet xnr$c [expr {$cx + 0.8}] $y_nmos 1.0
-    device pfet xpl$c [expr {$cx - 0.8}] $y_pmos 1.0
-    device pfet xpr$c [expr {$cx + 0.8}] $y_pmos 1.0
+    device nfet xnl$c [expr {$cx - 0.8}] $y_nmos $w_pass_n
+    device nfet xnr$c [expr {$cx + 0.8}] $y_nmos $w_pass_n
+    device pfet xpl$c [expr {$cx - 0.8}] $y_pmos $w_pass_p
+    device pfet xpr$c [expr {$cx + 0.8}] $y_pmos $w_pass_p
 
     # Bit lines from the top edge down to the PMOS row
     rect metal2 [expr {$cx - 0.745}] [expr {$y_pmos - 0.16}] [expr {$cx - 0.455}] $top
@@ -150,8 +164,8 @@ for {set c 0} {$c < 4} {incr c} {
     via1 [expr {$cx + 1.02}] $y_dlb
 
     # NMOS gates to sel on the upper pads, lower pads joined
-    set yt [expr {$y_nmos + 0.775}]
-    set yb [expr {$y_nmos - 0.775}]
+    set yt [expr {$y_nmos + $pad_n}]
+    set yb [expr {$y_nmos - $pad_n}]
     rect metal1 [expr {$cx - 0.945}] [expr {$yt - 0.115}] [expr {$cx + 0.945}] [expr {$yt + 0.115}]
     rect metal1 [expr {$cx - 0.945}] [expr {$yb - 0.115}] [expr {$cx + 0.945}] [expr {$yb + 0.115}]
     set ys [lindex $y_sel $c]
@@ -160,8 +174,8 @@ for {set c 0} {$c < 4} {incr c} {
     drop $cx $yt $ys
 
     # PMOS gates to sel_b on the lower pads, upper pads joined
-    set yt [expr {$y_pmos + 0.82}]
-    set yb [expr {$y_pmos - 0.82}]
+    set yt [expr {$y_pmos + $pad_p}]
+    set yb [expr {$y_pmos - $pad_p}]
     rect metal1 [expr {$cx - 0.945}] [expr {$yt - 0.115}] [expr {$cx + 0.945}] [expr {$yt + 0.115}]
     rect metal1 [expr {$cx - 0.945}] [expr {$yb - 0.115}] [expr {$cx + 0.945}] [expr {$yb + 0.115}]
     set ys [lindex $y_sel_b $c]
@@ -182,8 +196,8 @@ foreach stack $stacks {
     set xw [expr {$x + 1.0}]
     if {$line eq "dl"} {set y_gate $y_din_b} else {set y_gate $y_din}
 
-    device nfet x${name}d $xd $y_write 2.0
-    device nfet x$name    $xw $y_write 2.0
+    device nfet x${name}d $xd $y_write $w_write
+    device nfet x$name    $xw $y_write $w_write
 
     # Middle node
     rect metal1 [expr {$xd + 0.105}] [expr {$y_write - 0.16}] [expr {$xw - 0.105}] [expr {$y_write + 0.16}]
@@ -201,14 +215,14 @@ foreach stack $stacks {
 
     # Gates from the lower pads, through a bar to a via beside the device. The
     # via sits 0.06 um low to keep its metal1 clear of the drain strips.
-    set yb [expr {$y_write - 1.275}]
+    set yb [expr {$y_write - $pad_w}]
     set yv [expr {$yb - 0.06}]
     foreach {xg yline} [list $xd $y_gate $xw $y_wen] {
         rect metal1 [expr {$xg - 0.145}] [expr {$yb - 0.115}] [expr {$xg + 0.63}] [expr {$yb + 0.115}]
         via1 [expr {$xg + 0.50}] $yv
         via1 [expr {$xg + 0.50}] $yline
         drop [expr {$xg + 0.50}] $yline $yv
-        pad $xg [expr {$y_write + 1.275}] 1
+        pad $xg [expr {$y_write + $pad_w}] 1
     }
 
     # The wen via pads are too close to leave a gap, so metal1 joins them
