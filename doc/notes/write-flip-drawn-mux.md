@@ -17,6 +17,5 @@ series with the 1 um mux NMOS could not pull the bit line low in what was left.
 
 The write stacks went from 2 um to 4 um a device and the mux NMOS from 1 um to
 2 um. Wider stacks alone gained little, since the pass gate then limits the
-current. The extracted flip time at ss_hot is now 0.946 ns. Each idle data line
-keeps at least one 4 um off device to ground, so the write path leaks about
-twice what it did.
+current. The extracted flip time at ss_hot is now 0.946 ns. The off width of
+the write path to ground doubled with it, which the leakage bench has to show.
