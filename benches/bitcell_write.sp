@@ -95,7 +95,8 @@ cdlb   dlb vss 20f
 xsa    dl dlb vss dout vdd vss sense_amp
 xload  dout vss vss vbench vbench dout_buf sky130_fd_sc_hd__buf_2
 
-* Written cell starts at q = 1; the load cells hold 0, so they oppose the first write
+* Written cell starts at q = 1. The load cells hold qb = 1, so their pass gates
+* leak into blb against the second write.
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 .ic v(xld1.q)=0  v(xld1.qb)={vdd}  v(xld2.q)=0  v(xld2.qb)={vdd}  v(xld3.q)=0  v(xld3.qb)={vdd}
 .ic v(xld4.q)=0  v(xld4.qb)={vdd}  v(xld5.q)=0  v(xld5.qb)={vdd}  v(xld6.q)=0  v(xld6.qb)={vdd}

@@ -17,5 +17,9 @@ series with the 1 um mux NMOS could not pull the bit line low in what was left.
 
 The write stacks went from 2 um to 4 um a device and the mux NMOS from 1 um to
 2 um. Wider stacks alone gained little, since the pass gate then limits the
-current. The extracted flip time at ss_hot is now 0.946 ns. The off width of
-the write path to ground doubled with it, which the leakage bench has to show.
+current. The extracted flip time at ss_hot is now 0.946 ns.
+
+The off width of the write path to ground doubled. The leakage bench at ff_cold
+and 105 C on schematics gave 5.67 nA a bit with the new sizes and 9.06 nA a bit
+with the old ones. The extra off width cannot explain a fall of that size, and
+its cause was not studied.
