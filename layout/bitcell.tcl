@@ -1,0 +1,203 @@
+# ==============================================================================
+# bitcell.tcl  Six-transistor bitcell drawn on logic rules
+# ==============================================================================
+# Tile pitch 4.62 um wide and 1.80 um high, so 8.32 um2 a bit. The n-well runs
+# 0.18 um past the top and bottom edges, where it merges with the neighbour's.
+#
+# The right half is the left half turned 180 degrees about the centre, so both
+# inverters and both pass gates have the same orientation and surroundings.
+# A cell mirrored about its bottom edge shares the vss and vdd diffusion and
+# the blb diffusion with the cell below, and the bl diffusion with the one
+# above. Bit lines and the vdd and vss straps run the full height on metal1,
+# the word line and the vss rails the full width on metal2.
+
+set width  4.62
+set height 1.80
+
+# Device sizes, as in cells/bitcell.sp
+set w_pd 1.00 ; set l_pd 0.15
+set w_pg 0.42 ; set l_pg 0.18
+set w_pu 0.42 ; set l_pu 0.30
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+# Coordinates are in um; the internal grid is 5 nm.
+proc grid {value} { return [expr {int(round($value * 200.0))}] }
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+# Paint a rectangle of the left half and its image in the right half
+proc paint_pair {layer x1 y1 x2 y2} {
+    global width height
+    paint_rect $layer $x1 $y1 $x2 $y2
+    paint_rect $layer [expr {$width - $x2}] [expr {$height - $y2}] \
+                      [expr {$width - $x1}] [expr {$height - $y1}]
+}
+
+# Generated device with its gate running along x, centred at (x, y)
+proc place_device {name type w l x y angle} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name \
+        w $w l $l nf 1 guard 0 topc 0 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 full_metal 0
+    select cell $name
+    set def [instance list celldef $name]
+    if {$type eq "pfet"} {
+        # The generator's well reaches 0.31 um past the diffusion across the
+        # gate; the cell draws its own shared well instead.
+        load $def
+        select top cell
+        erase nwell
+        load bitcell
+        select cell $name
+    }
+    rotate $angle
+    set bbox [box values]
+    set half_x [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 2}]
+    set half_y [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 2}]
+    move to [expr {[grid $x] - $half_x}] [expr {[grid $y] - $half_y}]
+    select clear
+}
+
+proc place_pair {name type w l x y} {
+    global width height
+    place_device ${name}a $type $w $l $x $y 90
+    place_device ${name}b $type $w $l [expr {$width - $x}] [expr {$height - $y}] 270
+}
+
+load bitcell
+snap internal
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# Left half: pull-down at the bottom with its source on the edge, pass gate
+# above it with bl on the top edge, pull-up in the n-well beside them.
+set x_pd [expr {0.235 + $w_pd / 2}]
+set x_pg [expr {0.235 + $w_pg / 2}]
+set x_pu 1.965
+place_pair xpd nfet $w_pd $l_pd $x_pd 0.385
+place_pair xpg nfet $w_pg $l_pg $x_pg 1.400
+place_pair xpu pfet $w_pu $l_pu $x_pu 0.460
+
+# Shared diffusion runs to the cell edge
+paint_pair ndiff 0.235 0.00 [expr {0.235 + $w_pd}] 0.02
+paint_pair pdiff 1.755 0.00 2.175 0.02
+paint_pair ndiff 0.235 1.78 [expr {0.235 + $w_pg}] 1.80
+
+# ------------------------------------------------------------------------------
+# Wells and taps
+# ------------------------------------------------------------------------------
+paint_rect nwell 1.575 -0.18 3.045 [expr {$height + 0.18}]
+
+# Substrate tap above the pull-down, n-well tap beside the pull-up source
+paint_pair psd 0.935 1.35 1.445 1.80
+paint_pair psc 1.240 1.50 1.410 1.67
+paint_pair nsd 1.755 1.495 2.175 1.80
+paint_pair nsc 1.880 1.545 2.050 1.715
+
+# ------------------------------------------------------------------------------
+# Poly
+# ------------------------------------------------------------------------------
+# Inverter gate: pull-down to pull-up, then on to its contact under the other
+# pull-up, where the opposite storage node lands
+paint_pair poly 1.310 0.310 1.680 0.460
+paint_pair poly 2.250 0.385 2.600 0.610
+paint_pair poly 2.595 0.445 2.925 0.715
+paint_pair pc   2.675 0.495 2.845 0.665
+
+# Word line: pass-gate poly down to its contact between the two n-devices
+paint_pair poly 0.730 0.860 0.880 1.490
+paint_pair poly 0.800 0.860 1.070 1.190
+paint_pair pc   0.850 0.940 1.020 1.110
+
+# ------------------------------------------------------------------------------
+# Local interconnect
+# ------------------------------------------------------------------------------
+# Storage node: pull-down drain, pass-gate drain, pull-up drain, other gate
+paint_pair locali 0.295 0.600 0.465 1.200
+paint_pair locali 1.190 0.515 1.945 0.835
+paint_pair locali 1.775 0.665 1.945 1.305
+paint_pair locali 1.695 1.135 2.025 1.305
+
+# Word-line contact
+paint_pair locali 0.850 0.860 1.020 1.190
+
+# vss: pull-down source and substrate tap to the strap
+paint_pair locali 1.200 0.085 1.435 0.265
+paint_pair locali 1.160 1.500 1.490 1.685
+
+# vdd: pull-up source and n-well tap to the strap
+paint_pair locali 1.735 0.085 2.820 0.265
+
+# bl contact pulled clear of the top edge for mcon spacing
+paint_pair locali 0.295 1.525 0.595 1.715
+
+# ------------------------------------------------------------------------------
+# Metal1
+# ------------------------------------------------------------------------------
+paint_pair mcon   0.360 1.535 0.530 1.705
+paint_pair metal1 0.330 0.000 0.560 $height
+
+paint_pair mcon   1.265 0.095 1.435 0.265
+paint_pair mcon   1.240 1.500 1.410 1.670
+paint_pair metal1 1.210 0.000 1.470 $height
+
+paint_pair mcon   2.225 0.095 2.395 0.265
+paint_rect metal1 2.195 0.000 2.425 $height
+
+paint_pair mcon   0.850 0.940 1.020 1.110
+paint_pair metal1 0.800 0.865 1.070 1.185
+
+# ------------------------------------------------------------------------------
+# Metal2
+# ------------------------------------------------------------------------------
+paint_pair via1   1.210 0.030 1.470 0.290
+paint_pair via1   1.210 1.510 1.470 1.770
+paint_rect metal2 0.000 0.000 $width 0.290
+paint_rect metal2 0.000 [expr {$height - 0.290}] $width $height
+
+paint_pair via1   0.805 0.895 1.065 1.155
+paint_rect metal2 0.000 0.645 $width 1.155
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+proc port_label {name layer x1 y1 x2 y2 index} {
+    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make $index
+}
+port_label bl  metal1 0.330 0.800 0.560 0.900 1
+port_label blb metal1 [expr {$width - 0.560}] 0.800 [expr {$width - 0.330}] 0.900 2
+port_label wl  metal2 2.200 0.800 2.400 1.000 3
+port_label vdd metal1 2.195 0.800 2.425 0.900 4
+port_label vss metal1 1.210 0.800 1.470 0.900 5
+
+# ------------------------------------------------------------------------------
+# Check and write
+# ------------------------------------------------------------------------------
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "bitcell: Magic DRC errors $errors"
+foreach {why boxes} [drc listall why] {
+    puts "bitcell: $why ([llength $boxes])"
+    if {[info exists ::env(BITCELL_DRC_BOXES)]} {
+        foreach b $boxes {
+            set um {}
+            foreach v $b { lappend um [format %.3f [expr {$v / 200.0}]] }
+            puts "    $um"
+        }
+    }
+}
+
+save bitcell
+gds write bitcell
+quit -noprompt
