@@ -1,7 +1,7 @@
 # ==============================================================================
 # bitcell.tcl  Six-transistor bitcell drawn on logic rules
 # ==============================================================================
-# Tile pitch 4.62 um wide and 1.80 um high, so 8.32 um2 a bit. The n-well runs
+# Tile pitch 4.62 um wide and 1.81 um high, so 8.36 um2 a bit. The n-well runs
 # 0.18 um past the top and bottom edges, where it merges with the neighbour's.
 #
 # The right half is the left half turned 180 degrees about the centre, so both
@@ -12,7 +12,7 @@
 # the word line and the vss rails the full width on metal2.
 
 set width  4.62
-set height 1.80
+set height 1.81
 
 # Device sizes, as in cells/bitcell.sp
 set w_pd 1.00 ; set l_pd 0.15
@@ -69,6 +69,8 @@ proc place_pair {name type w l x y} {
     place_device ${name}b $type $w $l [expr {$width - $x}] [expr {$height - $y}] 270
 }
 
+# Start from an empty cell, never from an earlier run's bitcell.mag
+file delete -force bitcell.mag
 load bitcell
 snap internal
 
@@ -77,92 +79,94 @@ snap internal
 # ------------------------------------------------------------------------------
 # Left half: pull-down at the bottom with its source on the edge, pass gate
 # above it with bl on the top edge, pull-up in the n-well beside them.
+# Magic writes contact cuts on a 10 nm grid, so every cut is placed on it; a
+# cut 5 nm off would move and break the spacing to a mirrored neighbour.
 set x_pd [expr {0.235 + $w_pd / 2}]
 set x_pg [expr {0.235 + $w_pg / 2}]
-set x_pu 1.965
-place_pair xpd nfet $w_pd $l_pd $x_pd 0.385
-place_pair xpg nfet $w_pg $l_pg $x_pg 1.400
-place_pair xpu pfet $w_pu $l_pu $x_pu 0.460
+place_pair xpd nfet $w_pd $l_pd $x_pd 0.390
+place_pair xpg nfet $w_pg $l_pg $x_pg 1.405
+place_pair xpu pfet $w_pu $l_pu 1.965 0.465
 
 # Shared diffusion runs to the cell edge
-paint_pair ndiff 0.235 0.00 [expr {0.235 + $w_pd}] 0.02
-paint_pair pdiff 1.755 0.00 2.175 0.02
-paint_pair ndiff 0.235 1.78 [expr {0.235 + $w_pg}] 1.80
+paint_pair ndiff 0.235 0.000 [expr {0.235 + $w_pd}] 0.025
+paint_pair pdiff 1.755 0.000 2.175 0.025
+paint_pair ndiff 0.235 1.785 [expr {0.235 + $w_pg}] $height
 
 # ------------------------------------------------------------------------------
 # Wells and taps
 # ------------------------------------------------------------------------------
 paint_rect nwell 1.575 -0.18 3.045 [expr {$height + 0.18}]
 
-# Substrate tap above the pull-down, n-well tap beside the pull-up source
-paint_pair psd 0.935 1.35 1.445 1.80
-paint_pair psc 1.240 1.50 1.410 1.67
-paint_pair nsd 1.755 1.495 2.175 1.80
-paint_pair nsc 1.880 1.545 2.050 1.715
+# Substrate tap above the pull-down, n-well tap above the pull-up
+paint_pair psd 0.935 1.360 1.445 $height
+paint_pair psc 1.240 1.490 1.410 1.660
+paint_pair nsd 1.755 1.500 2.175 $height
+paint_pair nsc 1.880 1.550 2.050 1.720
 
 # ------------------------------------------------------------------------------
 # Poly
 # ------------------------------------------------------------------------------
 # Inverter gate: pull-down to pull-up, then on to its contact under the other
 # pull-up, where the opposite storage node lands
-paint_pair poly 1.310 0.310 1.680 0.460
-paint_pair poly 2.250 0.385 2.600 0.610
-paint_pair poly 2.595 0.445 2.925 0.715
-paint_pair pc   2.675 0.495 2.845 0.665
+paint_pair poly 1.310 0.315 1.680 0.465
+paint_pair poly 2.250 0.385 2.600 0.615
+paint_pair poly 2.600 0.450 2.930 0.720
+paint_pair pc   2.680 0.500 2.850 0.670
 
 # Word line: pass-gate poly down to its contact between the two n-devices
-paint_pair poly 0.730 0.860 0.880 1.490
-paint_pair poly 0.800 0.860 1.070 1.190
-paint_pair pc   0.850 0.940 1.020 1.110
+paint_pair poly 0.730 0.870 0.880 1.495
+paint_pair poly 0.800 0.870 1.070 1.200
+paint_pair pc   0.850 0.950 1.020 1.120
 
 # ------------------------------------------------------------------------------
 # Local interconnect
 # ------------------------------------------------------------------------------
 # Storage node: pull-down drain, pass-gate drain, pull-up drain, other gate
 paint_pair locali 0.295 0.600 0.465 1.200
-paint_pair locali 1.190 0.515 1.945 0.835
-paint_pair locali 1.775 0.665 1.945 1.305
-paint_pair locali 1.695 1.135 2.025 1.305
+paint_pair locali 1.190 0.520 1.945 0.840
+paint_pair locali 1.770 0.670 1.940 1.310
+paint_pair locali 1.690 1.140 2.020 1.310
 
 # Word-line contact
-paint_pair locali 0.850 0.860 1.020 1.190
+paint_pair locali 0.850 0.870 1.020 1.200
 
 # vss: pull-down source and substrate tap to the strap
-paint_pair locali 1.200 0.085 1.435 0.265
-paint_pair locali 1.160 1.500 1.490 1.685
+paint_pair locali 1.200 0.090 1.440 0.270
+paint_pair locali 1.160 1.490 1.490 1.660
 
 # vdd: pull-up source and n-well tap to the strap
-paint_pair locali 1.735 0.085 2.820 0.265
+paint_pair locali 1.735 0.090 2.820 0.270
 
-# bl contact pulled clear of the top edge for mcon spacing
-paint_pair locali 0.295 1.525 0.595 1.715
+# bl contact, stretched for its mcon
+paint_pair locali 0.295 1.540 0.595 1.720
 
 # ------------------------------------------------------------------------------
 # Metal1
 # ------------------------------------------------------------------------------
-paint_pair mcon   0.360 1.535 0.530 1.705
+# Every mcon stays 0.10 um from the top and bottom edges (mcon.2 across them)
+paint_pair mcon   0.360 1.540 0.530 1.710
 paint_pair metal1 0.330 0.000 0.560 $height
 
-paint_pair mcon   1.265 0.095 1.435 0.265
-paint_pair mcon   1.240 1.500 1.410 1.670
-paint_pair metal1 1.210 0.000 1.470 $height
+paint_pair mcon   1.270 0.100 1.440 0.270
+paint_pair mcon   1.240 1.490 1.410 1.660
+paint_pair metal1 1.210 0.000 1.480 $height
 
-paint_pair mcon   2.225 0.095 2.395 0.265
-paint_rect metal1 2.195 0.000 2.425 $height
+paint_pair mcon   2.230 0.100 2.400 0.270
+paint_rect metal1 2.190 0.000 2.430 $height
 
-paint_pair mcon   0.850 0.940 1.020 1.110
-paint_pair metal1 0.800 0.865 1.070 1.185
+paint_pair mcon   0.850 0.950 1.020 1.120
+paint_pair metal1 0.800 0.875 1.070 1.195
 
 # ------------------------------------------------------------------------------
 # Metal2
 # ------------------------------------------------------------------------------
-paint_pair via1   1.210 0.030 1.470 0.290
-paint_pair via1   1.210 1.510 1.470 1.770
-paint_rect metal2 0.000 0.000 $width 0.290
-paint_rect metal2 0.000 [expr {$height - 0.290}] $width $height
+paint_pair via1   1.215 0.035 1.475 0.295
+paint_pair via1   1.215 1.515 1.475 1.775
+paint_rect metal2 0.000 0.000 $width 0.300
+paint_rect metal2 0.000 [expr {$height - 0.300}] $width $height
 
-paint_pair via1   0.805 0.895 1.065 1.155
-paint_rect metal2 0.000 0.645 $width 1.155
+paint_pair via1   0.805 0.905 1.065 1.165
+paint_rect metal2 0.000 0.645 $width 1.165
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -175,8 +179,8 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 port_label bl  metal1 0.330 0.800 0.560 0.900 1
 port_label blb metal1 [expr {$width - 0.560}] 0.800 [expr {$width - 0.330}] 0.900 2
 port_label wl  metal2 2.200 0.800 2.400 1.000 3
-port_label vdd metal1 2.195 0.800 2.425 0.900 4
-port_label vss metal1 1.210 0.800 1.470 0.900 5
+port_label vdd metal1 2.190 0.800 2.430 0.900 4
+port_label vss metal1 1.210 0.800 1.480 0.900 5
 
 # ------------------------------------------------------------------------------
 # Check and write
@@ -198,6 +202,5 @@ foreach {why boxes} [drc listall why] {
     }
 }
 
-save bitcell
 gds write bitcell
 quit -noprompt
