@@ -12,7 +12,7 @@
 .subckt replica_cell rbl rwl vdd vss
 * Pass gate and pull-down: the bitcell's sizes, so the current tracks it
 xpg rbl rwl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.061 as=0.122 pd=0.71 ps=1.42
-xpd q   vdd vss vss sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpd q   vdd vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.247 as=0.247 pd=2.28 ps=2.28
 * Pull-up, held off: its junction loads q as in the bitcell
 xpu q   vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends replica_cell

@@ -1,7 +1,7 @@
 # ==============================================================================
 # bitcell.tcl  Six-transistor bitcell drawn on logic rules
 # ==============================================================================
-# Tile pitch 4.62 um wide and 1.81 um high, so 8.36 um2 a bit. The n-well runs
+# Tile pitch 4.32 um wide and 1.81 um high, so 7.82 um2 a bit. The n-well runs
 # 0.18 um past the top and bottom edges, where it merges with the neighbour's.
 #
 # The right half is the left half turned 180 degrees about the centre, so both
@@ -11,11 +11,11 @@
 # above. Bit lines and the vdd and vss straps run the full height on metal1,
 # the word line and the vss rails the full width on metal2.
 
-set width  4.62
+set width  4.32
 set height 1.81
 
 # Device sizes, as in cells/bitcell.sp
-set w_pd 1.00 ; set l_pd 0.15
+set w_pd 0.85 ; set l_pd 0.15
 set w_pg 0.42 ; set l_pg 0.18
 set w_pu 0.42 ; set l_pu 0.30
 
@@ -85,33 +85,33 @@ set x_pd [expr {0.235 + $w_pd / 2}]
 set x_pg [expr {0.235 + $w_pg / 2}]
 place_pair xpd nfet $w_pd $l_pd $x_pd 0.390
 place_pair xpg nfet $w_pg $l_pg $x_pg 1.405
-place_pair xpu pfet $w_pu $l_pu 1.965 0.465
+place_pair xpu pfet $w_pu $l_pu 1.815 0.465
 
 # Shared diffusion runs to the cell edge
 paint_pair ndiff 0.235 0.000 [expr {0.235 + $w_pd}] 0.025
-paint_pair pdiff 1.755 0.000 2.175 0.025
+paint_pair pdiff 1.605 0.000 2.025 0.025
 paint_pair ndiff 0.235 1.785 [expr {0.235 + $w_pg}] $height
 
 # ------------------------------------------------------------------------------
 # Wells and taps
 # ------------------------------------------------------------------------------
-paint_rect nwell 1.575 -0.18 3.045 [expr {$height + 0.18}]
+paint_rect nwell 1.425 -0.18 2.895 [expr {$height + 0.18}]
 
 # Substrate tap above the pull-down, n-well tap above the pull-up
-paint_pair psd 0.935 1.360 1.445 $height
-paint_pair psc 1.240 1.490 1.410 1.660
-paint_pair nsd 1.755 1.500 2.175 $height
-paint_pair nsc 1.880 1.550 2.050 1.720
+paint_pair psd 0.935 1.360 1.295 $height
+paint_pair psc 1.090 1.490 1.260 1.660
+paint_pair nsd 1.605 1.500 2.025 $height
+paint_pair nsc 1.730 1.550 1.900 1.720
 
 # ------------------------------------------------------------------------------
 # Poly
 # ------------------------------------------------------------------------------
 # Inverter gate: pull-down to pull-up, then on to its contact under the other
 # pull-up, where the opposite storage node lands
-paint_pair poly 1.310 0.315 1.680 0.465
-paint_pair poly 2.250 0.385 2.600 0.615
-paint_pair poly 2.600 0.450 2.930 0.720
-paint_pair pc   2.680 0.500 2.850 0.670
+paint_pair poly 1.160 0.315 1.530 0.465
+paint_pair poly 2.100 0.385 2.450 0.615
+paint_pair poly 2.450 0.450 2.780 0.720
+paint_pair pc   2.530 0.500 2.700 0.670
 
 # Word line: pass-gate poly down to its contact between the two n-devices
 paint_pair poly 0.730 0.870 0.880 1.495
@@ -123,19 +123,19 @@ paint_pair pc   0.850 0.950 1.020 1.120
 # ------------------------------------------------------------------------------
 # Storage node: pull-down drain, pass-gate drain, pull-up drain, other gate
 paint_pair locali 0.295 0.600 0.465 1.200
-paint_pair locali 1.190 0.520 1.945 0.840
-paint_pair locali 1.770 0.670 1.940 1.310
-paint_pair locali 1.690 1.140 2.020 1.310
+paint_pair locali 1.000 0.520 1.790 0.690
+paint_pair locali 1.620 0.520 1.790 1.310
+paint_pair locali 1.540 1.140 1.870 1.310
 
 # Word-line contact
 paint_pair locali 0.850 0.870 1.020 1.200
 
 # vss: pull-down source and substrate tap to the strap
-paint_pair locali 1.200 0.090 1.440 0.270
-paint_pair locali 1.160 1.490 1.490 1.660
+paint_pair locali 0.900 0.090 1.105 0.270
+paint_pair locali 1.010 1.490 1.340 1.660
 
 # vdd: pull-up source and n-well tap to the strap
-paint_pair locali 1.735 0.090 2.820 0.270
+paint_pair locali 1.585 0.090 2.670 0.270
 
 # bl contact, stretched for its mcon
 paint_pair locali 0.295 1.540 0.595 1.720
@@ -147,12 +147,15 @@ paint_pair locali 0.295 1.540 0.595 1.720
 paint_pair mcon   0.360 1.540 0.530 1.710
 paint_pair metal1 0.330 0.000 0.560 $height
 
-paint_pair mcon   1.270 0.100 1.440 0.270
-paint_pair mcon   1.240 1.490 1.410 1.660
-paint_pair metal1 1.210 0.000 1.480 $height
+# vss strap: narrow beside the word-line pad, wide at the ends for its vias
+paint_pair mcon   0.930 0.100 1.100 0.270
+paint_pair mcon   1.090 1.490 1.260 1.660
+paint_pair metal1 0.900 0.000 1.350 0.330
+paint_pair metal1 1.060 1.430 1.350 $height
+paint_pair metal1 1.210 0.000 1.350 $height
 
-paint_pair mcon   2.230 0.100 2.400 0.270
-paint_rect metal1 2.190 0.000 2.430 $height
+paint_pair mcon   2.080 0.100 2.250 0.270
+paint_rect metal1 2.040 0.000 2.280 $height
 
 paint_pair mcon   0.850 0.950 1.020 1.120
 paint_pair metal1 0.800 0.875 1.070 1.195
@@ -160,8 +163,8 @@ paint_pair metal1 0.800 0.875 1.070 1.195
 # ------------------------------------------------------------------------------
 # Metal2
 # ------------------------------------------------------------------------------
-paint_pair via1   1.215 0.035 1.475 0.295
-paint_pair via1   1.215 1.515 1.475 1.775
+paint_pair via1   1.065 0.035 1.325 0.295
+paint_pair via1   1.065 1.515 1.325 1.775
 paint_rect metal2 0.000 0.000 $width 0.300
 paint_rect metal2 0.000 [expr {$height - 0.300}] $width $height
 
@@ -178,9 +181,9 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 }
 port_label bl  metal1 0.330 0.800 0.560 0.900 1
 port_label blb metal1 [expr {$width - 0.560}] 0.800 [expr {$width - 0.330}] 0.900 2
-port_label wl  metal2 2.200 0.800 2.400 1.000 3
-port_label vdd metal1 2.190 0.800 2.430 0.900 4
-port_label vss metal1 1.210 0.800 1.480 0.900 5
+port_label wl  metal2 2.060 0.800 2.260 1.000 3
+port_label vdd metal1 2.040 0.800 2.280 0.900 4
+port_label vss metal1 1.210 0.800 1.350 0.900 5
 
 # ------------------------------------------------------------------------------
 # Check and write
