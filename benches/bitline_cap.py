@@ -1,19 +1,7 @@
 # ==============================================================================
 # bitline_cap.py  Bit-line capacitance of a 16-cell column, split by source
 # ==============================================================================
-"""Bit-line capacitance of one column of 16 extracted bitcells.
-
-Run by signoff as a command bench: the extracted bitcell comes from
-$SIGNOFF_NETLIST, the models from $SIGNOFF_HEADER. The precharge and one
-colmux_gate, both held off, sit at the foot of the column. The capacitance is
-the imaginary part of the bit line's admittance at 10 MHz, with the line at
-vdd as after precharge. Four runs split it:
-
-    full         extracted cells as they are
-    no_wire      wiring capacitors of the cells removed
-    no_access    no_wire, with the cells' junctions on bl set to zero
-    no_junction  no_access, with the periphery's junctions on bl set to zero
-"""
+"""Bit-line capacitance of one column of 16 extracted bitcells."""
 
 import os
 import re
@@ -155,6 +143,10 @@ def main():
     found = {name: found[name] for name in
              ("bitcell", "precharge", "colmux_gate", DRIVER)}
 
+    # The capacitance is the imaginary part of the bit line's admittance, with
+    # the line at vdd as after precharge. Each run takes one part away: the
+    # cells' wiring capacitors, then the cells' junctions on bl, then those of
+    # the precharge and column gate.
     periphery = ("precharge", "colmux_gate")
     variants = {
         "full":        write_subcircuits(found),

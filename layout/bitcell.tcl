@@ -1,8 +1,10 @@
 # ==============================================================================
 # bitcell.tcl  Six-transistor bitcell drawn on logic rules
 # ==============================================================================
-# Tile pitch 4.32 um wide and 1.81 um high, so 7.82 um2 a bit. The n-well runs
-# 0.18 um past the top and bottom edges, where it merges with the neighbour's.
+# Tile pitch 4.32 um wide and 1.81 um high, so 7.82 um2 a bit against a target
+# of 8 um2, reached with the pull-down narrowed to 0.85 um. The n-well runs
+# 0.18 um past the top and bottom edges, where it merges with the neighbour's,
+# so the bounding box is 4.32 x 2.17 um (9.37 um2).
 #
 # The right half is the left half turned 180 degrees about the centre, so both
 # inverters and both pass gates have the same orientation and surroundings.
@@ -196,6 +198,7 @@ set errors [drc list count total]
 puts "bitcell: Magic DRC errors $errors"
 foreach {why boxes} [drc listall why] {
     puts "bitcell: $why ([llength $boxes])"
+    # Places of each error, on request
     if {[info exists ::env(BITCELL_DRC_BOXES)]} {
         foreach b $boxes {
             set um {}
