@@ -17,7 +17,9 @@ drops the schematic's copy of a drawn cell, so bitcell_half no longer exists.
 
 ## Fix
 
-The layout key is kept out of signoff/watbank.toml, so rsnm and every macro bench
-still run on the schematic bitcell. The drawn cell is judged in its own
-configuration, signoff/bitcell.toml. The key can return once the read-margin row
-has a bench that works on the whole cell.
+The half cell moved into a file of its own, cells/bitcell_half.sp, listed as a
+cell of its own in signoff/watbank.toml, and the bitcell's schematic instantiates
+it twice. The extracted bitcell then serves every macro bench, while the snm
+bench still opens the loop on the half cell's schematic. Its devices are the
+drawn ones, and a DC margin sees no wiring capacitance, so the read margin is
+the same on either view.
