@@ -44,7 +44,7 @@ xinv2 sel_b wl  vdd vss rowdec_inv wn=1.0 wp=2.5 lnmos=0.15 lpmos=0.18
 * ------------------------------------------------------------------------------
 * Row decoder
 * ------------------------------------------------------------------------------
-.subckt row_decoder a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
+.subckt row_decoder a0 a1 a2 a3 wlen stop_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
 + wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss
 
 * Address complements

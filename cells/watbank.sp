@@ -9,14 +9,14 @@
 * ------------------------------------------------------------------------------
 * Controller
 * ------------------------------------------------------------------------------
-xctrl clk ra0 ra1 ra2 ra3 ca0 ca1 we din0 din1 din2 din3 done rwl
+xctrl clk ra0 ra1 ra2 ra3 ca0 ca1 we din0 din1 din2 din3 stop rwl
 + a0 a1 a2 a3 wlen sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3
-+ din_q0 din_q1 din_q2 din_q3 wen sae pre_b vdd vss watbank_ctrl
++ din_q0 din_q1 din_q2 din_q3 wen we_q pre_b vdd vss watbank_ctrl
 
 * ------------------------------------------------------------------------------
 * Row decoder and array
 * ------------------------------------------------------------------------------
-xdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
+xdec a0 a1 a2 a3 wlen stop_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
 + wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss row_decoder
 
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
@@ -38,7 +38,7 @@ xs3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 sel0 sel1 sel2 sel3
 * ------------------------------------------------------------------------------
 * Replica column
 * ------------------------------------------------------------------------------
-xrep rwl pre_b done vdd vss replica
+xrep rwl pre_b we_q sae stop stop_b vdd vss replica
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -62,13 +62,15 @@ cdin1   din_q1 vss 10f
 cdin2   din_q2 vss 10f
 cdin3   din_q3 vss 10f
 
-* Decoder inputs, the replica word line and DONE
+* Decoder inputs, the replica word line and the access end
 ca0     a0     vss 5f
 ca1     a1     vss 5f
 ca2     a2     vss 5f
 ca3     a3     vss 5f
 cwlen   wlen   vss 5f
 crwl    rwl    vss 25f
-cdone   done   vss 5f
+cstop   stop   vss 5f
+cstopb  stop_b vss 20f
+cweq    we_q   vss 20f
 
 .ends watbank

@@ -8,7 +8,7 @@ module watbank_ctrl (
     input  logic [1:0] ca,
     input  logic       we,
     input  logic [3:0] din,
-    input  logic       done,
+    input  logic       stop,
     input  logic       rwl,
     output logic [3:0] a,
     output logic       wlen,
@@ -16,11 +16,11 @@ module watbank_ctrl (
     output logic [3:0] sel_b,
     output logic [3:0] din_q,
     output logic       wen,
-    output logic       sae,
+    output logic       we_q,
     output logic       pre_b
 );
 
-  localparam int DelayStages = 2;
+  localparam int DelayStages = 1;
 
   logic       clk_buf;
   logic       clk_d;
@@ -33,7 +33,6 @@ module watbank_ctrl (
   logic       clear;
   logic       wlen_int;
   logic       wen_int;
-  logic       sae_int;
   logic       pre_b_int;
 
   // ---------------------------------------------------------------------------
@@ -62,8 +61,8 @@ module watbank_ctrl (
     write_q    <= we;
   end
 
-  // Start flop, set by every edge and cleared by done in reads only
-  assign clear = done & ~write_q;
+  // Start flop, set by every edge and cleared by the replica's access end
+  assign clear = stop;
 
   always_ff @(posedge clk_buf or posedge clear) begin
     if (clear) start_q <= 1'b0;
@@ -85,9 +84,6 @@ module watbank_ctrl (
   // unselected column is never driven while sel and sel_b switch.
   assign wen_int   = write_q & wlen_int & rwl;
 
-  // Sense enable in reads only
-  assign sae_int   = done & ~write_q;
-
   // Precharge while clk and rwl are both low
   assign pre_b_int = clk_buf | rwl;
 
@@ -103,7 +99,7 @@ module watbank_ctrl (
 
   sky130_fd_sc_hd__buf_2 wlen_buffer  (.A(wlen_int),  .X(wlen));
   sky130_fd_sc_hd__buf_4 wen_buffer   (.A(wen_int),   .X(wen));
-  sky130_fd_sc_hd__buf_4 sae_buffer   (.A(sae_int),   .X(sae));
+  sky130_fd_sc_hd__buf_2 we_q_buffer  (.A(write_q),   .X(we_q));
   sky130_fd_sc_hd__buf_8 pre_b_buffer (.A(pre_b_int), .X(pre_b));
 
 endmodule

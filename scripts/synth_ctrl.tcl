@@ -15,9 +15,9 @@ set netlist  $out_dir/$top.sp
 set json     $out_dir/$top.json
 
 # Required port order of the subcircuit
-set expected_ports {clk ra0 ra1 ra2 ra3 ca0 ca1 we din0 din1 din2 din3 done rwl
+set expected_ports {clk ra0 ra1 ra2 ra3 ca0 ca1 we din0 din1 din2 din3 stop rwl
                     a0 a1 a2 a3 wlen sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3
-                    din_q0 din_q1 din_q2 din_q3 wen sae pre_b vdd vss}
+                    din_q0 din_q1 din_q2 din_q3 wen we_q pre_b vdd vss}
 
 file mkdir $out_dir
 
@@ -42,7 +42,7 @@ delete t:\$scopeinfo
 check -assert
 select -assert-none t:\$*
 select -assert-none t:sky130_fd_sc_hd__dlx* t:sky130_fd_sc_hd__dlr* t:sky130_fd_sc_hd__sdl*
-select -assert-min 2 t:sky130_fd_sc_hd__dlygate4sd3_1
+select -assert-min 1 t:sky130_fd_sc_hd__dlygate4sd3_1
 tee -o $out_dir/stat.txt stat -liberty $liberty
 
 write_json $json
