@@ -66,10 +66,12 @@ xpb3 a2   a3   pb_b3 vdd vss rowdec_nand2
 * Matched enable path
 * wlen takes one inverter more than an address bit before a NAND2 of its own,
 * so the enable reaches the NOR3 gates after any predecode line has settled.
-* Its NAND2 is three times wider because it drives all 17 rows.
+* Its NAND2 is three times wider because it drives all 17 rows. stop_b from
+* the replica withdraws the enable, so an access ends without a pass through
+* the controller.
 xie1 wlen wlen_b1 vdd vss rowdec_inv
 xie2 wlen_b1 wlen_d vdd vss rowdec_inv
-xpe  wlen_d vdd en_b vdd vss rowdec_nand2 wn=2.52 wp=2.52
+xpe  wlen_d stop_b en_b vdd vss rowdec_nand2 wn=2.52 wp=2.52
 
 * Rows: wl<4j+i> from pa_b<i> and pb_b<j>
 xr0  pa_b0 pb_b0 en_b wl0  vdd vss rowdec_row
