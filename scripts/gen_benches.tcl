@@ -441,6 +441,7 @@ proc changed_outputs {before after} {
     if {$word != $word_before} {
         lappend nodes sel$word_before sel$word sel_b$word_before sel_b$word
     }
+    if {[lindex $after 0] ne [lindex $before 0]} { lappend nodes we_q }
     return $nodes
 }
 
