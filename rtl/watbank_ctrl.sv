@@ -99,7 +99,7 @@ module watbank_ctrl (
 
   sky130_fd_sc_hd__buf_2 wlen_buffer  (.A(wlen_int),  .X(wlen));
   sky130_fd_sc_hd__buf_4 wen_buffer   (.A(wen_int),   .X(wen));
-  sky130_fd_sc_hd__buf_2 we_q_buffer  (.A(write_q),   .X(we_q));
+  sky130_fd_sc_hd__buf_4 we_q_buffer  (.A(write_q),   .X(we_q));
   sky130_fd_sc_hd__buf_8 pre_b_buffer (.A(pre_b_int), .X(pre_b));
 
 endmodule
