@@ -68,7 +68,9 @@ ca1     a1     vss 5f
 ca2     a2     vss 5f
 ca3     a3     vss 5f
 cwlen   wlen   vss 5f
-crwl    rwl    vss 25f
+* The replica word line runs beside a word line, so it carries the metal of 16
+* drawn cells (28.5 fF) and 26 gates that its 6 replica cells do not give.
+crwl    rwl    vss 45f
 cstop   stop   vss 5f
 cstopb  stop_b vss 20f
 cweq    we_q   vss 20f
