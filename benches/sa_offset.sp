@@ -1,4 +1,4 @@
-sa_offset: sense amplifier offset and speed on loaded data lines
+sa_offset: sense amplifier offset and speed on the slice's data lines
 * ==============================================================================
 * sa_offset.sp  Sense amplifier offset search and sense time
 * ==============================================================================
@@ -8,10 +8,11 @@ sa_offset: sense amplifier offset and speed on loaded data lines
 * ------------------------------------------------------------------------------
 * The split before the first sense enable is pre, the one before the second
 * is test. The higher line always sits at vdd, as it does in a read.
-.param pre   = 0
-.param test  = 0
-.param rdl   = 10k
-.param cwire = 20f
+.param pre     = 0
+.param test    = 0
+.param rsource = 10k
+.param cbl     = 20f
+.param cwire   = 20f
 
 .func dlhigh(s) {vdd - 1m*(abs(s) - s)/2}
 .func dllow(s)  {vdd - 1m*(abs(s) + s)/2}
@@ -24,18 +25,33 @@ vss    vss    0  0
 vbench vbench 0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Data lines
+* Selected column
 * ------------------------------------------------------------------------------
-* The resistors stand in for the column path, so kickback moves the lines.
-vdl    srcl   0  pwl(0 {dlhigh(pre)}  1.7n {dlhigh(pre)}  1.8n {dlhigh(test)})
-vdlb   srcr   0  pwl(0 {dllow(pre)}   1.7n {dllow(pre)}   1.8n {dllow(test)})
-rdl    srcl   dl   {rdl}
-rdlb   srcr   dlb  {rdl}
+* The split is set on bit lines of column 0 through a high source resistance,
+* so kickback moves the bit lines and the data lines as it does in a read.
+vbl    srcl   0  pwl(0 {dlhigh(pre)}  1.7n {dlhigh(pre)}  1.8n {dlhigh(test)})
+vblb   srcr   0  pwl(0 {dllow(pre)}   1.7n {dllow(pre)}   1.8n {dllow(test)})
+rbl    srcl   bl0   {rsource}
+rblb   srcr   blb0  {rsource}
+cbl0   bl0    vss   {cbl}
+cblb0  blb0   vss   {cbl}
+
+* Column precharge held off
+xpc    bl0 blb0 vbench vdd precharge
+
+* ------------------------------------------------------------------------------
+* Mux, data lines and their precharge, in the read state
+* ------------------------------------------------------------------------------
+* Column 0 selected, the other three held off with their bit lines at vdd,
+* write drive off
+xmux   bl0 vdd vdd vdd blb0 vdd vdd vdd vbench vss vss vss
++      vss vbench vbench vbench dl dlb vss vss vdd vss column_mux
+
+xpd0   dl dlb vbench vdd precharge
+xpd1   dl dlb vbench vdd precharge
+
 cdl    dl     vss  {cwire}
 cdlb   dlb    vss  {cwire}
-
-* precharge held off
-xpre   dl dlb vbench vdd precharge
 
 * ------------------------------------------------------------------------------
 * Sense enable, two reads
@@ -52,7 +68,18 @@ cdout  dout   vss  10f
 
 .control
 set num_threads=1
-save v(dl) v(dlb) v(sae) v(dout) v(xsa.q) v(vdd)
+save v(dl) v(dlb) v(sae) v(dout) v(xsa.q) v(xsa.outl) v(xsa.outr) v(vdd)
+
+* ------------------------------------------------------------------------------
+* Resolution check
+* ------------------------------------------------------------------------------
+* A read is judged at 6.4 ns, 1.3 ns after the second sense enable. The latch
+* has resolved when its outputs are half vdd apart and DOUT is within a tenth
+* of vdd of a rail. The +-60 mV reads and two reads 1 mV either side of the
+* flip point found by the search must resolve, and the last two must give
+* opposite data. Otherwise the deck ends on an undefined vector, so the run
+* fails instead of reading regeneration time as offset.
+set worst = 1
 
 * ------------------------------------------------------------------------------
 * Sense time, both polarities
@@ -66,8 +93,16 @@ reset
 tran 5p 6.5n
 let halfvdd = v(vdd)[0]/2
 set half = "$&halfvdd"
+let vsupply = v(vdd)[0]
+set supply = "$&vsupply"
 meas tran trise  trig v(sae) val=$half rise=2 targ v(dout)  val=$half rise=1 td=4.9n
 meas tran tqrise trig v(sae) val=$half rise=2 targ v(xsa.q) val=$half rise=1 td=4.9n
+meas tran sl find v(xsa.outl) at=6.4n
+meas tran sr find v(xsa.outr) at=6.4n
+meas tran so find v(dout) at=6.4n
+let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
+let worst = min($worst, margin)
+set worst = "$&worst"
 set trise = "$&trise"
 set tqrise = "$&tqrise"
 
@@ -77,6 +112,12 @@ reset
 tran 5p 6.5n
 meas tran tfall  trig v(sae) val=$half rise=2 targ v(dout)  val=$half fall=1 td=4.9n
 meas tran tqfall trig v(sae) val=$half rise=2 targ v(xsa.q) val=$half fall=1 td=4.9n
+meas tran sl find v(xsa.outl) at=6.4n
+meas tran sr find v(xsa.outr) at=6.4n
+meas tran so find v(dout) at=6.4n
+let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
+let worst = min($worst, margin)
+set worst = "$&worst"
 
 let t_sa_ns = 1e9*max($trise, tfall)
 let t_latch_ns = 1e9*max($tqrise, tqfall)
@@ -87,19 +128,20 @@ echo "t_latch_ns = $&t_latch_ns"
 * Offset search
 * ------------------------------------------------------------------------------
 * Both reads get the same split and the second one is judged, so it sees the
-* history of a real read. The +-60 mV reads above bound the flip point.
+* history of a real read. The +-60 mV reads above bound the flip point, and
+* nine steps leave it within 0.24 mV.
 set low = -60
 set high = 60
 set iterations = 0
-repeat 11
+repeat 9
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alterparam pre = $middle
   alterparam test = $middle
   reset
   tran 5p 6.5n
-  meas tran dend find v(dout) at=6.4n
-  if dend > $half
+  meas tran so find v(dout) at=6.4n
+  if so > $half
     set high = "$middle"
   else
     set low = "$middle"
@@ -107,10 +149,42 @@ repeat 11
   let count = $iterations + 1
   set iterations = "$&count"
 end
-
 let offset_mv = ($low + $high)/2
-echo "offset_mv = $&offset_mv"
+set offset = "$&offset_mv"
+
+* ------------------------------------------------------------------------------
+* Reads either side of the flip point
+* ------------------------------------------------------------------------------
+set sides = 0
+foreach step 1 -1
+  let split = $offset + $step
+  set split = "$&split"
+  alterparam pre = $split
+  alterparam test = $split
+  reset
+  tran 5p 6.5n
+  meas tran sl find v(xsa.outl) at=6.4n
+  meas tran sr find v(xsa.outr) at=6.4n
+  meas tran so find v(dout) at=6.4n
+  let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
+  let worst = min($worst, margin)
+  set worst = "$&worst"
+  if $step > 0
+    let sides = $sides + (so gt $half)
+  else
+    let sides = $sides + (so lt $half)
+  end
+  set sides = "$&sides"
+end
+
+echo "resolve_margin = $worst"
 echo "iterations = $iterations"
+let offset_mv = $offset
+if $worst < 0 or $sides < 2
+  echo "unresolved read at the sample time, search ended at $offset mV"
+  let offset_mv = unresolved_at_sample_time
+end
+echo "offset_mv = $&offset_mv"
 .endc
 
 .end
