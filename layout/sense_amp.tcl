@@ -1,0 +1,592 @@
+# ==============================================================================
+# sense_amp.tcl  Sense amplifier layout, common-centroid input pair
+# ==============================================================================
+# Placement. The input pair is a cross-quad of eight two-finger units, rows
+# A B B A over B A A B, so both devices share one centroid on the axis x = 7
+# and a gradient in x or y shifts them alike. The latch pairs are A B B A
+# rows on the same axis. Dummies close every matched row, so each unit sees
+# the same neighbours. dl and dlb, xl and xr, outl and outr run on mirrored
+# metal2 columns with equal track lengths.
+#
+# Rows from the bottom: vss rail and tap, tail, input rows, latch NMOS, tap,
+# latch PMOS with the reset devices (n-well), tap, then the SR latch and the
+# DOUT driver as NMOS and PMOS columns around a gate channel, and the vdd rail.
+# Coordinates are in um.
+
+# Generated device cells are written to a folder of their own, so that no
+# cell left by an earlier run is read back in its place.
+set outdir [pwd]
+file delete -force sense_amp.cells
+file mkdir sense_amp.cells
+cd sense_amp.cells
+
+# The kit's SRAM macros hold a cell of the same name on Magic's search path,
+# so the path is cleared before the cell is created.
+path search .
+drc off
+load sense_amp -force
+snap internal
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc R {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]; set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]; set yb [grid [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# li to metal1 contact, metal1 to metal2 via
+proc mcon {x y} {
+    R locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    R metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    R mcon   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc via {x y} {
+    R metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    R metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    R via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Tracks: metal1 across, metal2 up, li stubs
+proc hm1 {y x1 x2} { R metal1 [expr {$x1 - 0.2}] [expr {$y - 0.115}] [expr {$x2 + 0.2}] [expr {$y + 0.115}] }
+proc vm1 {x y1 y2} { R metal1 [expr {$x - 0.115}] [expr {$y1 - 0.115}] [expr {$x + 0.115}] [expr {$y2 + 0.115}] }
+proc vm2 {x y1 y2} { R metal2 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x + 0.16}] [expr {$y2 + 0.16}] }
+proc hm2 {y x1 x2} { R metal2 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x2 + 0.16}] [expr {$y + 0.16}] }
+proc seg {y x1 x2} { R metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}] }
+proc vli {x y1 y2} { R locali [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}] }
+proc hli {y x1 x2} { R locali [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}] }
+
+# ------------------------------------------------------------------------------
+# Devices from the kit's generator
+# ------------------------------------------------------------------------------
+# The generated cell is written out and read back, so the script knows where
+# its diffusion strips and gate contacts fell.
+proc readmag {def} {
+    writeall force $def
+    set f [open $def.mag r]
+    set section ""
+    set out [dict create]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend out $section [list $a $b $c $d]
+        }
+    }
+    close $f
+    return $out
+}
+
+proc gen {name type w l nf x y side} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    set top [expr {$side eq "top"}]
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf $nf \
+        guard 0 topc $top botc [expr {1 - $top}] viasrc 0 viadrn 0 viagate 0
+}
+
+# Place a device with its diffusion's lower left corner at (dx, dy). The
+# device is first drawn in a scratch cell to learn where its diffusion sits
+# in its own frame; the same parameters then reuse that cell here.
+proc dev {name type w l nf dx dy {side top}} {
+    load scratch_$name -silent
+    gen $name $type $w $l $nf 0 0 $side
+    set def [instance list celldef $name]
+    select cell $name
+    set bb [box values]
+    set g [readmag $def]
+    load sense_amp -silent
+    set lx 1e9; set ly 1e9
+    dict for {k rs} $g {
+        if {$k in {checkpaint properties}} continue
+        foreach r $rs {
+            set lx [expr {min($lx, [lindex $r 0])}]
+            set ly [expr {min($ly, [lindex $r 1])}]
+        }
+    }
+    set mos [expr {$type eq "nfet" ? "nmos" : "pmos"}]
+    set dc  [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]
+    set rs [lsort -real -index 0 [dict get $g $mos]]
+    set cs [lsort -real -index 0 [dict get $g $dc]]
+    # local frame to top: shift so that the diffusion corner lands on (dx, dy)
+    set dlx [expr {([lindex $cs 0 0] + [lindex $cs 0 2]) / 400.0 - 0.145}]
+    set dly [expr {[lindex $rs 0 1] / 200.0}]
+    set ox [expr {$dx - $dlx}]
+    set oy [expr {$dy - $dly}]
+    gen $name $type $w $l $nf [expr {$lx / 200.0 + $ox}] [expr {$ly / 200.0 + $oy}] $side
+    set gx {}
+    foreach r $rs {
+        lappend gx [expr {([lindex $r 0] + [lindex $r 2]) / 400.0 + $ox}]
+        set y1 [expr {[lindex $r 1] / 200.0 + $oy}]
+        set y2 [expr {[lindex $r 3] / 200.0 + $oy}]
+    }
+    set strips {}
+    foreach r $cs { lappend strips [expr {([lindex $r 0] + [lindex $r 2]) / 400.0 + $ox}] }
+    set pc {}
+    foreach r [dict get $g polycont] {
+        lappend pc [list [expr {[lindex $r 0] / 200.0 + $ox}] [expr {[lindex $r 1] / 200.0 + $oy}] \
+                         [expr {[lindex $r 2] / 200.0 + $ox}] [expr {[lindex $r 3] / 200.0 + $oy}]]
+    }
+    return [dict create strips $strips gx $gx y1 $y1 y2 $y2 pc $pc]
+}
+
+proc strip {d i} { return [lindex [dict get $d strips] $i] }
+
+# Contact on strip i at height y
+proc sd {d i y} { mcon [strip $d $i] $y }
+
+# Join every gate contact of a device with li and return the bar (x1 x2 y1 y2)
+proc gatebar {d} {
+    set xa 1e9; set xb -1e9; set ya 0; set yb 0
+    foreach p [dict get $d pc] {
+        set xa [expr {min($xa, [lindex $p 0])}]; set xb [expr {max($xb, [lindex $p 2])}]
+        set ya [lindex $p 1]; set yb [lindex $p 3]
+    }
+    R locali $xa $ya $xb $yb
+    return [list $xa $xb $ya $yb]
+}
+
+# Gate to a metal1 track above the device, by an li stub at the bar's centre
+proc gateup {d y} {
+    set b [gatebar $d]
+    set xc [expr {([lindex $b 0] + [lindex $b 1]) / 2.0}]
+    vli $xc [expr {[lindex $b 2] + 0.085}] $y
+    mcon $xc $y
+    return $xc
+}
+
+# Dummy: every terminal joined in li
+proc dummy {d} {
+    set b [gatebar $d]
+    R locali [expr {[strip $d 0] - 0.085}] [expr {[dict get $d y1] + 0.06}] \
+             [expr {[lindex [dict get $d strips] end] + 0.085}] [lindex $b 3]
+}
+
+# Substrate and well taps: diffusion strip, contact strip, li
+proc ptap {x1 y1 x2 y2} {
+    R psubstratepdiff $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        R psubstratepcontact [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        R psubstratepcontact [expr {$xc - 0.085}] [expr {$y1 + 0.12}] [expr {$xc + 0.085}] [expr {$y2 - 0.12}]
+    }
+    R locali $x1 $y1 $x2 $y2
+}
+proc ntap {x1 y1 x2 y2} {
+    R nsubstratendiff $x1 $y1 $x2 $y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    R nsubstratencontact [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
+    R locali $x1 $y1 $x2 $y2
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+set W     14.0
+set X0    7.0
+
+# metal2 columns, mirrored about X0
+set x_vss   0.4
+set x_vdd  13.6
+set x_dl    1.5
+set x_dlb  12.5
+set x_outl  4.0
+set x_outr 10.0
+set x_xl    5.0
+set x_xr    9.0
+set x_taill 6.0
+set x_tailr 8.0
+set x_sae   7.0
+
+# ------------------------------------------------------------------------------
+# vss rail and bottom tap
+# ------------------------------------------------------------------------------
+R metal1 0 0.1 $W 0.6
+ptap 0.3 0.15 13.7 0.55
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 0.35 }
+via $x_vss 0.35
+
+# ------------------------------------------------------------------------------
+# Tail, six 2 um units
+# ------------------------------------------------------------------------------
+set y_tvss  1.55
+set y_ttail 2.85
+set y_tsae  3.95
+set tail {}
+for {set i 0} {$i < 6} {incr i} {
+    set d [dev xtail$i nfet 2.0 0.15 1 [expr {3.56 + $i * 1.23}] 1.2]
+    lappend tail $d
+    if {$i < 3} { sd $d 0 $y_tvss; sd $d 1 $y_ttail } else { sd $d 0 $y_ttail; sd $d 1 $y_tvss }
+    gateup $d $y_tsae
+}
+hm1 $y_tvss  $x_vss 10.5
+hm1 $y_ttail 3.6 10.4
+hm1 $y_tsae  3.7 10.3
+via $x_vss $y_tvss
+via $x_taill $y_ttail
+via $x_tailr $y_ttail
+via $x_sae $y_tsae
+
+# ------------------------------------------------------------------------------
+# Input pair, cross-quad
+# ------------------------------------------------------------------------------
+# Unit columns (diffusion left edges): dummy, four two-finger units, dummy
+set in_x  {1.43 2.81 4.98 7.15 9.32 11.49}
+set rows  {{4.6 {A B B A}} {8.4 {B A A B}}}
+foreach row $rows {
+    lassign $row dy order
+    set y_tail [expr {$dy + 0.35}]
+    set y_xl   [expr {$dy + 1.0}]
+    set y_xr   [expr {$dy + 1.65}]
+    set y_gl   [expr {$dy + 2.75}]
+    set y_gr   [expr {$dy + 3.25}]
+    set n [expr {int($dy * 10)}]
+
+    set d [dev xind0_$n nfet 2.0 0.5 1 [lindex $in_x 0] $dy]
+    dummy $d
+    set d [dev xind1_$n nfet 2.0 0.5 1 [lindex $in_x 5] $dy]
+    dummy $d
+
+    for {set i 0} {$i < 4} {incr i} {
+        set side [lindex $order $i]
+        set d [dev xin${side}${i}_$n nfet 2.0 0.5 2 [lindex $in_x [expr {$i + 1}]] $dy]
+        sd $d 0 $y_tail
+        sd $d 2 $y_tail
+        if {$side eq "A"} {
+            sd $d 1 $y_xl
+            gateup $d $y_gl
+        } else {
+            sd $d 1 $y_xr
+            gateup $d $y_gr
+        }
+    }
+    hm1 $y_tail 2.8 11.1
+    hm1 $y_xl   2.8 11.1
+    hm1 $y_xr   2.8 11.1
+    hm1 $y_gl   $x_dl 10.4
+    hm1 $y_gr   3.6 $x_dlb
+    via $x_taill $y_tail
+    via $x_tailr $y_tail
+    via $x_xl $y_xl
+    via $x_xr $y_xr
+    via $x_dl $y_gl
+    via $x_dlb $y_gr
+
+    # Taps beside the dummies tie them and the substrate to vss
+    ptap 0.62 $dy 1.12 [expr {$dy + 2.0}]
+    hli [expr {$dy + 1.0}] 0.87 [expr {[lindex $in_x 0] + 0.2}]
+    ptap 12.88 $dy 13.38 [expr {$dy + 2.0}]
+    hli [expr {$dy + 1.0}] 13.13 [expr {[lindex $in_x 5] + 0.9}]
+}
+vm2 $x_taill 2.85 8.75
+vm2 $x_tailr 2.85 8.75
+vm2 $x_dl  0 11.15
+vm2 $x_dlb 0 11.65
+
+# ------------------------------------------------------------------------------
+# Latch NMOS, A B B A
+# ------------------------------------------------------------------------------
+set lat_x {3.66 4.84 6.02 7.20 8.38 9.56}
+set dy 12.4
+set y_nxl   12.8
+set y_nxr   13.45
+set y_noutl 14.95
+set y_noutr 15.6
+set y_ngr   16.9
+set y_ngl   17.4
+set d [dev xnd0 nfet 3.75 0.2 1 [lindex $lat_x 0] $dy]
+dummy $d
+set d [dev xnd1 nfet 3.75 0.2 1 [lindex $lat_x 5] $dy]
+dummy $d
+set d [dev xnA0 nfet 3.75 0.2 1 [lindex $lat_x 1] $dy]
+sd $d 0 $y_nxl; sd $d 1 $y_noutl; gateup $d $y_ngr
+set d [dev xnB0 nfet 3.75 0.2 1 [lindex $lat_x 2] $dy]
+sd $d 0 $y_nxr; sd $d 1 $y_noutr; gateup $d $y_ngl
+set d [dev xnB1 nfet 3.75 0.2 1 [lindex $lat_x 3] $dy]
+sd $d 0 $y_noutr; sd $d 1 $y_nxr; gateup $d $y_ngl
+set d [dev xnA1 nfet 3.75 0.2 1 [lindex $lat_x 4] $dy]
+sd $d 0 $y_noutl; sd $d 1 $y_nxl; gateup $d $y_ngr
+foreach y [list $y_nxl $y_nxr $y_noutl $y_noutr $y_ngr $y_ngl] { hm1 $y 3.84 10.16 }
+via $x_xl $y_nxl
+via $x_xr $y_nxr
+via $x_outl $y_noutl
+via $x_outr $y_noutr
+via $x_outr $y_ngr
+via $x_outl $y_ngl
+ptap 2.9 $dy 3.39 [expr {$dy + 3.75}]
+hli [expr {$dy + 2.0}] 3.1 3.8
+ptap 10.61 $dy 11.1 [expr {$dy + 3.75}]
+hli [expr {$dy + 2.0}] 10.2 10.9
+
+# Tap row between the latch NMOS and the n-well
+ptap 0.3 17.85 13.7 18.25
+R metal1 0.2 17.935 13.8 18.165
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 18.05 }
+via $x_vss 18.05
+
+# ------------------------------------------------------------------------------
+# Latch PMOS, A B B A, and the reset devices
+# ------------------------------------------------------------------------------
+R nwell 0 18.6 $W 25.7
+set dy 19.0
+set y_pvdd   19.4
+set y_pxl    19.85
+set y_pvdda  20.9
+set y_poutl  21.35
+set y_poutr  21.8
+set y_pvddb  22.25
+set y_pgr    23.55
+set y_pgl    24.05
+set y_psae   24.55
+set d [dev xpd0 pfet 3.75 0.2 1 [lindex $lat_x 0] $dy]
+dummy $d; sd $d 0 $y_pvdd
+set d [dev xpd1 pfet 3.75 0.2 1 [lindex $lat_x 5] $dy]
+dummy $d; sd $d 1 $y_pvdd
+set d [dev xpA0 pfet 3.75 0.2 1 [lindex $lat_x 1] $dy]
+sd $d 0 $y_pvdd; sd $d 1 $y_poutl; gateup $d $y_pgr
+set d [dev xpB0 pfet 3.75 0.2 1 [lindex $lat_x 2] $dy]
+sd $d 0 $y_pvdd; sd $d 1 $y_poutr; gateup $d $y_pgl
+set d [dev xpB1 pfet 3.75 0.2 1 [lindex $lat_x 3] $dy]
+sd $d 0 $y_poutr; sd $d 1 $y_pvdd; gateup $d $y_pgl
+set d [dev xpA1 pfet 3.75 0.2 1 [lindex $lat_x 4] $dy]
+sd $d 0 $y_poutl; sd $d 1 $y_pvdd; gateup $d $y_pgr
+
+# Resets: each sits across the two tracks it joins. The internal-node resets
+# take their gate through a poly bridge from the output reset above them.
+set rxl [dev xrxl pfet 0.84 0.15 1 2.25 [expr {$dy + 0.2}]]
+sd $rxl 0 $y_pvdd; sd $rxl 1 $y_pxl
+set rol [dev xrol pfet 0.84 0.15 1 2.25 [expr {$dy + 1.7}]]
+sd $rol 0 $y_pvdda; sd $rol 1 $y_poutl
+set rxr [dev xrxr pfet 0.84 0.15 1 11.02 [expr {$dy + 0.2}]]
+sd $rxr 0 $y_pxl; sd $rxr 1 $y_pvdd
+set ror [dev xror pfet 0.84 0.15 1 11.02 [expr {$dy + 2.6}]]
+sd $ror 0 $y_poutr; sd $ror 1 $y_pvddb
+set req [dev xreq pfet 0.84 0.15 1 12.17 [expr {$dy + 2.15}]]
+sd $req 0 $y_poutl; sd $req 1 $y_poutr
+foreach {lo hi} [list $rxl $rol $rxr $ror] {
+    set g [lindex [dict get $lo gx] 0]
+    set p [lindex [dict get $lo pc] 0]
+    R poly [expr {$g - 0.075}] [lindex $p 1] [expr {$g + 0.075}] [expr {[dict get $hi y1] - 0.1}]
+}
+foreach d [list $rol $ror $req] { gateup $d $y_psae }
+
+hm1 $y_pvdd  2.2 $x_vdd
+hm1 $y_pxl   2.7 [expr {$x_xl + 0.1}]
+hm1 $y_pxl   [expr {$x_xr - 0.1}] 11.3
+hm1 $y_pvdda 2.2 $x_vdd
+hm1 $y_poutl 2.7 12.9
+hm1 $y_poutr 2.7 12.9
+hm1 $y_pvddb 10.9 $x_vdd
+hm1 $y_pgr   3.84 10.16
+hm1 $y_pgl   3.84 10.16
+hm1 $y_psae  2.4 12.7
+foreach y [list $y_pvdd $y_pvdda $y_pvddb] { via $x_vdd $y }
+via $x_xl $y_pxl
+via $x_xr $y_pxl
+via $x_outl $y_poutl
+via $x_outr $y_poutr
+via $x_outr $y_pgr
+via $x_outl $y_pgl
+via $x_sae $y_psae
+vm2 $x_xl 5.6 $y_pxl
+vm2 $x_xr 6.25 $y_pxl
+vm2 $x_sae 0 $y_psae
+
+# n-well tap
+ntap 0.3 25.0 13.7 25.4
+R metal1 0.2 25.085 13.8 25.315
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 25.2 }
+via $x_vdd 25.2
+
+# ------------------------------------------------------------------------------
+# SR latch and DOUT driver
+# ------------------------------------------------------------------------------
+# Each column is an NMOS under a PMOS with one gate, contacted in the channel
+# between them. Columns: output buffers at the ends, the two NOR gates in
+# the middle, the DOUT driver on the right.
+ptap 0.3 26.1 13.7 26.5
+R metal1 0.2 26.185 13.8 26.415
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 26.3 }
+via $x_vss 26.3
+
+set yn   28.1
+set yp   30.7
+set y_nv [expr {$yn - 0.65}]
+set y_nt [expr {$yn - 0.2}]
+set y_l1 28.85
+set y_l2 29.35
+set y_l3 29.85
+set y_pb [expr {$yp + 0.2}]
+set y_pt [expr {$yp + 0.65}]
+
+set cx {2.0 3.5 5.0 6.5 8.0 9.5 11.0}
+set cols {
+    {xbnl 1.26 xbpl 0.84}
+    {xnb2 0.84 xpb2 1.68}
+    {xna2 0.84 xpa2 1.68}
+    {xna1 0.84 xpa1 1.68}
+    {xnb1 0.84 xpb1 1.68}
+    {xbnr 1.26 xbpr 0.84}
+    {xdn  1.00 xdp  2.00}
+}
+set nd {}; set pd {}
+foreach c $cols x $cx {
+    lassign $c nn nw pn pw
+    lappend nd [dev $nn nfet $nw 0.15 1 $x [expr {$yn - $nw}] top]
+    lappend pd [dev $pn pfet $pw 0.15 1 $x $yp bottom]
+}
+R nwell 0 29.4 $W 34.0
+
+# Gate bars through the channel
+set gxs {}
+foreach n $nd p $pd {
+    set gn [gatebar $n]
+    set gp [gatebar $p]
+    set g [expr {([lindex $gn 0] + [lindex $gn 1]) / 2.0}]
+    lappend gxs $g
+    R locali [expr {$g - 0.085}] [lindex $gn 2] [expr {$g + 0.085}] [lindex $gp 3]
+}
+
+# vss and vdd strips
+foreach {c i} {0 0  1 1  2 0  3 1  4 0  5 1  6 1} { sd [lindex $nd $c] $i $y_nv }
+foreach {c i} {0 0  2 1  3 0  5 1  6 1} { sd [lindex $pd $c] $i $y_pt }
+hm1 $y_nv $x_vss 11.8
+hm1 $y_pt 1.9 $x_vdd
+via $x_vss $y_nv
+via $x_vdd $y_pt
+
+# Straps from NMOS drain to PMOS drain: setl, qb, q, setr, dout
+foreach {c i} {0 1  1 0  4 1  5 0  6 0} {
+    set x [strip [lindex $nd $c] $i]
+    sd [lindex $nd $c] $i $y_nt
+    sd [lindex $pd $c] $i $y_pb
+    vm1 $x $y_nt $y_pb
+}
+
+# qb and q on the NMOS side, mid nodes of the NOR pull-ups on the PMOS side
+sd [lindex $nd 2] 1 $y_nt
+seg $y_nt [strip [lindex $nd 1] 0] [strip [lindex $nd 2] 1]
+sd [lindex $nd 3] 0 $y_nt
+seg $y_nt [strip [lindex $nd 3] 0] [strip [lindex $nd 4] 1]
+sd [lindex $pd 1] 1 $y_pb
+sd [lindex $pd 2] 0 $y_pb
+seg $y_pb [strip [lindex $pd 1] 1] [strip [lindex $pd 2] 0]
+sd [lindex $pd 3] 1 $y_pb
+sd [lindex $pd 4] 0 $y_pb
+seg $y_pb [strip [lindex $pd 3] 1] [strip [lindex $pd 4] 0]
+
+# setl to the qb NOR, setr to the q NOR: li jog from the gate to a pad
+# halfway between the columns
+set g1 [lindex $gxs 1]
+set xs [expr {([strip [lindex $nd 0] 1] + [strip [lindex $nd 1] 0]) / 2.0}]
+hli $y_l1 $xs $g1
+mcon $xs $y_l1
+R metal1 [strip [lindex $nd 0] 1] [expr {$y_l1 - 0.115}] $xs [expr {$y_l1 + 0.115}]
+set g4 [lindex $gxs 4]
+set xs [expr {([strip [lindex $nd 4] 1] + [strip [lindex $nd 5] 0]) / 2.0}]
+hli $y_l1 $g4 $xs
+mcon $xs $y_l1
+R metal1 $xs [expr {$y_l1 - 0.115}] [strip [lindex $nd 5] 0] [expr {$y_l1 + 0.115}]
+
+# Cross-coupling of the NOR gates
+set g2 [lindex $gxs 2]
+set g3 [lindex $gxs 3]
+mcon $g2 $y_l2
+hm1 $y_l2 $g2 [strip [lindex $nd 4] 1]
+mcon $g3 $y_l3
+hm1 $y_l3 [strip [lindex $nd 1] 0] $g3
+
+# qb to the DOUT driver in metal2 over the channel
+set g6 [lindex $gxs 6]
+set xq [expr {$g6 + 0.45}]
+hli $y_l3 $g6 $xq
+mcon $xq $y_l3
+via $xq $y_l3
+via $g2 $y_l3
+hm2 $y_l3 $g2 $xq
+
+# outl and outr down to the buffers' gates
+set g0 [lindex $gxs 0]
+set g5 [lindex $gxs 5]
+set xol [expr {$g0 - 0.45}]
+set xor [expr {$g5 + 0.45}]
+hli $y_l1 $xol $g0
+mcon $xol $y_l1
+via $xol $y_l1
+hli $y_l1 $g5 $xor
+mcon $xor $y_l1
+via $xor $y_l1
+vm2 $x_outl $y_noutl 25.9
+vm2 $x_outr $y_noutr 25.9
+hm2 25.9 $xol $x_outl
+hm2 25.9 $x_outr $xor
+vm2 $xol 25.9 $y_l1
+vm2 $xor 25.9 $y_l1
+
+# dout leaves on the driver's own strap
+set xd [strip [lindex $nd 6] 0]
+
+# vdd rail and top tap
+ntap 0.3 33.2 13.7 33.6
+R metal1 0 33.1 $W 33.7
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 33.4 }
+via $x_vdd 33.4
+
+# Power columns
+vm2 $x_vss 0.35 $y_nv
+vm2 $x_vdd 19.4 33.4
+
+# ------------------------------------------------------------------------------
+# Labels
+# ------------------------------------------------------------------------------
+proc pin {name layer x y {index 0}} {
+    box [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c $layer
+    if {$index > 0} { port make $index }
+}
+pin dl   metal2 $x_dl  0.2   1
+pin dlb  metal2 $x_dlb 0.2   2
+pin sae  metal2 $x_sae 0.2   3
+pin dout metal1 $xd    $y_l2 4
+pin vdd  metal1 7.0    33.4  5
+pin vss  metal1 7.0    0.35  6
+
+# Inner nets, for probes on the extracted netlist
+pin outl metal1 3.0  $y_poutl
+pin outr metal1 11.0 $y_poutr
+pin xl   metal1 3.0  $y_pxl
+pin xr   metal1 11.0 $y_pxl
+pin tail metal1 4.0  $y_ttail
+pin setl metal1 [expr {[strip [lindex $nd 0] 1] + 0.2}] $y_l1
+pin setr metal1 [expr {[strip [lindex $nd 5] 0] - 0.2}] $y_l1
+pin q    metal1 [expr {$g2 + 0.6}] $y_l2
+pin qb   metal1 [expr {$g3 - 0.6}] $y_l3
+
+# ------------------------------------------------------------------------------
+# Checks and output
+# ------------------------------------------------------------------------------
+select top cell
+drc on
+drc check
+drc catchup
+puts "sense_amp: [drc list count total] Magic DRC errors"
+foreach {why boxes} [drc listall why] {
+    puts "  $why ([llength $boxes])"
+    if {[info exists ::env(DRC_DEBUG)]} {
+        foreach b [lrange $boxes 0 3] {
+            set u {}
+            foreach v $b { lappend u [expr {$v / 200.0}] }
+            puts "      $u"
+        }
+    }
+}
+box values 0 0 0 0
+select top cell
+puts "sense_amp: size [box size]"
+cd $outdir
+gds write sense_amp
+quit -noprompt
