@@ -196,11 +196,13 @@ set x_dl    1.5
 set x_dlb  12.5
 set x_outl  4.0
 set x_outr 10.0
-set x_xl    5.0
-set x_xr    9.0
+set x_xl    4.6
+set x_xr    9.4
 set x_taill 6.0
 set x_tailr 8.0
 set x_sae   7.0
+set x_sael  3.3
+set x_saer 10.7
 
 # ------------------------------------------------------------------------------
 # vss rail and bottom tap
@@ -225,25 +227,32 @@ for {set i 0} {$i < 6} {incr i} {
 }
 hm1 $y_tvss  $x_vss 10.5
 hm1 $y_ttail 3.6 10.4
-hm1 $y_tsae  3.7 10.3
+hm1 $y_tsae  $x_sael $x_saer
 via $x_vss $y_tvss
 via $x_taill $y_ttail
 via $x_tailr $y_ttail
 via $x_sae $y_tsae
+via $x_sael $y_tsae
+via $x_saer $y_tsae
 
 # ------------------------------------------------------------------------------
 # Input pair, cross-quad
 # ------------------------------------------------------------------------------
 # Unit columns (diffusion left edges): dummy, four two-finger units, dummy
 set in_x  {1.43 2.81 4.98 7.15 9.32 11.49}
-set rows  {{4.6 {A B B A}} {8.4 {B A A B}}}
+# Over each row xl and xr lie either side of tail, and the gate tracks lie
+# between two vss shields, with dl and dlb swapped from row to row, so each
+# line of a pair sees the same neighbours.
+set rows  {{4.6 {A B B A} 2.8 3.25} {8.4 {B A A B} 3.25 2.8}}
 foreach row $rows {
-    lassign $row dy order
-    set y_tail [expr {$dy + 0.35}]
-    set y_xl   [expr {$dy + 1.0}]
+    lassign $row dy order gl gr
+    set y_xl   [expr {$dy + 0.35}]
+    set y_tail [expr {$dy + 1.0}]
     set y_xr   [expr {$dy + 1.65}]
-    set y_gl   [expr {$dy + 2.75}]
-    set y_gr   [expr {$dy + 3.25}]
+    set y_gl   [expr {$dy + $gl}]
+    set y_gr   [expr {$dy + $gr}]
+    lappend dl_vias $y_gl
+    lappend dlb_vias $y_gr
     set n [expr {int($dy * 10)}]
 
     set d [dev xind0_$n nfet 2.0 0.5 1 [lindex $in_x 0] $dy]
@@ -269,6 +278,10 @@ foreach row $rows {
     hm1 $y_xr   2.8 11.1
     hm1 $y_gl   $x_dl 10.4
     hm1 $y_gr   3.6 $x_dlb
+    foreach y [list [expr {$dy - 0.1}] [expr {$dy + 2.1}] [expr {$dy + 3.7}]] {
+        hm1 $y $x_vss $x_vdd
+        via $x_vss $y
+    }
     via $x_taill $y_tail
     via $x_tailr $y_tail
     via $x_xl $y_xl
@@ -282,41 +295,57 @@ foreach row $rows {
     ptap 12.88 $dy 13.38 [expr {$dy + 2.0}]
     hli [expr {$dy + 1.0}] 13.13 [expr {[lindex $in_x 5] + 0.9}]
 }
-vm2 $x_taill 2.85 8.75
-vm2 $x_tailr 2.85 8.75
-vm2 $x_dl  0 11.15
-vm2 $x_dlb 0 11.65
+vm2 $x_taill 2.85 9.4
+vm2 $x_tailr 2.85 9.4
+vm2 $x_dl  0 [tcl::mathfunc::max {*}$dl_vias]
+vm2 $x_dlb 0 [tcl::mathfunc::max {*}$dlb_vias]
 
 # ------------------------------------------------------------------------------
 # Latch NMOS, A B B A
 # ------------------------------------------------------------------------------
 set lat_x {3.66 4.84 6.02 7.20 8.38 9.56}
 set dy 12.4
-set y_nxl   12.8
-set y_nxr   13.45
-set y_noutl 14.95
-set y_noutr 15.6
-set y_ngr   16.9
-set y_ngl   17.4
+set y_nxl   12.7
+set y_nxr   13.3
+set y_nsh1  13.9
+set y_noutl 14.5
+set y_nsh2  15.1
+set y_noutr 15.7
+set y_nsh3  16.3
+set y_ngate 16.9
+
+# Each latch gate drops to its drain track on a short metal2 stub, so outl
+# and outr never run side by side, and vss shields separate their tracks.
+# xl and xr lie below, where no stub crosses them.
+# Every stub reaches down to the lower of the two tracks, so the stubs of
+# both nets pass over the same diffusion strips.
+proc crossgate {d ygate ytrack ylow} {
+    set x [gateup $d $ygate]
+    via $x $ygate
+    vm2 $x $ylow $ygate
+    via $x $ytrack
+}
 set d [dev xnd0 nfet 3.75 0.2 1 [lindex $lat_x 0] $dy]
 dummy $d
 set d [dev xnd1 nfet 3.75 0.2 1 [lindex $lat_x 5] $dy]
 dummy $d
 set d [dev xnA0 nfet 3.75 0.2 1 [lindex $lat_x 1] $dy]
-sd $d 0 $y_nxl; sd $d 1 $y_noutl; gateup $d $y_ngr
+sd $d 0 $y_nxl; sd $d 1 $y_noutl; crossgate $d $y_ngate $y_noutr $y_noutl
 set d [dev xnB0 nfet 3.75 0.2 1 [lindex $lat_x 2] $dy]
-sd $d 0 $y_nxr; sd $d 1 $y_noutr; gateup $d $y_ngl
+sd $d 0 $y_nxr; sd $d 1 $y_noutr; crossgate $d $y_ngate $y_noutl $y_noutl
 set d [dev xnB1 nfet 3.75 0.2 1 [lindex $lat_x 3] $dy]
-sd $d 0 $y_noutr; sd $d 1 $y_nxr; gateup $d $y_ngl
+sd $d 0 $y_noutr; sd $d 1 $y_nxr; crossgate $d $y_ngate $y_noutl $y_noutl
 set d [dev xnA1 nfet 3.75 0.2 1 [lindex $lat_x 4] $dy]
-sd $d 0 $y_noutl; sd $d 1 $y_nxl; gateup $d $y_ngr
-foreach y [list $y_nxl $y_nxr $y_noutl $y_noutr $y_ngr $y_ngl] { hm1 $y 3.84 10.16 }
+sd $d 0 $y_noutl; sd $d 1 $y_nxl; crossgate $d $y_ngate $y_noutr $y_noutl
+foreach y [list $y_nxl $y_nxr $y_noutl $y_noutr] { hm1 $y 3.84 10.16 }
+foreach y [list $y_nsh1 $y_nsh2 $y_nsh3] {
+    hm1 $y $x_vss $x_vdd
+    via $x_vss $y
+}
 via $x_xl $y_nxl
 via $x_xr $y_nxr
 via $x_outl $y_noutl
 via $x_outr $y_noutr
-via $x_outr $y_ngr
-via $x_outl $y_ngl
 ptap 2.9 $dy 3.39 [expr {$dy + 3.75}]
 hli [expr {$dy + 2.0}] 3.1 3.8
 ptap 10.61 $dy 11.1 [expr {$dy + 3.75}]
@@ -331,29 +360,28 @@ via $x_vss 18.05
 # ------------------------------------------------------------------------------
 # Latch PMOS, A B B A, and the reset devices
 # ------------------------------------------------------------------------------
-R nwell 0 18.6 $W 25.7
+R nwell 0 18.6 $W 26.25
 set dy 19.0
 set y_pvdd   19.4
 set y_pxl    19.85
 set y_pvdda  20.9
 set y_poutl  21.35
-set y_poutr  21.8
-set y_pvddb  22.25
-set y_pgr    23.55
-set y_pgl    24.05
-set y_psae   24.55
+set y_poutr  22.25
+set y_pvddb  22.7
+set y_pgate  23.5
+set y_psae   24.0
 set d [dev xpd0 pfet 3.75 0.2 1 [lindex $lat_x 0] $dy]
 dummy $d; sd $d 0 $y_pvdd
 set d [dev xpd1 pfet 3.75 0.2 1 [lindex $lat_x 5] $dy]
 dummy $d; sd $d 1 $y_pvdd
 set d [dev xpA0 pfet 3.75 0.2 1 [lindex $lat_x 1] $dy]
-sd $d 0 $y_pvdd; sd $d 1 $y_poutl; gateup $d $y_pgr
+sd $d 0 $y_pvdd; sd $d 1 $y_poutl; crossgate $d $y_pgate $y_poutr $y_poutl
 set d [dev xpB0 pfet 3.75 0.2 1 [lindex $lat_x 2] $dy]
-sd $d 0 $y_pvdd; sd $d 1 $y_poutr; gateup $d $y_pgl
+sd $d 0 $y_pvdd; sd $d 1 $y_poutr; crossgate $d $y_pgate $y_poutl $y_poutl
 set d [dev xpB1 pfet 3.75 0.2 1 [lindex $lat_x 3] $dy]
-sd $d 0 $y_poutr; sd $d 1 $y_pvdd; gateup $d $y_pgl
+sd $d 0 $y_poutr; sd $d 1 $y_pvdd; crossgate $d $y_pgate $y_poutl $y_poutl
 set d [dev xpA1 pfet 3.75 0.2 1 [lindex $lat_x 4] $dy]
-sd $d 0 $y_poutl; sd $d 1 $y_pvdd; gateup $d $y_pgr
+sd $d 0 $y_poutl; sd $d 1 $y_pvdd; crossgate $d $y_pgate $y_poutr $y_poutl
 
 # Resets: each sits across the two tracks it joins. The internal-node resets
 # take their gate through a poly bridge from the output reset above them.
@@ -363,9 +391,9 @@ set rol [dev xrol pfet 0.84 0.15 1 2.25 [expr {$dy + 1.7}]]
 sd $rol 0 $y_pvdda; sd $rol 1 $y_poutl
 set rxr [dev xrxr pfet 0.84 0.15 1 11.02 [expr {$dy + 0.2}]]
 sd $rxr 0 $y_pxl; sd $rxr 1 $y_pvdd
-set ror [dev xror pfet 0.84 0.15 1 11.02 [expr {$dy + 2.6}]]
+set ror [dev xror pfet 0.84 0.15 1 11.02 [expr {$dy + 3.05}]]
 sd $ror 0 $y_poutr; sd $ror 1 $y_pvddb
-set req [dev xreq pfet 0.84 0.15 1 12.17 [expr {$dy + 2.15}]]
+set req [dev xreq pfet 1.26 0.15 1 12.17 [expr {$dy + 2.15}]]
 sd $req 0 $y_poutl; sd $req 1 $y_poutr
 foreach {lo hi} [list $rxl $rol $rxr $ror] {
     set g [lindex [dict get $lo gx] 0]
@@ -380,27 +408,28 @@ hm1 $y_pxl   [expr {$x_xr - 0.1}] 11.3
 hm1 $y_pvdda 2.2 $x_vdd
 hm1 $y_poutl 2.7 12.9
 hm1 $y_poutr 2.7 12.9
-hm1 $y_pvddb 10.9 $x_vdd
-hm1 $y_pgr   3.84 10.16
-hm1 $y_pgl   3.84 10.16
+hm1 $y_pvddb 2.2 $x_vdd
 hm1 $y_psae  2.4 12.7
 foreach y [list $y_pvdd $y_pvdda $y_pvddb] { via $x_vdd $y }
 via $x_xl $y_pxl
 via $x_xr $y_pxl
 via $x_outl $y_poutl
 via $x_outr $y_poutr
-via $x_outr $y_pgr
-via $x_outl $y_pgl
-via $x_sae $y_psae
-vm2 $x_xl 5.6 $y_pxl
-vm2 $x_xr 6.25 $y_pxl
-vm2 $x_sae 0 $y_psae
+via $x_sael $y_psae
+via $x_saer $y_psae
+vm2 $x_xl 4.95 $y_pxl
+vm2 $x_xr 4.95 $y_pxl
+# sae climbs on two mirrored columns outside the latch, so that it couples
+# to outl and outr alike
+vm2 $x_sae 0 $y_tsae
+vm2 $x_sael $y_tsae $y_psae
+vm2 $x_saer $y_tsae $y_psae
 
 # n-well tap
-ntap 0.3 25.0 13.7 25.4
-R metal1 0.2 25.085 13.8 25.315
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 25.2 }
-via $x_vdd 25.2
+ntap 0.3 25.55 13.7 25.95
+R metal1 0.2 25.635 13.8 25.865
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 25.75 }
+via $x_vdd 25.75
 
 # ------------------------------------------------------------------------------
 # SR latch and DOUT driver
@@ -408,22 +437,24 @@ via $x_vdd 25.2
 # Each column is an NMOS under a PMOS with one gate, contacted in the channel
 # between them. Columns: output buffers at the ends, the two NOR gates in
 # the middle, the DOUT driver on the right.
-ptap 0.3 26.1 13.7 26.5
-R metal1 0.2 26.185 13.8 26.415
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 26.3 }
-via $x_vss 26.3
+ptap 0.3 26.65 13.7 27.05
+R metal1 0.2 26.735 13.8 26.965
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 26.85 }
+via $x_vss 26.85
 
-set yn   28.1
-set yp   30.7
+set yn   28.65
+set yp   31.25
 set y_nv [expr {$yn - 0.65}]
 set y_nt [expr {$yn - 0.2}]
-set y_l1 28.85
-set y_l2 29.35
-set y_l3 29.85
+set y_l1 29.4
+set y_l2 29.9
+set y_l3 30.4
 set y_pb [expr {$yp + 0.2}]
 set y_pt [expr {$yp + 0.65}]
 
-set cx {2.0 3.5 5.0 6.5 8.0 9.5 11.0}
+# The buffers and NOR gates are centred on the amplifier's axis, so outl and
+# outr reach their buffers over equal lengths.
+set cx {2.885 4.385 5.885 7.385 8.885 10.385 11.885}
 set cols {
     {xbnl 1.26 xbpl 0.84}
     {xnb2 0.84 xpb2 1.68}
@@ -439,7 +470,7 @@ foreach c $cols x $cx {
     lappend nd [dev $nn nfet $nw 0.15 1 $x [expr {$yn - $nw}] top]
     lappend pd [dev $pn pfet $pw 0.15 1 $x $yp bottom]
 }
-R nwell 0 29.4 $W 34.0
+R nwell 0 29.95 $W 34.55
 
 # Gate bars through the channel
 set gxs {}
@@ -454,7 +485,7 @@ foreach n $nd p $pd {
 # vss and vdd strips
 foreach {c i} {0 0  1 1  2 0  3 1  4 0  5 1  6 1} { sd [lindex $nd $c] $i $y_nv }
 foreach {c i} {0 0  2 1  3 0  5 1  6 1} { sd [lindex $pd $c] $i $y_pt }
-hm1 $y_nv $x_vss 11.8
+hm1 $y_nv $x_vss 12.7
 hm1 $y_pt 1.9 $x_vdd
 via $x_vss $y_nv
 via $x_vdd $y_pt
@@ -520,25 +551,26 @@ via $xol $y_l1
 hli $y_l1 $g5 $xor
 mcon $xor $y_l1
 via $xor $y_l1
-vm2 $x_outl $y_noutl 25.9
-vm2 $x_outr $y_noutr 25.9
-hm2 25.9 $xol $x_outl
-hm2 25.9 $x_outr $xor
-vm2 $xol 25.9 $y_l1
-vm2 $xor 25.9 $y_l1
+set y_jog 26.45
+vm2 $x_outl $y_noutl $y_jog
+vm2 $x_outr $y_noutl $y_jog
+hm2 $y_jog $xol $x_outl
+hm2 $y_jog $x_outr $xor
+vm2 $xol $y_jog $y_l1
+vm2 $xor $y_jog $y_l1
 
 # dout leaves on the driver's own strap
 set xd [strip [lindex $nd 6] 0]
 
 # vdd rail and top tap
-ntap 0.3 33.2 13.7 33.6
-R metal1 0 33.1 $W 33.7
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 33.4 }
-via $x_vdd 33.4
+ntap 0.3 33.75 13.7 34.15
+R metal1 0 33.65 $W 34.25
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 33.95 }
+via $x_vdd 33.95
 
 # Power columns
 vm2 $x_vss 0.35 $y_nv
-vm2 $x_vdd 19.4 33.4
+vm2 $x_vdd 19.4 33.95
 
 # ------------------------------------------------------------------------------
 # Labels
@@ -552,7 +584,7 @@ pin dl   metal2 $x_dl  0.2   1
 pin dlb  metal2 $x_dlb 0.2   2
 pin sae  metal2 $x_sae 0.2   3
 pin dout metal1 $xd    $y_l2 4
-pin vdd  metal1 7.0    33.4  5
+pin vdd  metal1 7.0    33.95 5
 pin vss  metal1 7.0    0.35  6
 
 # Inner nets, for probes on the extracted netlist
