@@ -23,12 +23,13 @@ xinl   xl    dl   tail vss  sky130_fd_pr__nfet_01v8 w=16.0 l=0.50 nf=8 ad=2.32 a
 xinr   xr    dlb  tail vss  sky130_fd_pr__nfet_01v8 w=16.0 l=0.50 nf=8 ad=2.32 as=4.64 pd=18.32 ps=36.64
 
 * Cross-coupled latch
-* 1.5 um2 a device at L = 0.2 um: the same area as 3/0.5 with 6 times the
-* W/L, so regeneration is fast enough to resolve 1 mV at sf_cold in 1.3 ns
-xnl    outl  outr xl   vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.20 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16
-xnr    outr  outl xr   vss  sky130_fd_pr__nfet_01v8 w=7.5 l=0.20 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16
-xpl    outl  outr vdd  vdd  sky130_fd_pr__pfet_01v8 w=7.5 l=0.20 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16
-xpr    outr  outl vdd  vdd  sky130_fd_pr__pfet_01v8 w=7.5 l=0.20 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16
+* 1.5 um2 a device at minimum L, the same area as 3/0.5 with 11 times the
+* W/L. At L = 0.2 um the extracted latch left a 1 mV split unresolved at
+* sf_cold 1.3 ns after SAE.
+xnl    outl  outr xl   vss  sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xnr    outr  outl xr   vss  sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpl    outl  outr vdd  vdd  sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xpr    outr  outl vdd  vdd  sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * Reset
 * The internal nodes are reset too, so no charge from the last read remains

@@ -303,16 +303,16 @@ vm2 $x_dlb 0 [tcl::mathfunc::max {*}$dlb_vias]
 # ------------------------------------------------------------------------------
 # Latch NMOS, A B B A
 # ------------------------------------------------------------------------------
-set lat_x {3.66 4.84 6.02 7.20 8.38 9.56}
+set lat_x {3.685 4.865 6.045 7.225 8.405 9.585}
 set dy 12.4
-set y_nxl   12.7
-set y_nxr   13.3
-set y_nsh1  13.9
-set y_noutl 14.5
-set y_nsh2  15.1
-set y_noutr 15.7
-set y_nsh3  16.3
-set y_ngate 16.9
+set y_nxl   12.75
+set y_nxr   13.45
+set y_nsh1  14.2
+set y_noutl 14.95
+set y_nsh2  15.7
+set y_noutr 16.45
+set y_nsh3  17.2
+set y_ngate 18.15
 
 # Each latch gate drops to its drain track on a short metal2 stub, so outl
 # and outr never run side by side, and vss shields separate their tracks.
@@ -325,17 +325,17 @@ proc crossgate {d ygate ytrack ylow} {
     vm2 $x $ylow $ygate
     via $x $ytrack
 }
-set d [dev xnd0 nfet 3.75 0.2 1 [lindex $lat_x 0] $dy]
+set d [dev xnd0 nfet 5.0 0.15 1 [lindex $lat_x 0] $dy]
 dummy $d
-set d [dev xnd1 nfet 3.75 0.2 1 [lindex $lat_x 5] $dy]
+set d [dev xnd1 nfet 5.0 0.15 1 [lindex $lat_x 5] $dy]
 dummy $d
-set d [dev xnA0 nfet 3.75 0.2 1 [lindex $lat_x 1] $dy]
+set d [dev xnA0 nfet 5.0 0.15 1 [lindex $lat_x 1] $dy]
 sd $d 0 $y_nxl; sd $d 1 $y_noutl; crossgate $d $y_ngate $y_noutr $y_noutl
-set d [dev xnB0 nfet 3.75 0.2 1 [lindex $lat_x 2] $dy]
+set d [dev xnB0 nfet 5.0 0.15 1 [lindex $lat_x 2] $dy]
 sd $d 0 $y_nxr; sd $d 1 $y_noutr; crossgate $d $y_ngate $y_noutl $y_noutl
-set d [dev xnB1 nfet 3.75 0.2 1 [lindex $lat_x 3] $dy]
+set d [dev xnB1 nfet 5.0 0.15 1 [lindex $lat_x 3] $dy]
 sd $d 0 $y_noutr; sd $d 1 $y_nxr; crossgate $d $y_ngate $y_noutl $y_noutl
-set d [dev xnA1 nfet 3.75 0.2 1 [lindex $lat_x 4] $dy]
+set d [dev xnA1 nfet 5.0 0.15 1 [lindex $lat_x 4] $dy]
 sd $d 0 $y_noutl; sd $d 1 $y_nxl; crossgate $d $y_ngate $y_noutr $y_noutl
 foreach y [list $y_nxl $y_nxr $y_noutl $y_noutr] { hm1 $y 3.84 10.16 }
 foreach y [list $y_nsh1 $y_nsh2 $y_nsh3] {
@@ -346,41 +346,41 @@ via $x_xl $y_nxl
 via $x_xr $y_nxr
 via $x_outl $y_noutl
 via $x_outr $y_noutr
-ptap 2.9 $dy 3.39 [expr {$dy + 3.75}]
+ptap 2.9 $dy 3.39 [expr {$dy + 5.0}]
 hli [expr {$dy + 2.0}] 3.1 3.8
-ptap 10.61 $dy 11.1 [expr {$dy + 3.75}]
+ptap 10.61 $dy 11.1 [expr {$dy + 5.0}]
 hli [expr {$dy + 2.0}] 10.2 10.9
 
 # Tap row between the latch NMOS and the n-well
-ptap 0.3 17.85 13.7 18.25
-R metal1 0.2 17.935 13.8 18.165
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 18.05 }
-via $x_vss 18.05
+ptap 0.3 19.1 13.7 19.5
+R metal1 0.2 19.185 13.8 19.415
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 19.3 }
+via $x_vss 19.3
 
 # ------------------------------------------------------------------------------
 # Latch PMOS, A B B A, and the reset devices
 # ------------------------------------------------------------------------------
-R nwell 0 18.6 $W 26.25
-set dy 19.0
-set y_pvdd   19.4
-set y_pxl    19.85
-set y_pvdda  20.9
-set y_poutl  21.35
-set y_poutr  22.25
-set y_pvddb  22.7
-set y_pgate  23.5
-set y_psae   24.0
-set d [dev xpd0 pfet 3.75 0.2 1 [lindex $lat_x 0] $dy]
+R nwell 0 19.85 $W 28.75
+set dy 20.25
+set y_pvdd   [expr {$dy + 0.4}]
+set y_pxl    [expr {$dy + 0.85}]
+set y_pvdda  [expr {$dy + 1.9}]
+set y_poutl  [expr {$dy + 2.35}]
+set y_poutr  [expr {$dy + 3.25}]
+set y_pvddb  [expr {$dy + 3.7}]
+set y_pgate  [expr {$dy + 5.75}]
+set y_psae   [expr {$dy + 6.25}]
+set d [dev xpd0 pfet 5.0 0.15 1 [lindex $lat_x 0] $dy]
 dummy $d; sd $d 0 $y_pvdd
-set d [dev xpd1 pfet 3.75 0.2 1 [lindex $lat_x 5] $dy]
+set d [dev xpd1 pfet 5.0 0.15 1 [lindex $lat_x 5] $dy]
 dummy $d; sd $d 1 $y_pvdd
-set d [dev xpA0 pfet 3.75 0.2 1 [lindex $lat_x 1] $dy]
+set d [dev xpA0 pfet 5.0 0.15 1 [lindex $lat_x 1] $dy]
 sd $d 0 $y_pvdd; sd $d 1 $y_poutl; crossgate $d $y_pgate $y_poutr $y_poutl
-set d [dev xpB0 pfet 3.75 0.2 1 [lindex $lat_x 2] $dy]
+set d [dev xpB0 pfet 5.0 0.15 1 [lindex $lat_x 2] $dy]
 sd $d 0 $y_pvdd; sd $d 1 $y_poutr; crossgate $d $y_pgate $y_poutl $y_poutl
-set d [dev xpB1 pfet 3.75 0.2 1 [lindex $lat_x 3] $dy]
+set d [dev xpB1 pfet 5.0 0.15 1 [lindex $lat_x 3] $dy]
 sd $d 0 $y_poutr; sd $d 1 $y_pvdd; crossgate $d $y_pgate $y_poutl $y_poutl
-set d [dev xpA1 pfet 3.75 0.2 1 [lindex $lat_x 4] $dy]
+set d [dev xpA1 pfet 5.0 0.15 1 [lindex $lat_x 4] $dy]
 sd $d 0 $y_poutl; sd $d 1 $y_pvdd; crossgate $d $y_pgate $y_poutr $y_poutl
 
 # Resets: each sits across the two tracks it joins. The internal-node resets
@@ -426,10 +426,10 @@ vm2 $x_sael $y_tsae $y_psae
 vm2 $x_saer $y_tsae $y_psae
 
 # n-well tap
-ntap 0.3 25.55 13.7 25.95
-R metal1 0.2 25.635 13.8 25.865
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 25.75 }
-via $x_vdd 25.75
+ntap 0.3 28.05 13.7 28.45
+R metal1 0.2 28.135 13.8 28.365
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 28.25 }
+via $x_vdd 28.25
 
 # ------------------------------------------------------------------------------
 # SR latch and DOUT driver
@@ -437,18 +437,18 @@ via $x_vdd 25.75
 # Each column is an NMOS under a PMOS with one gate, contacted in the channel
 # between them. Columns: output buffers at the ends, the two NOR gates in
 # the middle, the DOUT driver on the right.
-ptap 0.3 26.65 13.7 27.05
-R metal1 0.2 26.735 13.8 26.965
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 26.85 }
-via $x_vss 26.85
+ptap 0.3 29.15 13.7 29.55
+R metal1 0.2 29.235 13.8 29.465
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 29.35 }
+via $x_vss 29.35
 
-set yn   28.65
-set yp   31.25
+set yn   31.15
+set yp   33.75
 set y_nv [expr {$yn - 0.65}]
 set y_nt [expr {$yn - 0.2}]
-set y_l1 29.4
-set y_l2 29.9
-set y_l3 30.4
+set y_l1 31.9
+set y_l2 32.4
+set y_l3 32.9
 set y_pb [expr {$yp + 0.2}]
 set y_pt [expr {$yp + 0.65}]
 
@@ -470,7 +470,7 @@ foreach c $cols x $cx {
     lappend nd [dev $nn nfet $nw 0.15 1 $x [expr {$yn - $nw}] top]
     lappend pd [dev $pn pfet $pw 0.15 1 $x $yp bottom]
 }
-R nwell 0 29.95 $W 34.55
+R nwell 0 32.45 $W 37.05
 
 # Gate bars through the channel
 set gxs {}
@@ -551,7 +551,7 @@ via $xol $y_l1
 hli $y_l1 $g5 $xor
 mcon $xor $y_l1
 via $xor $y_l1
-set y_jog 26.45
+set y_jog 28.95
 vm2 $x_outl $y_noutl $y_jog
 vm2 $x_outr $y_noutl $y_jog
 hm2 $y_jog $xol $x_outl
@@ -563,14 +563,14 @@ vm2 $xor $y_jog $y_l1
 set xd [strip [lindex $nd 6] 0]
 
 # vdd rail and top tap
-ntap 0.3 33.75 13.7 34.15
-R metal1 0 33.65 $W 34.25
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 33.95 }
-via $x_vdd 33.95
+ntap 0.3 36.25 13.7 36.65
+R metal1 0 36.15 $W 36.75
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 36.45 }
+via $x_vdd 36.45
 
 # Power columns
 vm2 $x_vss 0.35 $y_nv
-vm2 $x_vdd 19.4 33.95
+vm2 $x_vdd $y_pvdd 36.45
 
 # ------------------------------------------------------------------------------
 # Labels
@@ -584,7 +584,7 @@ pin dl   metal2 $x_dl  0.2   1
 pin dlb  metal2 $x_dlb 0.2   2
 pin sae  metal2 $x_sae 0.2   3
 pin dout metal1 $xd    $y_l2 4
-pin vdd  metal1 7.0    33.95 5
+pin vdd  metal1 7.0    36.45 5
 pin vss  metal1 7.0    0.35  6
 
 # Inner nets, for probes on the extracted netlist

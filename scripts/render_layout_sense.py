@@ -19,5 +19,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 
-# The cell is about 14 um by 34 um, so the picture is tall.
+# The cell is about 14 um by 37 um, so the picture is tall.
 view.save_image(png, 280, 640)
