@@ -15,11 +15,16 @@ small split.
 
 ## Fix
 
-None yet. In the macro the split at SAE is far above 60 mV (see the note on the
-large data-line split), so the latch starts from a far larger imbalance than on the
-offset bench. The sense time at that split has not been measured on its own. The
-latch can be made wider at L = 0.3 um, which keeps the area with less capacitance,
-once the sa_offset row has been run with 30 samples.
+The latch devices were moved to L = 0.15 um at 10 um (the same 1.5 um2), the
+tail was widened to 12 um and the output inverters to 1.26/0.84 um. On the offset
+bench with the slice's data-line load, SAE to DOUT at 60 mV is now 0.380 ns at tt
+and 0.566 ns at ss_hot on the schematic, and SAE to the SR latch output 0.304 ns
+and 0.455 ns (no mismatch). With the extracted layout SAE to DOUT is 0.511 ns at
+tt and 0.761 ns at ss_hot. The schematic meets the sum of the budget's
+sense-amplifier and DOUT-driver steps (0.40 ns and 0.90 ns), and the extracted
+amplifier meets it at ss_hot only. Neither meets the sense-amplifier step alone
+(0.20 ns and 0.45 ns): the two NOR stages of the SR latch take about 0.13 ns at
+tt, and the wiring of the drawn latch adds about 0.13 ns.
 
 ## Seen at the skewed corners
 
