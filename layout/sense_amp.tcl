@@ -11,7 +11,7 @@
 # Rows from the bottom: vss rail and tap, tail, input rows, latch NMOS, tap,
 # latch PMOS with the reset devices (n-well), tap, then the SR latch and the
 # DOUT driver as NMOS and PMOS columns around a gate channel, and the vdd rail.
-# Coordinates are in um.
+# The block is 14.0 um wide and 37.2 um tall. Coordinates are in um.
 
 # Generated device cells are written to a folder of their own, so that no
 # cell left by an earlier run is read back in its place.
@@ -606,19 +606,19 @@ drc on
 drc check
 drc catchup
 puts "sense_amp: [drc list count total] Magic DRC errors"
+# The first error boxes of each rule are listed in um
 foreach {why boxes} [drc listall why] {
     puts "  $why ([llength $boxes])"
-    if {[info exists ::env(DRC_DEBUG)]} {
-        foreach b [lrange $boxes 0 3] {
-            set u {}
-            foreach v $b { lappend u [expr {$v / 200.0}] }
-            puts "      $u"
-        }
+    foreach b [lrange $boxes 0 3] {
+        set u {}
+        foreach v $b { lappend u [expr {$v / 200.0}] }
+        puts "      $u"
     }
 }
 box values 0 0 0 0
 select top cell
-puts "sense_amp: size [box size]"
+lassign [box size] bw bh
+puts "sense_amp: [expr {$bw / 200.0}] um by [expr {$bh / 200.0}] um"
 cd $outdir
 gds write sense_amp
 quit -noprompt
