@@ -19,26 +19,53 @@ xbuf in 0 0 vbench vbench out sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Controller outputs through buf_2 on the bench supply
 * ------------------------------------------------------------------------------
-* Edges every 10 ns. Registered outputs change 0.1 ns after the edge and wlen
-* rises 0.5 ns after it, as clk_d allows. wlen falls 0.5 ns before the clock,
-* which stands in for stop clearing start_q, because a wlen still high when
-* precharge restores the replica would open the word line again. Every access
-* must end through stop_b before that, and the word-line measures below fail
-* the run if one does not.
-vclk    clk_in    0  pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 20n {vdd} 20.1n 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 35n 0 35.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd} 50n {vdd} 50.1n 0 55n 0 55.1n {vdd} 60n {vdd} 60.1n 0)
-vwlen   wlen_in   0  pwl(0 0 5.5n 0 5.6n {vdd} 9.5n {vdd} 9.6n 0 15.5n 0 15.6n {vdd} 19.5n {vdd} 19.6n 0 25.5n 0 25.6n {vdd} 29.5n {vdd} 29.6n 0 35.5n 0 35.6n {vdd} 39.5n {vdd} 39.6n 0 45.5n 0 45.6n {vdd} 49.5n {vdd} 49.6n 0 55.5n 0 55.6n {vdd} 59.5n {vdd} 59.6n 0)
-va0     a0_in     0  pwl(0 {vdd} 15.1n {vdd} 15.2n 0 25.1n 0 25.2n {vdd} 35.1n {vdd} 35.2n 0 45.1n 0 45.2n {vdd} 55.1n {vdd} 55.2n 0)
+* Edges every 12 ns with the clock high for 6.5 ns, so a write ends with 1.6 ns
+* to spare at ss_hot and the lines have 5.5 ns of precharge. Registered outputs
+* change 0.1 ns after the edge and wlen rises 0.5 ns after it, as clk_d allows.
+* wlen falls 0.5 ns before the clock. This stands in for stop clearing start_q,
+* because a wlen still high when precharge restores the replica would open the
+* word line again. Every access must end through stop_b before wlen falls, and
+* the word-line measures fail the run if one does not.
+vclk    clk_in    0  pwl(0 0 4n 0 4.1n {vdd} 10.5n {vdd} 10.6n 0 16n 0 16.1n
++ {vdd} 22.5n {vdd} 22.6n 0 28n 0 28.1n {vdd} 34.5n {vdd} 34.6n 0 40n 0 40.1n
++ {vdd} 46.5n {vdd} 46.6n 0 52n 0 52.1n {vdd} 58.5n {vdd} 58.6n 0 64n 0 64.1n
++ {vdd} 70.5n {vdd} 70.6n 0 76n 0 76.1n {vdd} 82.5n {vdd} 82.6n 0 88n 0 88.1n
++ {vdd} 94.5n {vdd} 94.6n 0 100n 0 100.1n {vdd} 106.5n {vdd} 106.6n 0 112n 0
++ 112.1n {vdd} 118.5n {vdd} 118.6n 0 124n 0 124.1n {vdd} 130.5n {vdd} 130.6n 0
++ 136n 0 136.1n {vdd} 142.5n {vdd} 142.6n 0)
+vwlen   wlen_in   0  pwl(0 0 4.5n 0 4.6n {vdd} 10n {vdd} 10.1n 0 16.5n 0 16.6n
++ {vdd} 22n {vdd} 22.1n 0 28.5n 0 28.6n {vdd} 34n {vdd} 34.1n 0 40.5n 0 40.6n
++ {vdd} 46n {vdd} 46.1n 0 52.5n 0 52.6n {vdd} 58n {vdd} 58.1n 0 64.5n 0 64.6n
++ {vdd} 70n {vdd} 70.1n 0 76.5n 0 76.6n {vdd} 82n {vdd} 82.1n 0 88.5n 0 88.6n
++ {vdd} 94n {vdd} 94.1n 0 100.5n 0 100.6n {vdd} 106n {vdd} 106.1n 0 112.5n 0
++ 112.6n {vdd} 118n {vdd} 118.1n 0 124.5n 0 124.6n {vdd} 130n {vdd} 130.1n 0
++ 136.5n 0 136.6n {vdd} 142n {vdd} 142.1n 0)
+va0     a0_in     0  pwl(0 {vdd} 40.1n {vdd} 40.2n 0 76.1n 0 76.2n {vdd} 88.1n
++ {vdd} 88.2n 0 100.1n 0 100.2n {vdd} 112.1n {vdd} 112.2n 0 124.1n 0 124.2n
++ {vdd})
 va1     a1_in     0  {vdd}
 va2     a2_in     0  {vdd}
 va3     a3_in     0  {vdd}
-vsel0   sel0_in   0  pwl(0 0 45.1n 0 45.2n {vdd} 55.1n {vdd} 55.2n 0)
-vsel3   sel3_in   0  pwl(0 {vdd} 45.1n {vdd} 45.2n 0 55.1n 0 55.2n {vdd})
-vselb0  sel_b0_in 0  pwl(0 {vdd} 45.1n {vdd} 45.2n 0 55.1n 0 55.2n {vdd})
-vselb3  sel_b3_in 0  pwl(0 0 45.1n 0 45.2n {vdd} 55.1n {vdd} 55.2n 0)
-voff    off_in    0  0
-von     on_in     0  {vdd}
-vdin    din_in    0  pwl(0 {vdd} 15.1n {vdd} 15.2n 0 25.1n 0 25.2n {vdd} 35.1n {vdd} 35.2n 0 45.1n 0 45.2n {vdd} 55.1n {vdd} 55.2n 0)
-vweq    we_q_in   0  pwl(0 {vdd} 25.1n {vdd} 25.2n 0 45.1n 0 45.2n {vdd} 55.1n {vdd} 55.2n 0)
+vsel0   sel0_in   0  pwl(0 {vdd} 16.1n {vdd} 16.2n 0 40.1n 0 40.2n {vdd} 52.1n
++ {vdd} 52.2n 0 124.1n 0 124.2n {vdd} 136.1n {vdd} 136.2n 0)
+vsel1   sel1_in   0  pwl(0 0 16.1n 0 16.2n {vdd} 28.1n {vdd} 28.2n 0 52.1n 0
++ 52.2n {vdd} 64.1n {vdd} 64.2n 0)
+vsel2   sel2_in   0  pwl(0 0 28.1n 0 28.2n {vdd} 40.1n {vdd} 40.2n 0 64.1n 0
++ 64.2n {vdd} 76.1n {vdd} 76.2n 0)
+vsel3   sel3_in   0  pwl(0 0 76.1n 0 76.2n {vdd} 124.1n {vdd} 124.2n 0 136.1n
++ 0 136.2n {vdd})
+vselb0  sel_b0_in 0  pwl(0 0 16.1n 0 16.2n {vdd} 40.1n {vdd} 40.2n 0 52.1n 0
++ 52.2n {vdd} 124.1n {vdd} 124.2n 0 136.1n 0 136.2n {vdd})
+vselb1  sel_b1_in 0  pwl(0 {vdd} 16.1n {vdd} 16.2n 0 28.1n 0 28.2n {vdd} 52.1n
++ {vdd} 52.2n 0 64.1n 0 64.2n {vdd})
+vselb2  sel_b2_in 0  pwl(0 {vdd} 28.1n {vdd} 28.2n 0 40.1n 0 40.2n {vdd} 64.1n
++ {vdd} 64.2n 0 76.1n 0 76.2n {vdd})
+vselb3  sel_b3_in 0  pwl(0 {vdd} 76.1n {vdd} 76.2n 0 124.1n 0 124.2n {vdd}
++ 136.1n {vdd} 136.2n 0)
+vdin    din_in    0  pwl(0 0 40.1n 0 40.2n {vdd} 88.1n {vdd} 88.2n 0 100.1n 0
++ 100.2n {vdd} 112.1n {vdd} 112.2n 0 136.1n 0 136.2n {vdd})
+vweq    we_q_in   0  pwl(0 {vdd} 100.1n {vdd} 100.2n 0 124.1n 0 124.2n {vdd}
++ 136.1n {vdd} 136.2n 0)
 
 xclk    clk_in    clk    vbench bench_driver
 xwlen   wlen_in   wlen   vbench bench_driver
@@ -47,12 +74,12 @@ xa1     a1_in     a1     vbench bench_driver
 xa2     a2_in     a2     vbench bench_driver
 xa3     a3_in     a3     vbench bench_driver
 xsel0   sel0_in   sel0   vbench bench_driver
-xsel1   off_in    sel1   vbench bench_driver
-xsel2   off_in    sel2   vbench bench_driver
+xsel1   sel1_in   sel1   vbench bench_driver
+xsel2   sel2_in   sel2   vbench bench_driver
 xsel3   sel3_in   sel3   vbench bench_driver
 xselb0  sel_b0_in sel_b0 vbench bench_driver
-xselb1  on_in     sel_b1 vbench bench_driver
-xselb2  on_in     sel_b2 vbench bench_driver
+xselb1  sel_b1_in sel_b1 vbench bench_driver
+xselb2  sel_b2_in sel_b2 vbench bench_driver
 xselb3  sel_b3_in sel_b3 vbench bench_driver
 xdin    din_in    din    vbench bench_driver
 xweq    we_q_in   we_q   vbench bench_driver
@@ -81,6 +108,7 @@ xrep rwl pre_b we_q sae stop stop_b vdd vss replica
 * 2.63 fF a cell. Their drawn metal is 1.78 fF, the sum of the word line's
 * capacitors in the extracted bitcell, and their two pass gates add 0.85 fF
 * in a read, found from the charge drawn by one extracted cell's word line.
+
 * Row 0
 xr0c0 bl0 blb0 wl0 vdd vss bitcell
 xr0c1 bl1 blb1 wl0 vdd vss bitcell
@@ -266,67 +294,100 @@ cweq    we_q   vss 20f
 * ------------------------------------------------------------------------------
 * Run and measures
 * ------------------------------------------------------------------------------
-* Cycles 1 and 2 write 1 into row 15 and 0 into row 14 of column 3. Cycles 3
-* and 4 read them back, each after the opposite data on its own lines. Cycle 5
-* writes 1 into row 15 of column 0, so the read of row 14 in cycle 6 follows
-* opposite data on the data lines through another column.
+* Cycles 1 to 6 fill the other three columns of rows 15 and 14 with the data
+* opposite to column 3, so that their bit lines, which couple into the data
+* lines through the mux, move against the split. Cycles 7 and 8 write 1 into
+* row 15 and 0 into row 14 of column 3. Cycles 9 and 10 read them back, each
+* after opposite data on its own lines. Cycle 11 writes 0 into row 15 of
+* column 0, so the read of row 15 in cycle 12 follows opposite data on the
+* data lines through another column.
 .control
 set num_threads=1
 save v(vdd) v(sae) v(wen) v(wl14) v(wl15) v(xs.dl) v(xs.dlb)
 option klu
-tran 0.05n 65n
+tran 0.05n 148n
 
-meas tran supply find v(vdd) at=4n
+meas tran supply find v(vdd) at=3n
 let half = supply / 2
 let split_mv = 1e4
 let wl_to_sae_ns = 0
 let write_on_ns = 1e3
 let wl_on_ns = 0
 
-* Cycle 1: write 1, row 15, column 3
-meas tran wen_1 when v(wen)=$&half rise=1 from=5n to=9.5n
-meas tran wl_end_1 when v(wl15)=$&half fall=1 from=5n to=9.5n
+* Cycle 1: write 0, row 15, column 0
+meas tran wen_1 when v(wen)=$&half rise=1 from=4n to=10n
+meas tran wl_end_1 when v(wl15)=$&half fall=1 from=4n to=10n
 let write_on_ns = min(write_on_ns, (wl_end_1 - wen_1) * 1e9)
 
-* Cycle 2: write 0, row 14, column 3
-meas tran wen_2 when v(wen)=$&half rise=1 from=15n to=19.5n
-meas tran wl_end_2 when v(wl14)=$&half fall=1 from=15n to=19.5n
+* Cycle 2: write 0, row 15, column 1
+meas tran wen_2 when v(wen)=$&half rise=1 from=16n to=22n
+meas tran wl_end_2 when v(wl15)=$&half fall=1 from=16n to=22n
 let write_on_ns = min(write_on_ns, (wl_end_2 - wen_2) * 1e9)
 
-* Cycle 3: read 1, row 15, column 3
-meas tran wl_3 when v(wl15)=$&half rise=1 from=25n to=29.5n
-meas tran wl_off_3 when v(wl15)=$&half fall=1 from=25n to=29.5n
-meas tran sae_3 when v(sae)=$&half rise=1 from=25n to=29.5n
-meas tran dl_3 find v(xs.dl) when v(sae)=$&half rise=1 from=25n to=29.5n
-meas tran dlb_3 find v(xs.dlb) when v(sae)=$&half rise=1 from=25n to=29.5n
-let split_mv = min(split_mv, (dl_3 - dlb_3) * 1000)
-let wl_to_sae_ns = max(wl_to_sae_ns, (sae_3 - wl_3) * 1e9)
-let wl_on_ns = max(wl_on_ns, (wl_off_3 - wl_3) * 1e9)
+* Cycle 3: write 0, row 15, column 2
+meas tran wen_3 when v(wen)=$&half rise=1 from=28n to=34n
+meas tran wl_end_3 when v(wl15)=$&half fall=1 from=28n to=34n
+let write_on_ns = min(write_on_ns, (wl_end_3 - wen_3) * 1e9)
 
-* Cycle 4: read 0, row 14, column 3
-meas tran wl_4 when v(wl14)=$&half rise=1 from=35n to=39.5n
-meas tran wl_off_4 when v(wl14)=$&half fall=1 from=35n to=39.5n
-meas tran sae_4 when v(sae)=$&half rise=1 from=35n to=39.5n
-meas tran dl_4 find v(xs.dl) when v(sae)=$&half rise=1 from=35n to=39.5n
-meas tran dlb_4 find v(xs.dlb) when v(sae)=$&half rise=1 from=35n to=39.5n
-let split_mv = min(split_mv, (dlb_4 - dl_4) * 1000)
-let wl_to_sae_ns = max(wl_to_sae_ns, (sae_4 - wl_4) * 1e9)
-let wl_on_ns = max(wl_on_ns, (wl_off_4 - wl_4) * 1e9)
+* Cycle 4: write 1, row 14, column 0
+meas tran wen_4 when v(wen)=$&half rise=1 from=40n to=46n
+meas tran wl_end_4 when v(wl14)=$&half fall=1 from=40n to=46n
+let write_on_ns = min(write_on_ns, (wl_end_4 - wen_4) * 1e9)
 
-* Cycle 5: write 1, row 15, column 0
-meas tran wen_5 when v(wen)=$&half rise=1 from=45n to=49.5n
-meas tran wl_end_5 when v(wl15)=$&half fall=1 from=45n to=49.5n
+* Cycle 5: write 1, row 14, column 1
+meas tran wen_5 when v(wen)=$&half rise=1 from=52n to=58n
+meas tran wl_end_5 when v(wl14)=$&half fall=1 from=52n to=58n
 let write_on_ns = min(write_on_ns, (wl_end_5 - wen_5) * 1e9)
 
-* Cycle 6: read 0, row 14, column 3
-meas tran wl_6 when v(wl14)=$&half rise=1 from=55n to=59.5n
-meas tran wl_off_6 when v(wl14)=$&half fall=1 from=55n to=59.5n
-meas tran sae_6 when v(sae)=$&half rise=1 from=55n to=59.5n
-meas tran dl_6 find v(xs.dl) when v(sae)=$&half rise=1 from=55n to=59.5n
-meas tran dlb_6 find v(xs.dlb) when v(sae)=$&half rise=1 from=55n to=59.5n
-let split_mv = min(split_mv, (dlb_6 - dl_6) * 1000)
-let wl_to_sae_ns = max(wl_to_sae_ns, (sae_6 - wl_6) * 1e9)
-let wl_on_ns = max(wl_on_ns, (wl_off_6 - wl_6) * 1e9)
+* Cycle 6: write 1, row 14, column 2
+meas tran wen_6 when v(wen)=$&half rise=1 from=64n to=70n
+meas tran wl_end_6 when v(wl14)=$&half fall=1 from=64n to=70n
+let write_on_ns = min(write_on_ns, (wl_end_6 - wen_6) * 1e9)
+
+* Cycle 7: write 1, row 15, column 3
+meas tran wen_7 when v(wen)=$&half rise=1 from=76n to=82n
+meas tran wl_end_7 when v(wl15)=$&half fall=1 from=76n to=82n
+let write_on_ns = min(write_on_ns, (wl_end_7 - wen_7) * 1e9)
+
+* Cycle 8: write 0, row 14, column 3
+meas tran wen_8 when v(wen)=$&half rise=1 from=88n to=94n
+meas tran wl_end_8 when v(wl14)=$&half fall=1 from=88n to=94n
+let write_on_ns = min(write_on_ns, (wl_end_8 - wen_8) * 1e9)
+
+* Cycle 9: read 1, row 15, column 3
+meas tran wl_9 when v(wl15)=$&half rise=1 from=100n to=106n
+meas tran wl_off_9 when v(wl15)=$&half fall=1 from=100n to=106n
+meas tran sae_9 when v(sae)=$&half rise=1 from=100n to=106n
+meas tran dl_9 find v(xs.dl) when v(sae)=$&half rise=1 from=100n to=106n
+meas tran dlb_9 find v(xs.dlb) when v(sae)=$&half rise=1 from=100n to=106n
+let split_mv = min(split_mv, (dl_9 - dlb_9) * 1000)
+let wl_to_sae_ns = max(wl_to_sae_ns, (sae_9 - wl_9) * 1e9)
+let wl_on_ns = max(wl_on_ns, (wl_off_9 - wl_9) * 1e9)
+
+* Cycle 10: read 0, row 14, column 3
+meas tran wl_10 when v(wl14)=$&half rise=1 from=112n to=118n
+meas tran wl_off_10 when v(wl14)=$&half fall=1 from=112n to=118n
+meas tran sae_10 when v(sae)=$&half rise=1 from=112n to=118n
+meas tran dl_10 find v(xs.dl) when v(sae)=$&half rise=1 from=112n to=118n
+meas tran dlb_10 find v(xs.dlb) when v(sae)=$&half rise=1 from=112n to=118n
+let split_mv = min(split_mv, (dlb_10 - dl_10) * 1000)
+let wl_to_sae_ns = max(wl_to_sae_ns, (sae_10 - wl_10) * 1e9)
+let wl_on_ns = max(wl_on_ns, (wl_off_10 - wl_10) * 1e9)
+
+* Cycle 11: write 0, row 15, column 0
+meas tran wen_11 when v(wen)=$&half rise=1 from=124n to=130n
+meas tran wl_end_11 when v(wl15)=$&half fall=1 from=124n to=130n
+let write_on_ns = min(write_on_ns, (wl_end_11 - wen_11) * 1e9)
+
+* Cycle 12: read 1, row 15, column 3
+meas tran wl_12 when v(wl15)=$&half rise=1 from=136n to=142n
+meas tran wl_off_12 when v(wl15)=$&half fall=1 from=136n to=142n
+meas tran sae_12 when v(sae)=$&half rise=1 from=136n to=142n
+meas tran dl_12 find v(xs.dl) when v(sae)=$&half rise=1 from=136n to=142n
+meas tran dlb_12 find v(xs.dlb) when v(sae)=$&half rise=1 from=136n to=142n
+let split_mv = min(split_mv, (dl_12 - dlb_12) * 1000)
+let wl_to_sae_ns = max(wl_to_sae_ns, (sae_12 - wl_12) * 1e9)
+let wl_on_ns = max(wl_on_ns, (wl_off_12 - wl_12) * 1e9)
 
 print split_mv wl_to_sae_ns wl_on_ns write_on_ns
 .endc
