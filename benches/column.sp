@@ -241,6 +241,7 @@ xs2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 sel0 sel1 sel2 sel3
 + sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout2 vdd vss slice
 xs3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 sel0 sel1 sel2 sel3
 + sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout3 vdd vss slice
+
 cbl4   bl4     vss 20f
 cblb4  blb4    vss 20f
 cbl5   bl5     vss 20f
@@ -303,6 +304,11 @@ cweq    we_q   vss 20f
 * data lines through another column.
 .control
 set num_threads=1
+
+* The split at SAE moves by about 7 mV between a step cap of 0.05 ns and one
+* of 0.02 ns at tt, and by about 20 mV at 0.1 ns, so the 0.05 ns cap stays.
+* A run then costs about 68 CPU-s, and three samples at each of the five
+* corners about 17 CPU-min.
 save v(vdd) v(sae) v(wen) v(wl14) v(wl15) v(xs.dl) v(xs.dlb)
 option klu
 tran 0.05n 148n
