@@ -16,16 +16,21 @@ clock through one dlygate4sd3 stage. WLEN passes a dummy predecode stage in the
 row decoder, so the enable reaches the final NOR3 gates after the predecode
 lines. The selected word line and the replica word line RWL rise together.
 
-The replica column ends every access. k = 6 replica cells discharge the
-replica bit line, which carries the load of a bit line and a data line. When it
+The replica column ends every read. k = 6 replica cells discharge the replica
+bit line, which carries the load of a bit line and a data line. When it
 crosses the first inverter's threshold, the timing chain raises DONE. In a
 read, SAE = NOR(done_b, we_q) fires one gate later, next to the replica, and the
-replica pulls stop_b low at the same time. stop_b withdraws the decoder's
-enable, so the word line and RWL fall about 0.4 ns after SAE, and stop clears
-start_q in the controller. In a write, wen = we_q AND WLEN AND RWL drives one
-data line of each slice low through the write stacks. SAE stays low, and stop_b
-falls only when DONE has passed an eight-stage delay (done_late), so the write
-word line stays on for about 1.1 ns after wen at ff_cold and 2.4 ns at ss_hot.
+replica pulls stop_b = NAND(DONE, NOT we_q) low at the same time. stop_b
+withdraws the decoder's enable, so the word line and RWL fall about 0.4 ns
+after SAE, and stop clears start_q in the controller. In a write, wen = we_q
+AND WLEN AND RWL drives one data line of each slice low through the write
+stacks. SAE and stop_b stay inactive, and the word line falls with the clock.
+
+A write ended by a delay chain after DONE was built and measured. It raised the
+energy of every cycle, because the chain switches in reads too, while the
+half-selected bit lines are fully discharged within about 0.3 ns of the word
+line in either case. Writes therefore keep the whole high phase, and start_q
+stays set after a write, so the next WLEN waits on clk_d.
 
 The bit lines, data lines and replica bit line are precharged while pre_b =
 clk OR RWL is low. DONE, stop and SAE fall once the replica bit line is
@@ -41,7 +46,7 @@ The signals below take part in the sequence.
      - Function
    * - start_q
      - controller flop
-     - set by each rising edge, cleared by stop
+     - set by each rising edge, cleared by stop in reads
    * - clk_d
      - controller, one dlygate4sd3
      - holds WLEN until the register outputs have settled
@@ -61,8 +66,8 @@ The signals below take part in the sequence.
      - replica, NOR2
      - DONE AND NOT we_q
    * - stop_b, stop
-     - replica, AOI22
-     - (DONE AND NOT we_q) OR (done_late AND we_q), active low and high
+     - replica, NAND2 and inverter
+     - DONE AND NOT we_q, active low and high
    * - wen
      - controller, buf_4
      - we_q AND WLEN AND RWL
