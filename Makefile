@@ -12,7 +12,7 @@ CTRL_NET := build/ctrl/watbank_ctrl.sp
 LAYOUTS  := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all ctrl array benches layout test din-swap clean
+.PHONY: all ctrl array benches layout pictures test din-swap clean
 
 all: ctrl array benches layout
 
@@ -37,6 +37,15 @@ build/gds/%.gds: layout/%.tcl
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) \
 	    </dev/null >$*.magic.txt 2>&1
 	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
+
+# Committed pictures of the drawn blocks, rendered from build/gds
+PYTHON_EXE ?= python3
+pictures: layout
+	for block in bitcell precharge column_mux sense_amp; do \
+	    $(PYTHON_EXE) scripts/render_layout.py build/gds/$$block.gds doc/layout_$$block.png || exit 1; \
+	done
+	$(PYTHON_EXE) scripts/render_layout.py build/gds/bitcell.gds doc/layout_bitcell_2x2.png \
+	    --tile 2 2 --pitch 4.32 1.81
 
 # ------------------------------------------------------------------------------
 # Generated netlists and decks
