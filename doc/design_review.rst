@@ -12,11 +12,16 @@ watbank design review
 The plan was reviewed before design work by working concrete cases through it
 (sequences of the controller, headroom and timing at the worst corner, and the
 CPU time of the longest run). Findings DR1 to DR10 come from that review, and O1
-and O2 from a second reading of the access sequence. Each finding is listed below
-with the fix carried into the design and the bench or run that covers it.
+and O2 from a second reading of the access sequence. The first circuit was then
+read block by block with its read bench rerun (findings R1 to R8, section 3), and
+the change to the access sequence that followed was reviewed by one reviewer
+given only the specification and the changed design (findings A1 to A5,
+section 4). Each finding is listed with the fix carried into the design and the
+bench or run that covers it.
 
-Every run named here is a schematic simulation with estimated wire loads. No block
-is drawn or extracted yet.
+Sections 2 and 5 speak of the schematic with estimated wire loads. The runs of
+sections 3, 4 and 6 use the drawn bitcell, precharge, column mux and sense
+amplifier from their extracted layouts, unless a run is marked schematic.
 
 2. Findings
 ===========
@@ -138,7 +143,156 @@ that covers it with the state of that run.
        The same order on the routed controller with its wire loads needs the flow,
        which is not built, and stays pending under flow.
 
-3. Sign-off run
+3. Review of the first circuit
+==============================
+
+The findings below were measured on the read bench at tt and sf_cold (commit
+5674992, schematic) or shown from the netlists. The runs named in the last
+column are `signoff sim` runs of the stated benches at the five corners, with
+their output folders under build/signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and state
+   * - R1
+     - The word line rises 1.51 ns after clk at tt, and the two delay gates
+       that hold WLEN behind the registers carry about 0.6 ns of it.
+     - read time
+     - One dlygate4sd3 stage in place of two, kept because a read whose DONE
+       never comes leaves start_q set.
+     - Read bench prints clock to word line: 1.18 ns at tt and 1.68 ns at
+       sf_cold (run main-c5). ctrl_order, now on the whole macro with a
+       runt-clock cycle whose access never ends: 87.6 ps at ss_hot, the
+       lowest of the five corners (run main-c5).
+   * - R2
+     - SAE comes 0.27 to 0.40 ns after DONE through the controller, so the
+       split at SAE is 742 mV at tt and 1.2 V at sf_cold.
+     - replica does not set the read time
+     - SAE = NOR(done_b, we_q) next to the replica, k raised from 4 to 6.
+     - Read bench: split 269 mV at tt and 230 to 506 mV over the corners, word
+       line to SAE 0.36 ns at tt (run main-c5, before the resized sense
+       amplifier, whose larger SAE load gave 0.54 ns and 389 mV at tt in run
+       main-sa-read).
+   * - R3
+     - The read word line stays on 0.54 to 0.72 ns after SAE, a write keeps it
+       for 9.3 ns, and power is 228.5 of 250 uW before extraction.
+     - power
+     - stop_b from the replica withdraws the decoder's enable in reads. A
+       write end after a delay chain was built and dropped (section 4, A1).
+     - Read bench: the read word line falls 0.41 ns after SAE at tt. The read
+       energy did not fall, because the half-selected bit lines are fully
+       discharged within about 0.3 ns either way. The power row is not met on
+       the drawn core and is pending (section 5).
+   * - R4
+     - The offset is 6.46 mV on a lighter load than the slice's, and at the
+       slow corners the bench reports regeneration as offset.
+     - sa_offset
+     - Input pair 16/0.5, latch pairs 10/0.15, tail 12 um; the offset bench
+       drives the real column mux and precharge and fails where the latch has
+       not resolved 1.3 ns after SAE.
+     - sa_offset: 2.67 mV sigma over 30 samples at tt on the extracted
+       amplifier (run sense-layout-ext). The energy of this amplifier is the
+       subject of the power note.
+   * - R5
+     - The read bench's measures have no end time, so a read whose SAE never
+       fires borrows the next read's split.
+     - dl_split can pass a missing SAE
+     - Every measure of the read and order benches is searched inside its own
+       cycle and stored under that cycle's name.
+     - `make test`: the read timing checks on known waveforms, where a read
+       with SAE held low, a DOUT that never falls and a missing word line
+       must each fail the run. All pass.
+   * - R6
+     - The write_flip bench writes through devices typed into the bench.
+     - write margin unmeasured
+     - The bench writes through the real column mux and precharges on a
+       column of 16 real bitcells, with wen after the word line, and judges
+       the written node 2.5 ns after the word line falls (own row
+       write_hold). The mux NMOS went to 2 um and the write stacks to 4 um.
+     - write_flip 0.884 ns at ss_hot, the worst corner, and write_hold met at
+       every corner (run main-c5).
+   * - R7
+     - No read in the macro bench follows a write of opposite data on its own
+       bit line.
+     - function rows weaker than DR1 and DR4 require
+     - The alternating pass visits rows of one parity in a run, so 56 of its
+       64 reads follow the inverse write two rows away in the same column.
+       The read bench has reads after an opposite-data write in another
+       column (cycles 8 and 10).
+     - Macro bench at tt on the schematic with the new order: 0 errors
+       (run main-macro-tt). Macro bench on the drawn core: the CI run.
+   * - R8
+     - No row judges SAE low in writes or DOUT steady through writes.
+     - a write that disturbs DOUT passes
+     - Read bench prints both, held by the own rows sae_in_write and
+       dout_hold at 10% of VDD.
+     - sae_in_write 1.77% and dout_hold 0.0002% at their worst corners (run
+       main-c5).
+
+4. Review of the access-sequence change
+=======================================
+
+The change described in the watbank access design (SAE and the end of the
+access from the replica, one WLEN delay stage) was reviewed before it was
+built, by working the controller's sequences through it by hand: read after
+write, write after read, same row and other column, row change, back-to-back
+writes, power-up with the clock low, and a late or missing DONE. Power-up,
+the write after a read, the column and row changes, the missing DONE and the
+recovery of stop before the next edge held. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and state
+   * - A1
+     - A write ended a fixed time after DONE overlaps wen for only about
+       0.41 ns at ss_hot, against about 0.52 ns that a flip through the mux
+       and the 45 fF data line needs.
+     - blocks function
+     - Built first with an eight-stage chain (wen to word-line fall 1.1 ns at
+       ff_cold, 2.4 ns at ss_hot). Dropped afterwards, because the chain
+       raised the energy of every cycle (read 8.12 to 7.87 pJ and write 5.43
+       to 5.08 pJ without it, tt, runs main-sa-read and e1). Writes end with
+       the clock.
+     - Read bench prints wen to word-line fall (write_on_ns).
+   * - A2
+     - A NOR2 sized like the chain takes about 0.3 ns to lift the 72 fF of
+       SAE, which would eat the saving.
+     - margin
+     - Stacked PMOS at 6 um.
+     - Read bench: word line to SAE 0.36 ns at tt (run main-c5).
+   * - A3
+     - Cutting clk_d to a 0 ps ctrl_order margin leaves no guard after a read
+       whose DONE never came, and we_q is not in the order check.
+     - margin
+     - we_q on buf_4 and in the order bench. No floor above the row's 0 ps
+       was set.
+     - ctrl_order 87.6 ps at ss_hot, including we_q and the runt-clock case
+       (run main-c5).
+   * - A4
+     - A read DONE after the clock has fallen fires SAE on a collapsing split,
+       so DOUT takes that read's offset.
+     - cosmetic
+     - Stated in the access design as an undefined DOUT for that read.
+     - None.
+   * - A5
+     - stop, stop_b and we_q have no estimated wire loads.
+     - cosmetic
+     - Loads added in the top level.
+     - Read and macro benches.
+
+5. Sign-off run
 ===============
 
 Sign-off run 2 is the second whole run of `signoff run` on the watbank
@@ -152,7 +306,7 @@ finished every corner with the same figures and a verdict of SIGNOFF OPEN. The s
 the leakage stretch row were missed, and the model, logic and flow rows have no
 bench yet. The README gives the figures, and signoff/pending lists every open row.
 
-4. Runs outside CI
+6. Runs outside CI
 ==================
 
 The runs below used `signoff sim` or ngspice on the schematic and are not part of
