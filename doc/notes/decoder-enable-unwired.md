@@ -15,5 +15,5 @@ on its second input, so stop_b went nowhere inside the decoder.
 
 ## Fix
 
-The enable NAND2 takes stop_b. The word line then fell 0.44 ns after SAE at tt in
+The enable NAND2 takes stop_b. The word line then fell 0.33 ns after SAE at tt in
 the next read bench run.

@@ -4,7 +4,7 @@
 
 With the bitcell, precharge, column mux and sense amplifier taken from their
 extracted layouts, the read bench at tt gave 7.87 pJ a read and 5.08 pJ a write
-(run e1), about 300 uW at 50 MHz with reads and writes alternating, against the
+(run e1), about 320 uW at 50 MHz with reads and writes alternating, against the
 specification's 250 uW. The schematic with estimated loads had given 230.3 uW in
 the macro bench (run main-macro-tt).
 
