@@ -19,13 +19,14 @@ xbuf in 0 0 vbench vbench out sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Controller outputs through buf_2 on the bench supply
 * ------------------------------------------------------------------------------
-* Edges every 12 ns with the clock high for 6.5 ns, so a write ends with 1.6 ns
-* to spare at ss_hot and the lines have 5.5 ns of precharge. Registered outputs
+* Edges every 12 ns with the clock high for 6.5 ns, which leaves a write about
+* 5 ns of word line and the lines 5.5 ns of precharge. Registered outputs
 * change 0.1 ns after the edge and wlen rises 0.5 ns after it, as clk_d allows.
-* wlen falls 0.5 ns before the clock. This stands in for stop clearing start_q,
-* because a wlen still high when precharge restores the replica would open the
-* word line again. Every access must end through stop_b before wlen falls, and
-* the word-line measures fail the run if one does not.
+* wlen falls 0.5 ns before the clock. In a read this stands in for stop
+* clearing start_q, because a wlen still high when precharge restores the
+* replica would open the word line again, so every read must end through stop_b
+* before wlen falls. A write ends when wlen falls, as it does with the clock in
+* the macro. The word-line measures fail the run if an access does not end.
 vclk    clk_in    0  pwl(0 0 4n 0 4.1n {vdd} 10.5n {vdd} 10.6n 0 16n 0 16.1n
 + {vdd} 22.5n {vdd} 22.6n 0 28n 0 28.1n {vdd} 34.5n {vdd} 34.6n 0 40n 0 40.1n
 + {vdd} 46.5n {vdd} 46.6n 0 52n 0 52.1n {vdd} 58.5n {vdd} 58.6n 0 64n 0 64.1n
@@ -322,42 +323,42 @@ let wl_on_ns = 0
 
 * Cycle 1: write 0, row 15, column 0
 meas tran wen_1 when v(wen)=$&half rise=1 from=4n to=10n
-meas tran wl_end_1 when v(wl15)=$&half fall=1 from=4n to=10n
+meas tran wl_end_1 when v(wl15)=$&half fall=1 from=4n to=15.5n
 let write_on_ns = min(write_on_ns, (wl_end_1 - wen_1) * 1e9)
 
 * Cycle 2: write 0, row 15, column 1
 meas tran wen_2 when v(wen)=$&half rise=1 from=16n to=22n
-meas tran wl_end_2 when v(wl15)=$&half fall=1 from=16n to=22n
+meas tran wl_end_2 when v(wl15)=$&half fall=1 from=16n to=27.5n
 let write_on_ns = min(write_on_ns, (wl_end_2 - wen_2) * 1e9)
 
 * Cycle 3: write 0, row 15, column 2
 meas tran wen_3 when v(wen)=$&half rise=1 from=28n to=34n
-meas tran wl_end_3 when v(wl15)=$&half fall=1 from=28n to=34n
+meas tran wl_end_3 when v(wl15)=$&half fall=1 from=28n to=39.5n
 let write_on_ns = min(write_on_ns, (wl_end_3 - wen_3) * 1e9)
 
 * Cycle 4: write 1, row 14, column 0
 meas tran wen_4 when v(wen)=$&half rise=1 from=40n to=46n
-meas tran wl_end_4 when v(wl14)=$&half fall=1 from=40n to=46n
+meas tran wl_end_4 when v(wl14)=$&half fall=1 from=40n to=51.5n
 let write_on_ns = min(write_on_ns, (wl_end_4 - wen_4) * 1e9)
 
 * Cycle 5: write 1, row 14, column 1
 meas tran wen_5 when v(wen)=$&half rise=1 from=52n to=58n
-meas tran wl_end_5 when v(wl14)=$&half fall=1 from=52n to=58n
+meas tran wl_end_5 when v(wl14)=$&half fall=1 from=52n to=63.5n
 let write_on_ns = min(write_on_ns, (wl_end_5 - wen_5) * 1e9)
 
 * Cycle 6: write 1, row 14, column 2
 meas tran wen_6 when v(wen)=$&half rise=1 from=64n to=70n
-meas tran wl_end_6 when v(wl14)=$&half fall=1 from=64n to=70n
+meas tran wl_end_6 when v(wl14)=$&half fall=1 from=64n to=75.5n
 let write_on_ns = min(write_on_ns, (wl_end_6 - wen_6) * 1e9)
 
 * Cycle 7: write 1, row 15, column 3
 meas tran wen_7 when v(wen)=$&half rise=1 from=76n to=82n
-meas tran wl_end_7 when v(wl15)=$&half fall=1 from=76n to=82n
+meas tran wl_end_7 when v(wl15)=$&half fall=1 from=76n to=87.5n
 let write_on_ns = min(write_on_ns, (wl_end_7 - wen_7) * 1e9)
 
 * Cycle 8: write 0, row 14, column 3
 meas tran wen_8 when v(wen)=$&half rise=1 from=88n to=94n
-meas tran wl_end_8 when v(wl14)=$&half fall=1 from=88n to=94n
+meas tran wl_end_8 when v(wl14)=$&half fall=1 from=88n to=99.5n
 let write_on_ns = min(write_on_ns, (wl_end_8 - wen_8) * 1e9)
 
 * Cycle 9: read 1, row 15, column 3
@@ -382,7 +383,7 @@ let wl_on_ns = max(wl_on_ns, (wl_off_10 - wl_10) * 1e9)
 
 * Cycle 11: write 0, row 15, column 0
 meas tran wen_11 when v(wen)=$&half rise=1 from=124n to=130n
-meas tran wl_end_11 when v(wl15)=$&half fall=1 from=124n to=130n
+meas tran wl_end_11 when v(wl15)=$&half fall=1 from=124n to=135.5n
 let write_on_ns = min(write_on_ns, (wl_end_11 - wen_11) * 1e9)
 
 * Cycle 12: read 1, row 15, column 3

@@ -217,6 +217,13 @@ proc write_read_checks {out accesses} {
     }
 }
 
+proc write_saves {out saves} {
+    while {[llength $saves]} {
+        puts $out "save [join [lrange $saves 0 7]]"
+        set saves [lrange $saves 8 end]
+    }
+}
+
 proc save_list {accesses} {
     set nodes {v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(vdd) i(vdd)}
     foreach access $accesses {
@@ -250,11 +257,7 @@ proc write_macro {path} {
     puts $out "* =============================================================================="
     puts $out ".control"
     puts $out "set num_threads=1"
-    set saves [save_list $accesses]
-    while {[llength $saves]} {
-        puts $out "save [join [lrange $saves 0 7]]"
-        set saves [lrange $saves 8 end]
-    }
+    write_saves $out [save_list $accesses]
     # KLU solves the 15,000-equation matrix faster than the default sparse
     # solver. A 1 ns step caps only the idle part of each cycle; the edges
     # are stepped by the truncation-error control, so read_ns, taken at the
@@ -406,6 +409,14 @@ proc write_read {path} {
     puts $out "* =============================================================================="
     puts $out ".control"
     puts $out "set num_threads=1"
+    # Only the vectors that the checks read are kept, so a run holds a few
+    # hundred megabytes instead of about 2.5 GB.
+    set saves {v(clk) v(vdd) i(vdd) v(xdut.sae) v(xdut.wen)}
+    for {set r 0} {$r < 16} {incr r} { lappend saves v(xdut.wl$r) }
+    for {set b 0} {$b < 4} {incr b} {
+        lappend saves v(dout$b) v(xdut.xs$b.dl) v(xdut.xs$b.dlb)
+    }
+    write_saves $out $saves
     # The split at SAE moves with the step cap (725 mV at 0.05 ns, 698 mV at
     # 0.1 ns and 606 mV at 0.25 ns at tt), so the fine cap stays.
     puts $out "option klu"
@@ -500,6 +511,11 @@ proc write_order {path} {
     puts $out "* =============================================================================="
     puts $out ".control"
     puts $out "set num_threads=1"
+    set saves {v(clk) v(vdd) v(xdut.wlen) v(xdut.rwl) v(xdut.wen) v(xdut.we_q)}
+    for {set b 0} {$b < 4} {incr b} {
+        lappend saves v(xdut.a$b) v(xdut.din_q$b) v(xdut.sel$b) v(xdut.sel_b$b)
+    }
+    write_saves $out $saves
     puts $out "option klu"
     puts $out "tran 0.05n [edge_ns [llength $accesses]]n"
     puts $out ""
