@@ -10,16 +10,20 @@ watbank is a 256-bit synchronous SRAM hard macro on SKY130 1.8 V devices, for th
 sequencer scratchpad and fault log of a power-management chip. The array holds 16
 rows of 16 columns, organised as four 4-bit words a row with the bits of a word
 interleaved across four slices. Every access starts on the rising clock edge. The
-bit lines are precharged while the clock is low, a replica column times the word
-line and fires the sense amplifiers, and DOUT holds the last read word until the
-next read. The macro is specified to read in 5 ns from the clock edge at the worst
-corner, from 1.62 to 1.98 V and -40 to 105 C.
+bit lines are precharged while the clock is low. A replica column times each read:
+it fires the sense amplifiers and withdraws the row decoder's enable, so the word
+line falls soon after the split has been sensed. DOUT holds the last read word
+until the next read. The macro is specified to read in 5 ns from the clock edge at
+the worst corner, from 1.62 to 1.98 V and -40 to 105 C.
 
 The analog blocks are hand-written SPICE subcircuits on sky130_fd_pr__nfet_01v8 and
-sky130_fd_pr__pfet_01v8. The controller is SystemVerilog, synthesised by Yosys onto
-sky130_fd_sc_hd and written out as a SPICE netlist of kit cells, so the whole macro
-is simulated on transistors. No block is drawn yet. Every figure below is from the
-schematic with estimated wire loads.
+sky130_fd_pr__pfet_01v8. The bitcell, the column precharge, the column mux with its
+write buffer and the sense amplifier are drawn by Magic Tcl scripts from the kit's
+device generators, and the macro is simulated with their extracted netlists. The
+row decoder, the replica column and the slice and array wiring are schematics with
+estimated wire loads. The controller is SystemVerilog, synthesised by Yosys onto
+sky130_fd_sc_hd and written out as a SPICE netlist of kit cells, so the whole
+macro is simulated on transistors.
 
 ## 2. Block diagram
 
@@ -29,31 +33,36 @@ replica column and the controller are shared.
 ```
             clk ra[3:0] ca[1:0] we din[3:0]
                         |
-              +---------v----------+   done  +-----------------+
+              +---------v----------+   stop  +-----------------+
               |  controller        |<--------|  replica column |
-              |  (kit cells)       |   rwl   |  k cells on rwl |
-              |                    |-------->|  inverter chain |
-              +--+------+------+---+         +--------^--------+
-            a[3:0]  wlen |      | sel, sel_b, din_q,  | rwl
-                 |       |      | wen, sae, pre_b     |
-              +--v-------v--+   |            +--------+--------+
-              | row decoder |---+----------->|  precharge     |
-              | NAND-NOR,   | wl[15:0]       |  array 16 x 16  |
-              | dummy row   |--------------->|  6T bitcells    |
-              +-------------+                +--------+--------+
-                                                      | bl, blb (4 columns)
-                                             +--------v--------+
-                                             | column mux and  |<-- din_q, wen
-                                             | write buffer    |
-                                             +--------+--------+
-                                                      | dl, dlb
-                                             +--------v--------+
-                                             | sense amplifier |<-- sae
-                                             | SR latch, DOUT  |
-                                             +--------+--------+
-                                                      v
-                                                   dout[b]
+              |  (kit cells)       |   rwl   |  k = 6 cells,   |
+              |                    |-------->|  timing chain   |
+              +--+------+------+---+   we_q  |                 |
+                 |      |      |------------>|                 |
+            a[3:0]   wlen      |             +---+---------+---+
+                 |      |      |          stop_b |         | sae
+              +--v------v--+<--|-----------------+         |
+              | row decoder|   |                           |
+              | NAND-NOR,  |   | sel, sel_b,  +------------+-----+
+              | dummy row  |   | din_q, wen,  | precharge,       |
+              +-----+------+   | pre_b        | array 16 x 16    |
+                    | wl[15:0] |              +--------+---------+
+                    +----------|------------->         | bl, blb (4 columns)
+                               |              +--------v---------+
+                               +------------->| column mux and   |
+                                              | write buffer     |
+                                              +--------+---------+
+                                                       | dl, dlb
+                                              +--------v---------+
+                                              | sense amplifier  |<-- sae
+                                              | SR latch, DOUT   |
+                                              +--------+---------+
+                                                       v
+                                                    dout[b]
 ```
+
+The access sequence, its signals and its special cases are described in the
+watbank access design, section 1.
 
 ## 3. Ports
 
@@ -71,117 +80,83 @@ The macro top (`watbank` in cells/watbank.sp) has the ports below.
 
 ## 4. Results
 
-The table gives each row of the specification and the project's own rows with the
-worst figure over the corners that the row covers. Every figure is from the
-schematic with estimated wire loads, from the `signoff run` that CI made at
-commit 010fe1b (`bash .ci/run` in a fresh clone, called the CI run below). The
-earlier whole run at commit 2fffb3d (sign-off run 2) gave the same figures at every
-corner that it finished. No figure is from an extracted layout or from the model
-yet.
+RESULTS_TABLE
 
-| Row | Limit | Worst figure | At | Run | State |
-|---|---|---|---|---|---|
-| function_typical | 0 errors | 0 errors | tt | CI run | met |
-| function | 0 errors | 0 errors | all five | CI run | met |
-| read_access | 5 ns | 3.81 ns | sf_cold | CI run | met on the schematic, not yet extracted |
-| read_access_typical (stretch) | 3 ns | 2.65 ns | tt | CI run | met on the schematic, not yet extracted |
-| dl_split | 60 mV | 507.6 mV | fs_hot | CI run | met |
-| sa_offset | 6 mV sigma | 6.46 mV sigma, 30 samples | tt | CI run | not met, pending |
-| rsnm | 100 mV, mean minus 3 sigma | 305.9 mV, 30 samples | sf_cold | CI run | met |
-| power | 250 uW | 228.5 uW | tt | CI run | met |
-| leakage (stretch) | 1 nA a bit | 9.06 nA a bit | ff_cold, 105 C | CI run | not met, pending |
-| model_delay | 15% | none | | | model not built, pending |
-| logic_failures, logic_reset | 0 | none | | | controller bench not built, pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | flow not built, pending |
-| write_flip (own) | 1 ns | 0.277 ns | ss_hot | CI run | met |
-| ctrl_order (own) | 0 ps | 420.8 ps | ff_cold | CI run | met |
-| split_over_offset (goal) | 6 | 78.6 | | CI run | met |
-| fault bitcell_pass_gate_width | caught | caught by rsnm | | CI run | met |
+## 5. Layout
 
-The macro bench gave the figures below at each corner. The power row is judged at
-tt alone.
+The drawn blocks below pass the kit's KLayout DRC deck and Magic's full rules, and
+match their schematics in LVS, each in its own configuration (signoff/NAME.toml),
+in the CI run. Each configuration also holds one row on its block alone, judged on
+the extracted netlist at the five corners.
 
-| Corner | Errors | read_ns | power_uw | Points a cycle | Run |
-|---|---|---|---|---|---|
-| tt | 0 | 2.65 | 228.5 | 100.5 | CI run |
-| ss_hot | 0 | 3.58 | 188.3 | 99.0 | CI run |
-| ff_cold | 0 | 1.85 | 276.2 | 116.9 | CI run |
-| sf_cold | 0 | 3.81 | 178.0 | 111.8 | CI run |
-| fs_hot | 0 | 3.38 | 190.7 | 98.0 | CI run |
+| Block | Script | Size (um) | Area (um2) | Own row in its configuration |
+|---|---|---|---|---|
+| bitcell | layout/bitcell.tcl | 4.32 x 1.81 tile | 7.82 a bit | read current at least 40 uA |
+| precharge | layout/precharge.tcl | 3.2 x 2.85 | 9.12 | restore within 10 mV in 3 ns |
+| column mux and write buffer | layout/column_mux.tcl | 12.8 x 22.75 | 291.2 | write_flip, write_hold |
+| sense amplifier | layout/sense_amp.tcl | 14.0 x 37.2 | 520.9 | offset sigma, 30 samples |
 
-The read bench gave the data-line split at SAE, the longest word-line pulse and the
-largest excursion of an unselected word line in the CI run.
+The bitcell tiles with mirrored edges, so neighbours share the supply, bit-line
+and tap diffusions. Its bounding box, which signoff reports as 9.37 um2, includes
+the well that overlaps the next cell. The sense amplifier's input pair is a
+cross-quad and its latch pairs are interdigitated, each row closed by dummies.
 
-| Corner | split_mv | wl_on_ns | glitch_mv |
+The slice is drawn as these leaves only. Its own wiring is an estimate, and the
+column mux was drawn at a 3.2 um column pitch, which must follow the bitcell's
+4.32 um before the slice is assembled. The leaves of one slice (four precharges,
+the mux, two data-line precharges and the sense amplifier) take 867 um2.
+
+The pictures are rendered from build/gds by `make pictures`.
+
+| Bitcell, and four tiled | Precharge | Column mux | Sense amplifier |
 |---|---|---|---|
-| tt | 725.2 | 1.04 | 13.0 |
-| ss_hot | 550.7 | 1.53 | 13.5 |
-| ff_cold | 983.4 | 0.75 | 12.5 |
-| sf_cold | 1136.3 | 1.42 | 6.6 |
-| fs_hot | 507.6 | 1.26 | 16.1 |
+| ![bitcell](doc/layout_bitcell.png) ![tile](doc/layout_bitcell_2x2.png) | ![precharge](doc/layout_precharge.png) | ![mux](doc/layout_column_mux.png) | ![sense amplifier](doc/layout_sense_amp.png) |
 
-## 5. Sign-off
+The bit-line capacitance was taken from the extracted bitcell tiled 16 high, with
+a precharge and one column of the mux at its foot, in the CI run (bitcell
+configuration, bench bitline_cap).
+
+BITLINE_TABLE
+
+## 6. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machine
-(`signoff help` documents it). It runs every bench of signoff/watbank.toml at the
-five corners of the specification, with fixed-seed mismatch where a row asks for
-it, and judges each figure against the locked limits. Only a last line of
-`SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything
-that failed is listed in signoff/pending, which CI prints.
+(`signoff help` documents it). It runs every bench of each configuration in
+signoff/ at the five corners of the specification, with fixed-seed mismatch where
+a row asks for it, and judges each figure against the locked limits. For a drawn
+block it also requires zero DRC errors and an LVS match and simulates the
+extracted netlist. Only a last line of `SIGNOFF PASS` is signed off. A last line
+of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending,
+which CI prints.
 
-## 6. Use
+## 7. Use
 
-On a fresh machine with the tools of section 8 installed, the first command builds
-everything from source and runs the macro bench at typical, and the second runs the
-tests that CI runs.
+On a fresh machine with the tools of section 9 installed, the first command builds
+everything from source and runs the read bench at typical, which prints the timing
+chain, the split at SAE and the energy of a read and of a write in about 4
+CPU-min. The second runs the tests that CI runs.
 
 ```
-make && signoff sim signoff/watbank.toml macro --corner tt
+make && signoff sim signoff/watbank.toml read --corner tt
 make test
 ```
 
-`bash .ci/run` builds from source, prints signoff/pending, runs `signoff run` on
-each configuration in signoff/ and then `make test`. `make din-swap` reruns the
-macro bench at tt on a copy with two data bits crossed (section 7).
+The macro bench (`signoff sim signoff/watbank.toml macro --corner tt`) takes about
+CPU_MACRO_TT CPU-min. `bash .ci/run` builds from source, prints signoff/pending, runs
+`signoff run` on each configuration in signoff/ and then `make test`. `make
+din-swap` reruns the macro bench at tt on a copy with two data bits crossed.
 
-## 7. Simulation cost
+## 8. Simulation cost
 
-The CPU times below are user time at tt for one run of each bench, measured with
-`/usr/bin/time` while other simulations shared the machine. The macro and read
-figures are from ngspice runs of the same decks that sign-off run 2 used.
+CPU_TABLE
 
-| Bench | CPU at tt | Runs in a whole sign-off |
-|---|---|---|
-| macro | 36 min (100.5 points a cycle) | 5 corners |
-| read | 202 s | 5 corners |
-| ctrl_order | 38 s | 5 corners |
-| sa_offset | 4.1 s a sample | 30 samples at tt |
-| snm | 1.7 s a sample | 30 samples at each of the 5 corners |
-| bitcell_write | 1.5 s | 5 corners |
-| leakage | 49 s | ff_cold at 105 C |
+## 9. Tools
 
-The macro bench is over its budget of 25 CPU-min a corner, although it stays well
-under 250 points a cycle. Its matrix has 15,344 equations for 2877 MOSFETs, because
-the kit's models carry a body resistor network, and each Newton iteration takes
-about 9 ms. In sign-off run 2 the bench took about 36 CPU-min at tt, ss_hot and
-fs_hot, about 55 at sf_cold, and did not finish within 60 minutes at ff_cold, so
-its time-out is now 90 minutes. The ff_cold run took 65 CPU-min. Sign-off run 2
-took 245 CPU-min against a budget of 200, and 61 minutes on 8 cores, with ff_cold
-cut short. The CI run, with the 90-minute time-out, took 272 CPU-min and 67
-minutes on 8 cores, including the build and the tests. KLU, a 1 ns step cap, input edges moved onto the falling clock edge and
-a relative tolerance of 2e-3 were tried. The last gave two
-false read failures at tt and was dropped, and the input edges saved under 3%. The
-overrun is listed in signoff/pending.
+Yosys (with read_slang), ngspice, Magic, Tcl with tcllib, GNU make and patch, the
+SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), and `signoff`.
+`make pictures` also needs the klayout Python module (`$PYTHON_EXE`).
 
-Each macro or read simulation holds about 2.3 GB, so a whole run with eight at once
-needs about 20 GB of memory.
-
-## 8. Tools
-
-Yosys (with read_slang), ngspice, Tcl with tcllib, GNU make and patch, the SKY130
-PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), and `signoff`.
-
-## 9. Open items
+## 10. Open items
 
 Rows not met and parts not built are listed in signoff/pending with their figures
 and reasons. The findings of the watbank design review and the runs that cover them
