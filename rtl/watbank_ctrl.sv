@@ -20,7 +20,7 @@ module watbank_ctrl (
     output logic       pre_b
 );
 
-  localparam int DelayStages = 1;
+  localparam int DelayStages = 2;
 
   logic       clk_buf;
   logic       clk_d;
@@ -41,13 +41,14 @@ module watbank_ctrl (
   sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(clk), .X(clk_buf));
 
   // Delay chain. clk_d holds wlen low until every register output below has
-  // settled, so the chain must stay longer than the slowest flop clk-to-Q plus
-  // its output buffer at every corner, ss_hot and sf_cold included.
+  // settled, because start_q is still set at the edge after a write or after a
+  // read whose DONE never came. The chain must stay longer than the slowest
+  // flop clk-to-Q plus its output buffer at every corner and crossing, ss at
+  // -40 C included, where one dlygate4sd3 alone fell 26 ps short.
   logic [DelayStages:0] clk_chain;
   assign clk_chain[0] = clk_buf;
-  for (genvar stage = 0; stage < DelayStages; stage++) begin : delay
-    sky130_fd_sc_hd__dlygate4sd3_1 gate (.A(clk_chain[stage]), .X(clk_chain[stage+1]));
-  end
+  sky130_fd_sc_hd__dlygate4sd3_1 coarse_delay (.A(clk_chain[0]), .X(clk_chain[1]));
+  sky130_fd_sc_hd__dlygate4sd1_1 fine_delay   (.A(clk_chain[1]), .X(clk_chain[2]));
   assign clk_d = clk_chain[DelayStages];
 
   // ---------------------------------------------------------------------------
