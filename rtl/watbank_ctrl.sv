@@ -62,7 +62,8 @@ module watbank_ctrl (
     write_q    <= we;
   end
 
-  // Start flop, set by every edge and cleared by the replica's access end
+  // Start flop, set by every edge and cleared by stop, which the replica
+  // raises at the end of a read
   assign clear = stop;
 
   always_ff @(posedge clk_buf or posedge clear) begin
