@@ -309,12 +309,17 @@ bench yet. The README gives the figures, and signoff/pending lists every open ro
 6. Runs outside CI
 ==================
 
-The runs below used `signoff sim` or ngspice on the schematic and are not part of
-CI.
+The runs below used `signoff sim` and are not part of CI. Unless a run is marked
+schematic, the bitcell, precharge, column mux and sense amplifier came from their
+extracted layouts.
 
-The corner crossings of DR2 ran on the short benches without mismatch. The table
-gives their figures, with ss_hot taken to -40 C and ff_cold taken to 105 C and
-1.62 V.
+The corner crossings ran once on each block's shortest bench, without mismatch:
+ss_hot taken to -40 C, and ff_cold taken to 105 C at 1.62 V. The order bench first
+missed at the slow cold crossing (-25.6 ps, run cross-ss-cold), and clk_d gained a
+second delay gate, so that case is now the project's row ctrl_order_cold. Every
+other bench worked and met its row at both crossings. The table gives the
+figures, from runs cross-ss-cold (sa_offset, snm, bitcell_write, leakage), x-ss2
+(read, column), x-order-ss and x-order-ff (ctrl_order) and x-ff2 (the rest).
 
 .. list-table::
    :header-rows: 1
@@ -322,20 +327,37 @@ gives their figures, with ss_hot taken to -40 C and ff_cold taken to 105 C and
    * - Bench and figure
      - ss_hot at -40 C
      - ff_cold at 105 C, 1.62 V
-   * - snm, rsnm_mv
-     - 428
-     - 369
+   * - read, read_ns
+     - 3.53
+     - 2.46
+   * - read, split_mv
+     - 524
+     - 305
+   * - read, clk_to_wl_ns, wl_to_sae_ns, sae_to_dout_ns
+     - 1.73, 0.88, 0.93
+     - 1.33, 0.52, 0.62
+   * - column, split_mv
+     - 530
+     - 306
+   * - ctrl_order, order_ps
+     - 177.5
+     - 356.6
+   * - sa_offset, offset_mv (systematic) and t_sa_ns
+     - 1.52 and 0.80
+     - 1.99 and 0.55
+   * - snm, rsnm_mv (schematic half cell)
+     - 408
+     - 349
    * - bitcell_write, flip_ns
-     - 0.244
-     - 0.177
-   * - sa_offset, offset_mv
-     - 12.9
-     - -3.37
-   * - sa_offset, t_sa_ns
-     - 0.81
-     - 0.59
+     - 0.962
+     - 0.621
+   * - leakage, leak_na_per_bit (stretch limit 1)
+     - 0.15
+     - 6.91
 
-The macro and read benches were not run at the crossings.
+In the column mux configuration, where the kit's buffers are extracted too, the
+write flip at the slow cold crossing is 1.005 ns against the project's 1 ns. It is
+listed in signoff/pending. The macro bench was not run at the crossings.
 
 For DR6 the macro bench ran at tt on a copy with din_q0 and din_q1 crossed
 (`make din-swap`, with the deck of sign-off run 2). It reported 8 errors, all in
