@@ -217,6 +217,15 @@ proc write_read_checks {out accesses} {
     }
 }
 
+proc open_control {out} {
+    puts $out ""
+    puts $out "* =============================================================================="
+    puts $out "* Run and checks"
+    puts $out "* =============================================================================="
+    puts $out ".control"
+    puts $out "set num_threads=1"
+}
+
 proc write_saves {out saves} {
     while {[llength $saves]} {
         puts $out "save [join [lrange $saves 0 7]]"
@@ -251,12 +260,7 @@ proc write_macro {path} {
     set alternate_from [edge_ns 64]
     set alternate_to   [edge_ns 192]
 
-    puts $out ""
-    puts $out "* =============================================================================="
-    puts $out "* Run and checks"
-    puts $out "* =============================================================================="
-    puts $out ".control"
-    puts $out "set num_threads=1"
+    open_control $out
     write_saves $out [save_list $accesses]
     # KLU solves the 15,000-equation matrix faster than the default sparse
     # solver. A 1 ns step caps only the idle part of each cycle; the edges
@@ -403,12 +407,7 @@ proc write_read {path} {
     write_header $out "watbank read bench: timing chain, data-line split, energy a read and a write"
     write_stimulus $out $accesses
 
-    puts $out ""
-    puts $out "* =============================================================================="
-    puts $out "* Run and checks"
-    puts $out "* =============================================================================="
-    puts $out ".control"
-    puts $out "set num_threads=1"
+    open_control $out
     # Only the vectors that the checks read are kept, so a run holds a few
     # hundred megabytes instead of about 2.5 GB.
     set saves {v(clk) v(vdd) i(vdd) v(xdut.sae) v(xdut.wen)}
@@ -505,12 +504,7 @@ proc write_order {path} {
     set out [open $path w]
     write_header $out "watbank controller order bench: outputs settled before WLEN, wen after RWL"
     write_stimulus $out $accesses $runts
-    puts $out ""
-    puts $out "* =============================================================================="
-    puts $out "* Run and checks"
-    puts $out "* =============================================================================="
-    puts $out ".control"
-    puts $out "set num_threads=1"
+    open_control $out
     set saves {v(clk) v(vdd) v(xdut.wlen) v(xdut.rwl) v(xdut.wen) v(xdut.we_q)}
     for {set b 0} {$b < 4} {incr b} {
         lappend saves v(xdut.a$b) v(xdut.din_q$b) v(xdut.sel$b) v(xdut.sel_b$b)

@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/scripts/gen_benches.tcl
+source $root/tests/harness.tcl
 source $root/tests/cases/read_checks.tcl
 
 # ------------------------------------------------------------------------------
@@ -45,25 +46,16 @@ proc write_case {path accesses douts nodes} {
     close $out
 }
 
-proc figure {log name} {
-    if {![regexp -line "^$name = (\\S+)" $log -> value]} { return "" }
-    return $value
-}
-
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
-set listed {}
-set file [open $root/tests/misses]
-foreach line [split [read $file] \n] {
-    if {[regexp {^\s*(#|$)} $line]} continue
-    lappend listed [lindex $line 0]
-}
-close $file
+set listed [listed_misses $root]
 
 set folder [file join $root build tests read_checks]
 file mkdir $folder
 set misses 0
+set passed 0
+set failed 0
 foreach case $cases {
     lassign $case name accesses douts nodes want_errors want_read
     set deck [file join $folder $name.sp]
@@ -82,6 +74,8 @@ foreach case $cases {
         set got "errors $errors, read_ns $read"
     }
     puts [format "%-6s %-15s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
+    if {$ok} { incr passed } else { incr failed }
     if {!$ok && $name ni $listed} { incr misses }
 }
+puts "$passed passed, $failed failed"
 exit [expr {$misses > 0}]

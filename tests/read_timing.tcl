@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/scripts/gen_benches.tcl
+source $root/tests/harness.tcl
 source $root/tests/cases/read_timing.tcl
 
 # ------------------------------------------------------------------------------
@@ -49,25 +50,16 @@ proc write_case {path accesses waves} {
     close $out
 }
 
-proc figure {log name} {
-    if {![regexp -line "^$name = (\\S+)" $log -> value]} { return "" }
-    return $value
-}
-
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
-set listed {}
-set file [open $root/tests/misses]
-foreach line [split [read $file] \n] {
-    if {[regexp {^\s*(#|$)} $line]} continue
-    lappend listed [lindex $line 0]
-}
-close $file
+set listed [listed_misses $root]
 
 set folder [file join $root build tests read_timing]
 file mkdir $folder
 set misses 0
+set passed 0
+set failed 0
 foreach case $timing_cases {
     lassign $case name waves expected
     set deck [file join $folder $name.sp]
@@ -93,6 +85,8 @@ foreach case $timing_cases {
         set got [expr {$ok ? "all [dict size $expected] figures" : [join $got {, }]}]
     }
     puts [format "%-6s %-17s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
+    if {$ok} { incr passed } else { incr failed }
     if {!$ok && $name ni $listed} { incr misses }
 }
+puts "$passed passed, $failed failed"
 exit [expr {$misses > 0}]
