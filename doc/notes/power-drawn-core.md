@@ -5,8 +5,9 @@
 With the bitcell, precharge, column mux and sense amplifier taken from their
 extracted layouts, the read bench at tt gave 7.87 pJ a read and 5.08 pJ a write
 (run e1), about 320 uW at 50 MHz with reads and writes alternating, against the
-specification's 250 uW. The schematic with estimated loads had given 230.3 uW in
-the macro bench (run main-macro-tt).
+specification's 250 uW, which allows 5.0 pJ a cycle. The schematic with estimated
+loads had given 230.3 uW in the macro bench (run main-macro-tt). The macro bench
+of the CI run gives the figure of the power row (README, section 4).
 
 ## Cause
 
@@ -17,18 +18,54 @@ decoder 0.57 pJ, data-line precharge 0.33 pJ. A write was dominated by the
 controller (1.69 pJ), the column precharge (1.20 pJ) and the data-line precharge
 (0.98 pJ).
 
-The sense amplifier resized for offset and sense time (input pair 16/0.5, latch
-pairs 10/0.15, tail 12 um) draws about 0.77 pJ a read each, against 0.35 pJ for the
-first cut. Most of it is the crowbar current of the wide latch while it
-regenerates, and its tail and reset gates also raised the SAE load that the
-replica drives. The write path widened for the write_flip row (mux NMOS 2 um,
-write stacks 4 um) and the 8 um2 input gates on each data line raised the charge
-that a write moves on the data lines.
+Two floors sit under these figures. A write discharges every bit line of the
+selected row, not only the written columns: each half-selected cell pulls its
+14.4 fF bit line to 0 V in about 0.2 ns, about 0.9 pJ a write for the row. And the
+sense amplifier's input gates (8 um2 each, about 45 to 67 fF a data line) are
+charged through the full swing of every written data line, about 1 pJ of the
+data-line precharge energy of a write.
 
-## Fix
+The sense amplifier was resized for offset and sense time (input pair 16/0.5,
+latch pairs 10/0.15, tail 12 um). Its larger gates load the data lines and the SAE
+line that the replica drives.
 
-None yet. The power row is listed as pending with this figure. The sense
-amplifier is the first target: a narrower latch and tail at the same input pair,
-or isolation of its inputs from the data line while it regenerates and during
-writes. The precharge devices have room too (column restore 0.96 ns at ss_hot
-against 3 ns).
+## Attempts
+
+1. Replica-ended reads: stop_b from the replica withdraws the decoder's enable,
+   so the read word line falls 0.41 ns after SAE at tt (review finding R3). The
+   read energy did not fall, because the half-selected bit lines are discharged
+   within about 0.3 ns either way.
+2. An early write end through a delay chain after DONE: 8.12 pJ a read and
+   5.43 pJ a write against 7.87 and 5.08 pJ without it (runs main-sa-read and e1),
+   so it was removed (design note on the early write end).
+3. A smaller sense amplifier, simulated on the schematic of the amplifier with the
+   drawn bitcell, precharge and mux extracted, read bench at tt, and the sa_offset
+   bench at tt with 30 fixed-seed samples on the schematic (runs p3a, p3b, p3c,
+   scratch copies, not committed):
+
+   | Amplifier | read_pj | write_pj | Power at 50 MHz | Offset sigma | read_ns |
+   |---|---|---|---|---|---|
+   | as built: pair 16/0.5, latch 10/0.15, tail 12 (p3a) | 7.14 | 5.00 | 303 uW | 3.12 mV (sizing 5 of the design note on the offset sigma) | 2.16 |
+   | pair 8/0.5, latch 10/0.15, tail 8 (p3c) | 6.24 | 4.78 | 275 uW | 4.85 mV | 2.14 |
+   | pair 8/0.5, latch 6/0.15, tail 8 (p3b) | 6.00 | 4.78 | 269 uW | 5.91 mV | 2.11 |
+
+   The replica's stand-in for the amplifier's input gate was halved with the
+   pair. Halving the pair and the tail saved 0.90 pJ a read and 0.22 pJ a write;
+   the narrower latch saved only 0.24 pJ more, so the latch's regeneration current
+   is not the large term it was first taken for. Both cuts raise the offset toward
+   the 6 mV limit, and neither reaches 250 uW: taken onto the extracted figures of
+   run e1, the better of them gives about 296 uW.
+
+A replica crowbar was also ruled out: the replica alone at tt (scratch deck,
+72 fF on SAE, 45 fF on stop_b) pulls its bit line to 0 V, and from the end of the
+word-line pulse to the precharge it draws 0.034 fC, so its 0.8 pJ a read is the
+charge of its own nodes and the SAE and stop_b lines, not a static path.
+
+## State
+
+The power row stays pending with the CI run's figure. The sense amplifier cannot
+close it while it holds the offset row with margin. The remaining terms are the
+controller (1.7 to 1.8 pJ a cycle, clocked flops and buffers of kit cells), the
+replica and SAE line (about 1.35 pJ a read) and the half-selected bit lines of a
+write (about 0.9 pJ); each needs a change to the access sequence or to the
+controller, which goes through the design review first.
