@@ -56,7 +56,12 @@ cdlb   dlb    vss  {cwire}
 * ------------------------------------------------------------------------------
 * Sense enable, two reads
 * ------------------------------------------------------------------------------
-vsae   saein  0  pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 5n 0 5.1n {vdd} 6.5n {vdd})
+* The second read comes 8.3 ns after the split steps to its test value,
+* about seven time constants of the 10 k source on the lines, so they have
+* settled as the precharge of each cycle settles them in the macro. With
+* 3.4 ns the first read's kickback left about 0.5 mV on dl - dlb at the
+* second, and the flip point followed the first read's data.
+vsae   saein  0  pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 10n 0 10.1n {vdd} 11.5n {vdd})
 xbsae  saein vss vss vbench vbench sae sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
@@ -73,7 +78,7 @@ save v(dl) v(dlb) v(sae) v(dout) v(xsa.q) v(xsa.outl) v(xsa.outr) v(vdd)
 * ------------------------------------------------------------------------------
 * Resolution check
 * ------------------------------------------------------------------------------
-* A read is judged at 6.4 ns, 1.3 ns after the second sense enable. The latch
+* A read is judged at 11.4 ns, 1.3 ns after the second sense enable. The latch
 * has resolved when its outputs are half vdd apart and DOUT is within a tenth
 * of vdd of a rail. The +-60 mV reads and two reads 1 mV either side of the
 * flip point found by the search must resolve, and the last two must give
@@ -90,16 +95,16 @@ set worst = 1
 alterparam pre = -100
 alterparam test = 60
 reset
-tran 5p 6.5n
+tran 5p 11.5n
 let halfvdd = v(vdd)[0]/2
 set half = "$&halfvdd"
 let vsupply = v(vdd)[0]
 set supply = "$&vsupply"
-meas tran trise  trig v(sae) val=$half rise=2 targ v(dout)  val=$half rise=1 td=4.9n
-meas tran tqrise trig v(sae) val=$half rise=2 targ v(xsa.q) val=$half rise=1 td=4.9n
-meas tran sl find v(xsa.outl) at=6.4n
-meas tran sr find v(xsa.outr) at=6.4n
-meas tran so find v(dout) at=6.4n
+meas tran trise  trig v(sae) val=$half rise=2 targ v(dout)  val=$half rise=1 td=9.9n
+meas tran tqrise trig v(sae) val=$half rise=2 targ v(xsa.q) val=$half rise=1 td=9.9n
+meas tran sl find v(xsa.outl) at=11.4n
+meas tran sr find v(xsa.outr) at=11.4n
+meas tran so find v(dout) at=11.4n
 let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
 let worst = min($worst, margin)
 set worst = "$&worst"
@@ -109,12 +114,12 @@ set tqrise = "$&tqrise"
 alterparam pre = 100
 alterparam test = -60
 reset
-tran 5p 6.5n
-meas tran tfall  trig v(sae) val=$half rise=2 targ v(dout)  val=$half fall=1 td=4.9n
-meas tran tqfall trig v(sae) val=$half rise=2 targ v(xsa.q) val=$half fall=1 td=4.9n
-meas tran sl find v(xsa.outl) at=6.4n
-meas tran sr find v(xsa.outr) at=6.4n
-meas tran so find v(dout) at=6.4n
+tran 5p 11.5n
+meas tran tfall  trig v(sae) val=$half rise=2 targ v(dout)  val=$half fall=1 td=9.9n
+meas tran tqfall trig v(sae) val=$half rise=2 targ v(xsa.q) val=$half fall=1 td=9.9n
+meas tran sl find v(xsa.outl) at=11.4n
+meas tran sr find v(xsa.outr) at=11.4n
+meas tran so find v(dout) at=11.4n
 let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
 let worst = min($worst, margin)
 set worst = "$&worst"
@@ -139,8 +144,8 @@ repeat 9
   alterparam pre = $middle
   alterparam test = $middle
   reset
-  tran 5p 6.5n
-  meas tran so find v(dout) at=6.4n
+  tran 5p 11.5n
+  meas tran so find v(dout) at=11.4n
   if so > $half
     set high = "$middle"
   else
@@ -162,10 +167,10 @@ foreach step 1 -1
   alterparam pre = $split
   alterparam test = $split
   reset
-  tran 5p 6.5n
-  meas tran sl find v(xsa.outl) at=6.4n
-  meas tran sr find v(xsa.outr) at=6.4n
-  meas tran so find v(dout) at=6.4n
+  tran 5p 11.5n
+  meas tran sl find v(xsa.outl) at=11.4n
+  meas tran sr find v(xsa.outr) at=11.4n
+  meas tran so find v(dout) at=11.4n
   let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
   let worst = min($worst, margin)
   set worst = "$&worst"
