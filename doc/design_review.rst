@@ -19,9 +19,9 @@ given only the specification and the changed design (findings A1 to A5,
 section 4). Each finding is listed with the fix carried into the design and the
 bench or run that covers it.
 
-Sections 2 and 5 speak of the schematic with estimated wire loads. The runs of
-sections 3, 4 and 6 use the drawn bitcell, precharge, column mux and sense
-amplifier from their extracted layouts, unless a run is marked schematic.
+Section 2 speaks of the schematic with estimated wire loads. The runs of
+sections 3 to 6 use the drawn bitcell, precharge, column mux and sense amplifier
+from their extracted layouts, unless a run is marked schematic.
 
 2. Findings
 ===========
@@ -197,8 +197,12 @@ their output folders under build/signoff.
        drives the real column mux and precharge and fails where the latch has
        not resolved 1.3 ns after SAE.
      - sa_offset: 2.67 mV sigma over 30 samples at tt on the extracted
-       amplifier (run sense-layout-ext). The energy of this amplifier is the
-       subject of the power note.
+       amplifier (run sense-layout-ext, old bench), 2.89 mV in the CI run
+       at b7ba2ce. The energy of this
+       amplifier is the subject of the power note. In the CI run at
+       d3743fd the resolution check failed at ss_hot because the bench's
+       lines had not settled between its two reads; that is fixed in the
+       bench (section 5).
    * - R5
      - The read bench's measures have no end time, so a read whose SAE never
        fires borrows the next read's split.
@@ -295,16 +299,37 @@ recovery of stop before the next edge held. The findings are below.
 5. Sign-off run
 ===============
 
-Sign-off run 2 is the second whole run of `signoff run` on the watbank
-configuration, on the schematic. It met function_typical, function and read_access
-at tt, ss_hot, sf_cold and fs_hot, and the dl_split, rsnm, power, write_flip and
-ctrl_order rows at every corner. The macro bench at ff_cold did not finish within
-its 60-minute time-out, and its time-out is now 90 minutes. Run alone with that
-time-out (`signoff sim` at ff_cold, 65 CPU-min), it reported no error and a read
-access of 1.85 ns. The CI run at commit 010fe1b, with the 90-minute time-out,
-finished every corner with the same figures and a verdict of SIGNOFF OPEN. The sa_offset row and
-the leakage stretch row were missed, and the model, logic and flow rows have no
-bench yet. The README gives the figures, and signoff/pending lists every open row.
+The CI run at commit b7ba2ce (`bash .ci/run` in a fresh clone) is the whole
+sign-off of the drawn core: the bitcell, precharge, column mux and sense amplifier
+came from their extracted layouts, and the decoder, replica, controller and wiring
+from their schematics with estimated loads. The drawn blocks passed DRC, LVS and
+their own rows in their own configurations, and the planted layout fault of the
+column mux was caught by LVS. In the watbank configuration function_typical,
+function, read_access (3.66 ns at sf_cold), dl_split (254.9 mV at fs_hot),
+sa_offset (2.89 mV sigma), rsnm and the project's own rows were met at every
+corner, and the split exceeded six offset sigmas plus the systematic offset by
+at least 176.9 mV at every corner. The power row (320.1 uW at tt) and the
+leakage stretch row (12.96 nA a bit) were missed, and the model, logic and flow
+rows have no bench.
+
+The CI run before it, at commit d3743fd, ended with SIGNOFF FAIL: at ss_hot the
+sa_offset bench without mismatch failed its resolution check, so the split
+margin at ss_hot had no figure. The cause was the bench, whose second read came
+before the lines had settled from the first read's kickback (design note on the
+offset bench's flip point); the second read now comes 8.3 ns after the split
+steps, and the check is unchanged. A run at 9cb9424, which listed that goal as
+pending, was stopped when the cause was found. Apart from the offset figures and
+the goals that take them, the run at d3743fd gave the same figures as the run at
+b7ba2ce.
+
+The design targets of the repair (section 3), which are not rows, were met for the
+split (378 mV at tt, at least 254.9 mV at every corner) and missed for the read
+time (2.52 ns at tt against 2.0, 3.66 ns at sf_cold against 3.5) and for power
+(320.1 uW against 200). More than half of the read at tt is the clock to the word
+line, 1.31 ns, which holds the two delay gates that keep WLEN behind the address,
+select and data; the power is the subject of its design note, with three recorded
+attempts. The README gives every figure with its run, and signoff/pending lists
+every open row.
 
 6. Runs outside CI
 ==================
@@ -342,7 +367,8 @@ figures, from runs cross-ss-cold (sa_offset, snm, bitcell_write, leakage), x-ss2
    * - ctrl_order, order_ps
      - 177.5
      - 356.6
-   * - sa_offset, offset_mv (systematic) and t_sa_ns
+   * - sa_offset, offset_mv (systematic, offset bench before its second read
+       waited for the lines to settle) and t_sa_ns
      - 1.52 and 0.80
      - 1.99 and 0.55
    * - snm, rsnm_mv (schematic half cell)

@@ -27,5 +27,13 @@ row 15 in the design review, section 4), so the default of 1e-3 stays.
 
 In sign-off run 2 the bench finished in about 36 CPU-min at tt, ss_hot and fs_hot
 and about 55 at sf_cold, and ff_cold was still running at the 60-minute time-out.
-The time-out of the macro bench is now 90 minutes. This is still over the budget of
-25 CPU-min a corner, which stays open in signoff/pending.
+The time-out of the macro bench was then 90 minutes.
+
+With the drawn bitcell, precharge, column mux and sense amplifier taken from their
+extracted netlists, the CI run at commit b7ba2ce took 36.9 CPU-min at tt, 34.9 at
+ss_hot, 32.7 at fs_hot, 55.4 at sf_cold and 59.4 at ff_cold, at 93 to 116 points a cycle (CPU
+time of each ngspice process, sampled every 10 s). An earlier CI run on the
+drawn core ended, cut short, before ff_cold and sf_cold gave a figure, and the
+time-out was raised to 110 minutes, about 1.8 times the slowest corner above.
+This is still over the budget of 25 CPU-min a corner, which stays open in
+signoff/pending.
