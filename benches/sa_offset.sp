@@ -92,6 +92,8 @@ set worst = 1
 * Each read is preceded by one of the opposite sign, so dout has to move
 * and must have held through the sense enable low phase before it. Every
 * tran opens a new plot, so results are carried in variables.
+* Each edge is searched only from the second sense enable to the sample
+* time, so an edge that does not come in its own read fails the run.
 alterparam pre = -100
 alterparam test = 60
 reset
@@ -100,8 +102,12 @@ let halfvdd = v(vdd)[0]/2
 set half = "$&halfvdd"
 let vsupply = v(vdd)[0]
 set supply = "$&vsupply"
-meas tran trise  trig v(sae) val=$half rise=2 targ v(dout)  val=$half rise=1 td=9.9n
-meas tran tqrise trig v(sae) val=$half rise=2 targ v(xsa.q) val=$half rise=1 td=9.9n
+meas tran sae2 when v(sae)=$half rise=1 from=9.9n to=10.5n
+set s2 = "$&sae2"
+meas tran drise when v(dout)=$half rise=1 from=$s2 to=11.4n
+meas tran qrise when v(xsa.q)=$half rise=1 from=$s2 to=11.4n
+let trise = drise - sae2
+let tqrise = qrise - sae2
 meas tran sl find v(xsa.outl) at=11.4n
 meas tran sr find v(xsa.outr) at=11.4n
 meas tran so find v(dout) at=11.4n
@@ -115,8 +121,12 @@ alterparam pre = 100
 alterparam test = -60
 reset
 tran 5p 11.5n
-meas tran tfall  trig v(sae) val=$half rise=2 targ v(dout)  val=$half fall=1 td=9.9n
-meas tran tqfall trig v(sae) val=$half rise=2 targ v(xsa.q) val=$half fall=1 td=9.9n
+meas tran sae2 when v(sae)=$half rise=1 from=9.9n to=10.5n
+set s2 = "$&sae2"
+meas tran dfall when v(dout)=$half fall=1 from=$s2 to=11.4n
+meas tran qfall when v(xsa.q)=$half fall=1 from=$s2 to=11.4n
+let tfall = dfall - sae2
+let tqfall = qfall - sae2
 meas tran sl find v(xsa.outl) at=11.4n
 meas tran sr find v(xsa.outr) at=11.4n
 meas tran so find v(dout) at=11.4n
