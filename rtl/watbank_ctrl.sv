@@ -20,9 +20,8 @@ module watbank_ctrl (
     output logic       pre_b
 );
 
-  localparam int DelayStages = 2;
-
   logic       clk_buf;
+  logic       clk_coarse;
   logic       clk_d;
   logic [3:0] row_q;
   logic [3:0] select_q;
@@ -45,11 +44,8 @@ module watbank_ctrl (
   // read whose DONE never came. The chain must stay longer than the slowest
   // flop clk-to-Q plus its output buffer at every corner and crossing, ss at
   // -40 C included, where one dlygate4sd3 alone fell 26 ps short.
-  logic [DelayStages:0] clk_chain;
-  assign clk_chain[0] = clk_buf;
-  sky130_fd_sc_hd__dlygate4sd3_1 coarse_delay (.A(clk_chain[0]), .X(clk_chain[1]));
-  sky130_fd_sc_hd__dlygate4sd1_1 fine_delay   (.A(clk_chain[1]), .X(clk_chain[2]));
-  assign clk_d = clk_chain[DelayStages];
+  sky130_fd_sc_hd__dlygate4sd3_1 coarse_delay (.A(clk_buf),    .X(clk_coarse));
+  sky130_fd_sc_hd__dlygate4sd1_1 fine_delay   (.A(clk_coarse), .X(clk_d));
 
   // ---------------------------------------------------------------------------
   // Access registers
