@@ -46,19 +46,18 @@ that covers it with the state of that run.
      - wen = we_q AND WLEN AND RWL, and pre_b falls only while clk and RWL are
        both low.
      - Macro bench (function, power) and read bench (opposite data read right
-       after a write). Both ran at every corner in sign-off run 2 (section 3),
-       where the macro bench at ff_cold was stopped by its time-out and was
-       rerun alone.
+       after a write). Both ran at every corner in the CI run (section 5):
+       function met, power not met and pending.
    * - DR2
      - The slow corner taken cold from the kit's Liberty is not the slowest, and
        the fast corner is cold.
      - worst corner missed
      - Corners tt, ss_hot, ff_cold, sf_cold and fs_hot, with leakage at ff and
        105 C.
-     - Every row at every corner in sign-off run 2. The crossings outside CI
-       (ss at 1.62 V and -40 C, ff at 1.62 V and 105 C) ran on the snm,
-       bitcell_write and sa_offset benches, section 4. The macro and read benches
-       were not run at the crossings.
+     - Every row at every corner in the CI run. The crossings outside CI (ss
+       at 1.62 V and -40 C, ff at 1.62 V and 105 C, and the passives against
+       the devices) ran on the shortest bench of each block (section 6). The
+       macro bench was not run at the crossings.
    * - DR3
      - At power-up with the clock low a set start flop holds a word line on over
        bit lines never precharged. A read whose DONE never comes stops precharge
@@ -74,9 +73,9 @@ that covers it with the state of that run.
      - function
      - WLEN passes a dummy predecode stage matched to the address path, and RWL
        comes from a dummy decoder row.
-     - Read bench prints the largest glitch on an unselected word line (13.0 mV at
-       tt, 16.1 mV at fs_hot, sign-off run 2). Macro bench changes row with
-       opposite data between accesses.
+     - Read bench prints the largest glitch on an unselected word line (23.0 mV
+       at tt, 26.8 mV at fs_hot, the CI run). Macro bench changes row with
+       opposite data between accesses (ran in the CI run, 0 errors).
    * - DR5
      - Read delay taken from the paper's precharge-time expression misses by
        +60% or -80%.
@@ -90,58 +89,62 @@ that covers it with the state of that run.
      - function
      - Macro bench adds a data-path pass of 0101, 1010, 0011 and 1100.
      - Macro bench on a copy with din_q0 and din_q1 crossed (din_swap run,
-       section 4).
+       section 6, on the schematic; not rerun on the drawn core).
    * - DR7
      - A 0.30 ns window gives about 440 mV of split, not 120 mV, and the
        half-selected bit lines discharge fully.
      - margin
      - Split target 150 to 400 mV at tt and at least 80 mV at every corner.
-     - Read bench. The split is above its target (725 mV at tt, sign-off run 2).
-       Recorded as a design failure in the notes, with no limit missed.
+     - Read bench: 378 mV at tt and 254.9 to 833.2 mV over the corners in the
+       CI run, inside the target at tt. The earlier miss (725 mV at tt,
+       sign-off run 2) has its design note.
    * - DR8
      - Five corners of a 256-cycle macro bench cost 100 to 200 CPU-min.
      - CI time
      - Macro bench held to 250 points a cycle and 25 CPU-min a corner, corners
        run concurrently.
      - The README gives the measured CPU time of each bench at tt and the points
-       a cycle of the macro bench. The macro bench stays near 100 points a cycle
-       but takes about 36 CPU-min at tt, over its budget, and is listed as
-       pending.
+       a cycle of the macro bench. In the CI run the macro bench stays near 100
+       points a cycle but takes 36.9 CPU-min at tt and 59.4 at ff_cold, over its
+       budget, and is listed as pending.
    * - DR9
      - A 4 um2 input pair with minimum latch devices gives 6.6 to 10 mV of
        offset.
      - sa_offset
      - Offset budgeted as a root sum of squares, latch pairs at 1.5 um2 each,
        C_DL carried as 45 fF.
-     - sa_offset row, 30 samples at tt, in sign-off run 2: 6.46 mV sigma, not
-       met and pending. Goal split_over_offset met at 78.6.
+     - sa_offset row, 30 samples at tt: 2.89 mV sigma in the CI run, met
+       (6.46 mV in sign-off run 2, before the resizing of R4). Goal
+       split_over_offset met at 88.2.
    * - DR10
      - The periphery alone leaks about 0.6 nA a bit at minimum L.
      - stretch
      - Leakage split 0.7 nA a bit for the array and 0.3 nA a bit for the
        periphery, with long L in the bitcell pull-up.
-     - Leakage row at ff_cold and 105 C in sign-off run 2: 9.06 nA a bit, a
-       missed stretch row, listed as pending.
+     - Leakage row at ff_cold and 105 C: 12.96 nA a bit on the drawn bitcell in
+       the CI run, a missed stretch row, listed as pending.
    * - O1
      - start_q stays set after a write, so WLEN rises one gate after clk while
        address, select and data still hold the last access. wen pulses on the old
        column and the new row opens onto a low bit line.
      - function
-     - WLEN uses clk_d, a copy of the clock delayed by two dlygate4sd3 stages, so
-       it rises after the slowest register output has settled.
-     - ctrl_order bench and its row ctrl_order: WLEN rises 650 ps after the last
-       address, select or data output settles at tt and 421 ps at ff_cold, the
-       worst corner (Yosys netlist with lumped loads, sign-off run 2).
+     - WLEN uses clk_d, a copy of the clock delayed by a dlygate4sd3 and a
+       dlygate4sd1 (R1), so it rises after the slowest register output has
+       settled.
+     - ctrl_order bench and its rows (Yosys netlist with lumped loads, the CI
+       run): WLEN rises 334 ps after the last address, select or data output
+       settles at tt, 206 ps at ff_cold, the worst corner, and 178 ps at ss,
+       1.62 V and -40 C (ctrl_order_cold).
    * - O2
      - wen skips the matched delay, so it can rise while the old column select
        is still on and discharge an unselected word's bit lines.
      - function
      - wen = we_q AND WLEN AND RWL, so the write drive waits for the replica word
        line, which follows the matched decoder path.
-     - ctrl_order bench prints wen after RWL on the Yosys netlist (237 ps at tt,
-       188 ps at ff_cold, sign-off run 2).
-       The same order on the routed controller with its wire loads needs the flow,
-       which is not built, and stays pending under flow.
+     - ctrl_order bench prints wen after RWL on the Yosys netlist (335 ps at tt,
+       256 ps at ff_cold, the lowest, in the CI run). The same order on the
+       routed controller with its wire loads needs the flow, which is not
+       built, and stays pending under flow.
 
 3. Review of the first circuit
 ==============================
@@ -165,11 +168,13 @@ their output folders under build/signoff.
        that hold WLEN behind the registers carry about 0.6 ns of it.
      - read time
      - One dlygate4sd3 stage in place of two, kept because a read whose DONE
-       never comes leaves start_q set.
+       never comes leaves start_q set. At ss, 1.62 V and -40 C that stage fell
+       26 ps short, so a dlygate4sd1 follows it (design note on the WLEN delay).
      - Read bench prints clock to word line: 1.18 ns at tt and 1.68 ns at
-       sf_cold (run main-c5). ctrl_order, now on the whole macro with a
-       runt-clock cycle whose access never ends: 87.6 ps at ss_hot, the
-       lowest of the five corners (run main-c5).
+       sf_cold with one stage (run main-c5), 1.31 ns at tt and 1.83 ns at
+       sf_cold with both (the CI run). ctrl_order, with a runt-clock cycle
+       whose access never ends: 206 ps at ff_cold, the lowest of the five
+       corners, and 178 ps at the cold crossing (the CI run).
    * - R2
      - SAE comes 0.27 to 0.40 ns after DONE through the controller, so the
        split at SAE is 742 mV at tt and 1.2 V at sf_cold.
@@ -178,17 +183,18 @@ their output folders under build/signoff.
      - Read bench: split 269 mV at tt and 230 to 506 mV over the corners, word
        line to SAE 0.36 ns at tt (run main-c5, before the resized sense
        amplifier, whose larger SAE load gave 0.54 ns and 389 mV at tt in run
-       main-sa-read).
+       main-sa-read). In the CI run: 378 mV and 0.54 ns at tt, 254.9 to
+       833.2 mV over the corners.
    * - R3
      - The read word line stays on 0.54 to 0.72 ns after SAE, a write keeps it
        for 9.3 ns, and power is 228.5 of 250 uW before extraction.
      - power
      - stop_b from the replica withdraws the decoder's enable in reads. A
        write end after a delay chain was built and dropped (section 4, A1).
-     - Read bench: the read word line falls 0.41 ns after SAE at tt. The read
-       energy did not fall, because the half-selected bit lines are fully
-       discharged within about 0.3 ns either way. The power row is not met on
-       the drawn core and is pending (section 5).
+     - Read bench: the read word line falls 0.41 ns after SAE at tt (run
+       main-c5). The read energy did not fall, because the half-selected bit
+       lines are fully discharged within about 0.3 ns either way. The power
+       row ran in the CI run, 320.1 uW, not met and pending (section 5).
    * - R4
      - The offset is 6.46 mV on a lighter load than the slice's, and at the
        slow corners the bench reports regeneration as offset.
@@ -197,12 +203,12 @@ their output folders under build/signoff.
        drives the real column mux and precharge and fails where the latch has
        not resolved 1.3 ns after SAE.
      - sa_offset: 2.67 mV sigma over 30 samples at tt on the extracted
-       amplifier (run sense-layout-ext, old bench), 2.89 mV in the CI run
-       at b7ba2ce. The energy of this
-       amplifier is the subject of the power note. In the CI run at
-       d3743fd the resolution check failed at ss_hot because the bench's
-       lines had not settled between its two reads; that is fixed in the
-       bench (section 5).
+       amplifier (run sense-layout-ext, earlier bench), 2.89 mV in the CI run.
+       The resolution check failed at ss_hot in the CI run at d3743fd,
+       because the bench's lines had not settled between its two reads. That
+       is fixed in the bench, and all five corners resolve in the CI run
+       (section 5). The energy of this amplifier is the subject of the power
+       note.
    * - R5
      - The read bench's measures have no end time, so a read whose SAE never
        fires borrows the next read's split.
@@ -211,7 +217,11 @@ their output folders under build/signoff.
        cycle and stored under that cycle's name.
      - `make test`: the read timing checks on known waveforms, where a read
        with SAE held low, a DOUT that never falls and a missing word line
-       must each fail the run. All pass.
+       must each fail the run. All pass in the CI run. The offset bench's
+       sense-time measures had the same fault and now search only within
+       their read (design note on the offset bench's sense-time window),
+       shown on one scratch copy; its measures have no tests yet (pending
+       as bench-tests).
    * - R6
      - The write_flip bench writes through devices typed into the bench.
      - write margin unmeasured
@@ -220,7 +230,9 @@ their output folders under build/signoff.
        the written node 2.5 ns after the word line falls (own row
        write_hold). The mux NMOS went to 2 um and the write stacks to 4 um.
      - write_flip 0.884 ns at ss_hot, the worst corner, and write_hold met at
-       every corner (run main-c5).
+       every corner (run main-c5). In the CI run: write_flip 0.922 ns at
+       ss_hot, 0.958 ns in the column mux configuration; 1.017 ns at ss,
+       1.62 V and -40 C there, pending (section 6).
    * - R7
      - No read in the macro bench follows a write of opposite data on its own
        bit line.
@@ -230,14 +242,15 @@ their output folders under build/signoff.
        The read bench has reads after an opposite-data write in another
        column (cycles 8 and 10).
      - Macro bench at tt on the schematic with the new order: 0 errors
-       (run main-macro-tt). Macro bench on the drawn core: the CI run.
+       (run main-macro-tt). Macro bench on the drawn core: 0 errors at every
+       corner in the CI run.
    * - R8
      - No row judges SAE low in writes or DOUT steady through writes.
      - a write that disturbs DOUT passes
      - Read bench prints both, held by the own rows sae_in_write and
        dout_hold at 10% of VDD.
      - sae_in_write 1.77% and dout_hold 0.0002% at their worst corners (run
-       main-c5).
+       main-c5), 1.61% and 0.004% at fs_hot in the CI run.
 
 4. Review of the access-sequence change
 =======================================
@@ -269,13 +282,15 @@ recovery of stop before the next edge held. The findings are below.
        raised the energy of every cycle (read 8.12 to 7.87 pJ and write 5.43
        to 5.08 pJ without it, tt, runs main-sa-read and e1). Writes end with
        the clock.
-     - Read bench prints wen to word-line fall (write_on_ns).
+     - Read bench prints wen to word-line fall (write_on_ns), in the CI run
+       at every corner.
    * - A2
      - A NOR2 sized like the chain takes about 0.3 ns to lift the 72 fF of
        SAE, which would eat the saving.
      - margin
      - Stacked PMOS at 6 um.
-     - Read bench: word line to SAE 0.36 ns at tt (run main-c5).
+     - Read bench: word line to SAE 0.36 ns at tt (run main-c5), 0.54 ns with
+       the resized amplifier in the CI run.
    * - A3
      - Cutting clk_d to a 0 ps ctrl_order margin leaves no guard after a read
        whose DONE never came, and we_q is not in the order check.
@@ -283,44 +298,50 @@ recovery of stop before the next edge held. The findings are below.
      - we_q on buf_4 and in the order bench. No floor above the row's 0 ps
        was set.
      - ctrl_order 87.6 ps at ss_hot, including we_q and the runt-clock case
-       (run main-c5).
+       (run main-c5), and at least 178 ps with the second delay gate in the CI
+       run.
    * - A4
      - A read DONE after the clock has fallen fires SAE on a collapsing split,
        so DOUT takes that read's offset.
      - cosmetic
      - Stated in the access design as an undefined DOUT for that read.
-     - None.
+     - No test covers it, and none ran.
    * - A5
      - stop, stop_b and we_q have no estimated wire loads.
      - cosmetic
      - Loads added in the top level.
-     - Read and macro benches.
+     - Read and macro benches, which carry those loads, ran in the CI run.
 
 5. Sign-off run
 ===============
 
-The CI run at commit b7ba2ce (`bash .ci/run` in a fresh clone) is the whole
-sign-off of the drawn core: the bitcell, precharge, column mux and sense amplifier
-came from their extracted layouts, and the decoder, replica, controller and wiring
-from their schematics with estimated loads. The drawn blocks passed DRC, LVS and
-their own rows in their own configurations, and the planted layout fault of the
-column mux was caught by LVS. In the watbank configuration function_typical,
-function, read_access (3.66 ns at sf_cold), dl_split (254.9 mV at fs_hot),
-sa_offset (2.89 mV sigma), rsnm and the project's own rows were met at every
-corner, and the split exceeded six offset sigmas plus the systematic offset by
-at least 176.9 mV at every corner. The power row (320.1 uW at tt) and the
-leakage stretch row (12.96 nA a bit) were missed, and the model, logic and flow
-rows have no bench.
+The CI run is the whole run of `bash .ci/run` in a fresh clone of main after
+commit d89633f, whose later commits change only documents. It is the sign-off of
+the drawn core: the bitcell, precharge, column mux and sense amplifier came from
+their extracted layouts, and the decoder, replica, controller and wiring from
+their schematics with estimated loads. The drawn blocks passed DRC, LVS and their
+own rows in their own configurations, and the planted layout fault of the column
+mux was caught by LVS. In the watbank configuration function_typical, function,
+read_access (3.66 ns at sf_cold), dl_split (254.9 mV at fs_hot), sa_offset
+(2.89 mV sigma), rsnm and the project's own rows were met at every corner, and
+the split exceeded six offset sigmas plus the systematic offset by at least
+176.9 mV at every corner. The power row (320.1 uW at tt) and the leakage stretch
+row (12.96 nA a bit) were missed, and the model, logic and flow rows have no
+bench. The macro holds no feedback amplifier and no self-biased block, so no
+stability or start-up row applies.
 
-The CI run before it, at commit d3743fd, ended with SIGNOFF FAIL: at ss_hot the
-sa_offset bench without mismatch failed its resolution check, so the split
-margin at ss_hot had no figure. The cause was the bench, whose second read came
-before the lines had settled from the first read's kickback (design note on the
-offset bench's flip point); the second read now comes 8.3 ns after the split
-steps, and the check is unchanged. A run at 9cb9424, which listed that goal as
-pending, was stopped when the cause was found. Apart from the offset figures and
-the goals that take them, the run at d3743fd gave the same figures as the run at
-b7ba2ce.
+Two earlier CI runs on the drawn core are named where their figures are used.
+The run at d3743fd ended with SIGNOFF FAIL: at ss_hot the sa_offset bench without
+mismatch failed its resolution check, so the split margin at ss_hot had no
+figure. The cause was the bench, whose second read came before the lines had
+settled from the first read's kickback (design note on the offset bench's flip
+point). The second read now comes 8.3 ns after the split steps, and the check is
+unchanged. A run at 9cb9424, which listed that goal as pending, was stopped when
+the cause was found. The run at b7ba2ce ended green. Apart from the offset
+figures and the goals that take them, the three runs that finished gave the same
+figures. Since b7ba2ce the offset bench searches its sense-time edges only within
+their read, and the controller's two delay gates are wired by name, with the same
+cells and connections.
 
 The design targets of the repair (section 3), which are not rows, were met for the
 split (378 mV at tt, at least 254.9 mV at every corner) and missed for the read
@@ -382,8 +403,20 @@ figures, from runs cross-ss-cold (sa_offset, snm, bitcell_write, leakage), x-ss2
      - 6.91
 
 In the column mux configuration, where the kit's buffers are extracted too, the
-write flip at the slow cold crossing is 1.005 ns against the project's 1 ns. It is
-listed in signoff/pending. The macro bench was not run at the crossings.
+write flip at the slow cold crossing was 1.005 ns against the project's 1 ns, and
+1.017 ns when it was rerun on the drawn core before the last CI run (run
+xp-cross). It is listed in signoff/pending. The macro bench was not run at the
+crossings.
+
+The passives were crossed against the devices in run xp-cross: ss at 1.62 V and
+105 C with the low resistance and capacitance corner, and ff at 1.98 V and -40 C
+with the high one. The read, ctrl_order, sa_offset, bitcell_write, leakage and
+column benches gave the same figures as at ss_hot and ff_cold, whose passives lie
+the other way (for example dl_split 287.8 and 494.8 mV, ctrl_order 205.7 ps,
+write_flip 0.922 ns, leakage 12.96 nA a bit, and a smallest column split of
+234.8 mV over two samples). The design holds no resistor or capacitor of the kit.
+The snm bench gave 341.4 mV, mean minus three sigma of three samples, at the low
+passives corner, against the row's 100 mV.
 
 For DR6 the macro bench ran at tt on a copy with din_q0 and din_q1 crossed
 (`make din-swap`, with the deck of sign-off run 2). It reported 8 errors, all in

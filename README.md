@@ -80,8 +80,9 @@ The macro top (`watbank` in cells/watbank.sp) has the ports below.
 
 ## 4. Results
 
-Every figure below is from the CI run: `bash .ci/run` in a fresh clone at commit
-b7ba2ce, which ran `signoff run` on each configuration in signoff/. In the column
+Every figure below is from the CI run: `bash .ci/run` in a fresh clone of main
+after commit d89633f (the commits after it change only documents), which ran
+`signoff run` on each configuration in signoff/. In the column
 headed Netlist, "extracted core" means that the bitcell, the column precharge, the
 column mux with its write buffer and the sense amplifier came from their extracted
 layouts, while the row decoder, the replica column, the controller (kit cells from
@@ -90,34 +91,34 @@ wire loads; signoff prints such rows as met "on the schematic", because some of
 their cells have no layout. "Extracted" means the block alone, in its own
 configuration. No figure is from the model, which is not built.
 
-| Row | Limit | Worst figure | At | Netlist | State |
-|---|---|---|---|---|---|
-| function_typical | 0 errors | 0 errors | tt | extracted core | met |
-| function | 0 errors | 0 errors | all five corners | extracted core | met |
-| read_access | 5 ns | 3.66 ns | sf_cold | extracted core | met |
-| read_access_typical (stretch) | 3 ns | 2.52 ns | tt | extracted core | met |
-| dl_split | at least 60 mV | 254.9 mV | fs_hot | extracted core | met |
-| sa_offset | 6 mV sigma | 2.89 mV sigma, 30 samples | tt | extracted amplifier on the extracted mux and precharge | met |
-| rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | met |
-| power | 250 uW | 320.1 uW | tt | extracted core | not met, pending |
-| leakage (stretch) | 1 nA a bit | 12.96 nA a bit | ff_cold at 105 C | extracted bitcell | not met, pending |
-| model_delay | 15% | none | | | model not built, pending |
-| logic_failures, logic_reset | 0, 0 | none | | | controller bench not built, pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | flow not built, pending |
-| write_flip (own) | 1 ns | 0.922 ns | ss_hot | extracted core | met |
-| write_hold (own) | 162 mV | 0.0006 mV | sf_cold | extracted core | met |
-| ctrl_order (own) | at least 0 ps | 205.7 ps | ff_cold | schematic controller | met |
-| ctrl_order_cold (own) | at least 0 ps | 177.5 ps | ss at 1.62 V and -40 C | schematic controller | met |
-| sae_in_write (own) | 10% of VDD | 1.61% | fs_hot | extracted core | met |
-| dout_hold (own) | 10% of VDD | 0.004% | fs_hot | extracted core | met |
-| split_over_offset (goal) | at least 6 | 88.2 | | | met |
-| split margin at each corner (goals) | at least 0 mV | 176.9 mV | fs_hot | extracted core | met |
-| fault bitcell_pass_gate_width | caught | caught by rsnm | | | met |
-| read_current (bitcell configuration) | at least 40 uA | 71.5 uA | ss_hot | extracted | met |
-| precharge restore (precharge configuration) | 3 ns | 1.147 ns | sf_cold | extracted | met |
-| write_flip (column mux configuration) | 1 ns | 0.958 ns | ss_hot | extracted, kit buffers too | met |
-| sa_offset (sense amplifier configuration) | 6 mV sigma | 2.89 mV sigma, 30 samples | tt | extracted | met |
-| layout fault in the column mux | caught | caught by LVS | | | met |
+| Row | Limit | Worst figure | At | Netlist | Run | State |
+|---|---|---|---|---|---|---|
+| function_typical | 0 errors | 0 errors | tt | extracted core | CI run | met |
+| function | 0 errors | 0 errors | all five corners | extracted core | CI run | met |
+| read_access | 5 ns | 3.66 ns | sf_cold | extracted core | CI run | met |
+| read_access_typical (stretch) | 3 ns | 2.52 ns | tt | extracted core | CI run | met |
+| dl_split | at least 60 mV | 254.9 mV | fs_hot | extracted core | CI run | met |
+| sa_offset | 6 mV sigma | 2.89 mV sigma, 30 samples | tt | extracted amplifier on the extracted mux and precharge | CI run | met |
+| rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | CI run | met |
+| power | 250 uW | 320.1 uW | tt | extracted core | CI run | not met, pending |
+| leakage (stretch) | 1 nA a bit | 12.96 nA a bit | ff_cold at 105 C | extracted bitcell | CI run | not met, pending |
+| model_delay | 15% | none | | none | none | model not built, pending |
+| logic_failures, logic_reset | 0, 0 | none | | none | none | controller bench not built, pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | none | none | flow not built, pending |
+| write_flip (own) | 1 ns | 0.922 ns | ss_hot | extracted core | CI run | met |
+| write_hold (own) | 162 mV | 0.0006 mV | sf_cold | extracted core | CI run | met |
+| ctrl_order (own) | at least 0 ps | 205.7 ps | ff_cold | schematic controller | CI run | met |
+| ctrl_order_cold (own) | at least 0 ps | 177.5 ps | ss at 1.62 V and -40 C | schematic controller | CI run | met |
+| sae_in_write (own) | 10% of VDD | 1.61% | fs_hot | extracted core | CI run | met |
+| dout_hold (own) | 10% of VDD | 0.004% | fs_hot | extracted core | CI run | met |
+| split_over_offset (goal) | at least 6 | 88.2 | | extracted core | CI run | met |
+| split margin at each corner (goals) | at least 0 mV | 176.9 mV | fs_hot | extracted core | CI run | met |
+| fault bitcell_pass_gate_width | caught | caught by rsnm | | schematic half cell | CI run | met |
+| read_current (bitcell configuration) | at least 40 uA | 71.5 uA | ss_hot | extracted | CI run | met |
+| precharge restore (precharge configuration) | 3 ns | 1.147 ns | sf_cold | extracted | CI run | met |
+| write_flip (column mux configuration) | 1 ns | 0.958 ns | ss_hot | extracted, kit buffers too | CI run | met |
+| sa_offset (sense amplifier configuration) | 6 mV sigma | 2.89 mV sigma, 30 samples | tt | extracted | CI run | met |
+| layout fault in the column mux | caught | caught by LVS | | extracted | CI run | met |
 
 The design targets of the repair, which are not rows, were met in part: the split
 at SAE is 378 mV at tt (150 to 400) and at least 254.9 mV at every corner (80).
