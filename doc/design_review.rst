@@ -105,7 +105,7 @@ that covers it with the state of that run.
        run concurrently.
      - The README gives the measured CPU time of each bench at tt and the points
        a cycle of the macro bench. In the CI run the macro bench stays near 100
-       points a cycle but takes 36.9 CPU-min at tt and 59.4 at ff_cold, over its
+       points a cycle but takes 35.4 CPU-min at tt and 56.3 at ff_cold, over its
        budget, and is listed as pending.
    * - DR9
      - A 4 um2 input pair with minimum latch devices gives 6.6 to 10 mV of

@@ -134,11 +134,11 @@ is judged at tt alone. CPU time is that of each ngspice process, sampled every
 
 | Corner | Errors | read_ns | power_uw | Points a cycle | CPU-min |
 |---|---|---|---|---|---|
-| tt | 0 | 2.52 | 320.1 | 98.8 | 36.9 |
-| ss_hot | 0 | 3.49 | 262.2 | 95.6 | 34.9 |
-| ff_cold | 0 | 1.75 | 387.9 | 116.2 | 59.4 |
-| sf_cold | 0 | 3.66 | 250.7 | 108.9 | 55.4 |
-| fs_hot | 0 | 3.10 | 267.1 | 93.4 | 32.7 |
+| tt | 0 | 2.52 | 320.1 | 98.8 | 35.4 |
+| ss_hot | 0 | 3.49 | 262.2 | 95.6 | 33.1 |
+| ff_cold | 0 | 1.75 | 387.9 | 116.2 | 56.3 |
+| sf_cold | 0 | 3.66 | 250.7 | 108.9 | 52.1 |
+| fs_hot | 0 | 3.10 | 267.1 | 93.4 | 31.9 |
 
 The read bench printed its timing chain, the split at SAE, the longest read
 word-line pulse, the largest excursion of an unselected word line and the energy
@@ -238,7 +238,7 @@ make test
 ```
 
 The macro bench (`signoff sim signoff/watbank.toml macro --corner tt`) takes about
-37 CPU-min (CI run). `bash .ci/run` builds from source, prints signoff/pending, runs
+35 CPU-min (CI run). `bash .ci/run` builds from source, prints signoff/pending, runs
 `signoff run` on each configuration in signoff/ and then `make test`. `make
 din-swap` reruns the macro bench at tt on a copy with two data bits crossed.
 
@@ -252,7 +252,7 @@ bench, whose time is that of its ngspice process in the CI run.
 
 | Configuration | Bench | CPU at tt | Runs in the CI run |
 |---|---|---|---|
-| watbank | macro | 36.9 min (98.8 points a cycle) | 5 corners |
+| watbank | macro | 35.4 min (98.8 points a cycle) | 5 corners |
 | watbank | read | 216 s | 5 corners |
 | watbank | ctrl_order | 297 s for its two runs (tt and -40 C) | 5 corners and the cold crossing |
 | watbank | column | 58 s a sample | 3 samples at each of the 5 corners |
@@ -266,13 +266,13 @@ bench, whose time is that of its ngspice process in the CI run.
 | precharge | precharge | 2.6 s | 5 corners |
 | sense_amp | sa_offset | 10 s a run | 30 samples at tt |
 
-The macro bench is over its budget of 25 CPU-min a corner at every corner: 36.9
-CPU-min at tt, 34.9 at ss_hot, 59.4 at ff_cold, 55.4 at sf_cold and 32.7 at
+The macro bench is over its budget of 25 CPU-min a corner at every corner: 35.4
+CPU-min at tt, 33.1 at ss_hot, 56.3 at ff_cold, 52.1 at sf_cold and 31.9 at
 fs_hot in the CI run, so its time-out is 110 minutes. On the schematic its matrix
 had 15,344 equations for 2877 MOSFETs, because the kit's models carry a body
-resistor network. The CI run took 63 minutes on 8 cores, within the 100 minutes
+resistor network. The CI run took 58 minutes on 8 cores, within the 100 minutes
 allowed for the extracted views; its ngspice processes, sampled every 10 s, add up
-to 278 CPU-min, of which 219 are the macro bench (runs shorter than the sampling
+to 264 CPU-min, of which 209 are the macro bench (runs shorter than the sampling
 interval are missed). KLU, a 1 ns step cap, input edges moved onto the falling clock edge and a
 relative tolerance of 2e-3 were tried; the last gave two false read failures at tt
 and was dropped, and the input edges saved under 3%. The overrun is listed in
