@@ -38,10 +38,13 @@ build/gds/%.gds: layout/%.tcl
 	    </dev/null >$*.magic.txt 2>&1
 	@test -s $@ || { echo "layout: $< wrote no $@" >&2; exit 1; }
 
+# The slice places the drawn blocks that it reads from this folder
+build/gds/slice.gds: build/gds/precharge.gds build/gds/column_mux.gds build/gds/sense_amp.gds
+
 # Committed pictures of the drawn blocks, rendered from build/gds
 PYTHON_EXE ?= python3
 pictures: layout
-	for block in bitcell precharge column_mux sense_amp; do \
+	for block in bitcell precharge column_mux sense_amp slice; do \
 	    $(PYTHON_EXE) scripts/render_layout.py build/gds/$$block.gds doc/layout_$$block.png || exit 1; \
 	done
 	$(PYTHON_EXE) scripts/render_layout.py build/gds/bitcell.gds doc/layout_bitcell_2x2.png \

@@ -78,21 +78,13 @@ cblb3  blb3 vss 20f
 * ------------------------------------------------------------------------------
 * Slice periphery
 * ------------------------------------------------------------------------------
-xpc0   bl0 blb0 pre_b vdd precharge
-xpc1   bl1 blb1 pre_b vdd precharge
-xpc2   bl2 blb2 pre_b vdd precharge
-xpc3   bl3 blb3 pre_b vdd precharge
-
-xmux   bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
-+      sel_b0 sel_b1 sel_b2 sel_b3 dl dlb din wen vdd vss column_mux
-
-xpd0   dl dlb pre_b vdd precharge
-xpd1   dl dlb pre_b vdd precharge
-cdl    dl  vss 20f
-cdlb   dlb vss 20f
-
-* Sense amplifier as the data-line load, held off
-xsa    dl dlb vss dout vdd vss sense_amp
+* The column precharges, the mux and write buffer, the data-line precharge and
+* the sense amplifier (held off, as the data lines' load), with the slice's
+* own wiring where it is drawn. ngspice includes the schematic; signoff drops
+* it where the slice is drawn.
+.include ../cells/slice.sp
+xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
++      sel_b0 sel_b1 sel_b2 sel_b3 din wen vss pre_b dout vdd vss slice
 xload  dout vss vss vbench vbench dout_buf sky130_fd_sc_hd__buf_2
 
 * Written cell starts at q = 1. The load cells hold qb = 1, so their pass gates
@@ -106,7 +98,7 @@ xload  dout vss vss vbench vbench dout_buf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(vdd) v(wl) v(wen) v(bl0) v(blb0) v(dl) v(dlb) v(xcell.q) v(xcell.qb)
+save v(vdd) v(wl) v(wen) v(bl0) v(blb0) v(xslice.dl) v(xslice.dlb) v(xcell.q) v(xcell.qb)
 tran 5p 11n
 
 let half_v = v(vdd)[0] / 2

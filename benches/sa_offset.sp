@@ -1,4 +1,4 @@
-sa_offset: sense amplifier offset and speed on the slice's data lines
+sa_offset: sense amplifier offset and speed in the bit slice
 * ==============================================================================
 * sa_offset.sp  Sense amplifier offset search and sense time
 * ==============================================================================
@@ -12,7 +12,6 @@ sa_offset: sense amplifier offset and speed on the slice's data lines
 .param test    = 0
 .param rsource = 10k
 .param cbl     = 20f
-.param cwire   = 20f
 
 .func dlhigh(s) {vdd - 1m*(abs(s) - s)/2}
 .func dllow(s)  {vdd - 1m*(abs(s) + s)/2}
@@ -36,22 +35,16 @@ rblb   srcr   blb0  {rsource}
 cbl0   bl0    vss   {cbl}
 cblb0  blb0   vss   {cbl}
 
-* Column precharge held off
-xpc    bl0 blb0 vbench vdd precharge
-
 * ------------------------------------------------------------------------------
-* Mux, data lines and their precharge, in the read state
+* Slice in the read state
 * ------------------------------------------------------------------------------
 * Column 0 selected, the other three held off with their bit lines at vdd,
-* write drive off
-xmux   bl0 vdd vdd vdd blb0 vdd vdd vdd vbench vss vss vss
-+      vss vbench vbench vbench dl dlb vss vss vdd vss column_mux
-
-xpd0   dl dlb vbench vdd precharge
-xpd1   dl dlb vbench vdd precharge
-
-cdl    dl     vss  {cwire}
-cdlb   dlb    vss  {cwire}
+* precharge off, write drive off. The data lines, their precharge and the
+* amplifier are the slice's own, with its wiring where the slice is drawn.
+* ngspice includes the schematic; signoff drops it where the slice is drawn.
+.include ../cells/slice.sp
+xslice bl0 vdd vdd vdd blb0 vdd vdd vdd vbench vss vss vss
++      vss vbench vbench vbench vss vss sae vbench dout vdd vss slice
 
 * ------------------------------------------------------------------------------
 * Sense enable, two reads
@@ -65,15 +58,14 @@ vsae   saein  0  pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 10n 0 10.1n {vdd} 1
 xbsae  saein vss vss vbench vbench sae sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Sense amplifier and its load
+* DOUT load
 * ------------------------------------------------------------------------------
-xsa    dl dlb sae dout vdd vss sense_amp
 xload  dout vss vss vbench vbench doutbuf sky130_fd_sc_hd__buf_2
 cdout  dout   vss  10f
 
 .control
 set num_threads=1
-save v(dl) v(dlb) v(sae) v(dout) v(xsa.q) v(xsa.outl) v(xsa.outr) v(vdd)
+save v(xslice.dl) v(xslice.dlb) v(sae) v(dout) v(xslice.xsa.q) v(xslice.xsa.outl) v(xslice.xsa.outr) v(vdd)
 
 * ------------------------------------------------------------------------------
 * Resolution check
@@ -105,11 +97,11 @@ set supply = "$&vsupply"
 meas tran sae2 when v(sae)=$half rise=1 from=9.9n to=10.5n
 set s2 = "$&sae2"
 meas tran drise when v(dout)=$half rise=1 from=$s2 to=11.4n
-meas tran qrise when v(xsa.q)=$half rise=1 from=$s2 to=11.4n
+meas tran qrise when v(xslice.xsa.q)=$half rise=1 from=$s2 to=11.4n
 let trise = drise - sae2
 let tqrise = qrise - sae2
-meas tran sl find v(xsa.outl) at=11.4n
-meas tran sr find v(xsa.outr) at=11.4n
+meas tran sl find v(xslice.xsa.outl) at=11.4n
+meas tran sr find v(xslice.xsa.outr) at=11.4n
 meas tran so find v(dout) at=11.4n
 let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
 let worst = min($worst, margin)
@@ -124,11 +116,11 @@ tran 5p 11.5n
 meas tran sae2 when v(sae)=$half rise=1 from=9.9n to=10.5n
 set s2 = "$&sae2"
 meas tran dfall when v(dout)=$half fall=1 from=$s2 to=11.4n
-meas tran qfall when v(xsa.q)=$half fall=1 from=$s2 to=11.4n
+meas tran qfall when v(xslice.xsa.q)=$half fall=1 from=$s2 to=11.4n
 let tfall = dfall - sae2
 let tqfall = qfall - sae2
-meas tran sl find v(xsa.outl) at=11.4n
-meas tran sr find v(xsa.outr) at=11.4n
+meas tran sl find v(xslice.xsa.outl) at=11.4n
+meas tran sr find v(xslice.xsa.outr) at=11.4n
 meas tran so find v(dout) at=11.4n
 let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
 let worst = min($worst, margin)
@@ -178,8 +170,8 @@ foreach step 1 -1
   alterparam test = $split
   reset
   tran 5p 11.5n
-  meas tran sl find v(xsa.outl) at=11.4n
-  meas tran sr find v(xsa.outr) at=11.4n
+  meas tran sl find v(xslice.xsa.outl) at=11.4n
+  meas tran sr find v(xslice.xsa.outr) at=11.4n
   meas tran so find v(dout) at=11.4n
   let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
   let worst = min($worst, margin)

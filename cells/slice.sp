@@ -22,9 +22,4 @@ xpd1 dl dlb pre_b vdd precharge
 * Sense amplifier, SR latch and DOUT driver
 xsa dl dlb sae dout vdd vss sense_amp
 
-* Estimated data-line wire from the mux to the amplifier, 5 fF a line. The
-* mux's own 12 fF a line comes with its extracted layout.
-cdl  dl  vss 5f
-cdlb dlb vss 5f
-
 .ends slice

@@ -1,18 +1,23 @@
 # ==============================================================================
 # column_mux.tcl  Column mux and write buffer layout
 # ==============================================================================
-# Drawn for a column pitch of 3.2 um: four column bands of 3.2 um, 12.8 um in
-# all. Bit lines enter from the top on metal2 at -0.6 and +0.6 um from each
-# band's centre, as in the precharge cell.
+# Drawn for the bitcell's column pitch of 4.32 um: four column bands of
+# 4.32 um, 17.28 um in all, one bit slice wide. Bit lines enter from the top
+# on metal2 at -0.6 and +0.6 um from each band's centre, as in the precharge
+# cell; the slice brings them there from the bitcell's metal1 lines. dl and
+# dlb leave at the bottom edge on metal2, 1.5 um either side of the centre
+# line, towards the data-line precharge and the sense amplifier.
 #
 # Matching: each column band is mirror-symmetric about its centre, so bl and
 # blb see the same gate junctions, vias and metal. The dl and dlb stubs of a
 # band have equal length and each crosses the other line's bus once. The two
-# write stacks are the same drawing shifted by 6.4 um, and both drops run to
-# the upper bus, so dl and dlb carry the same junction and wire.
+# write stacks are the same drawing shifted by two bands, 8.64 um, and both
+# drops run to the upper bus, so dl and dlb carry the same junction and wire.
+# The two exits are mirror images about the centre line, except that the dlb
+# exit starts 0.6 um higher, at its own bus.
 
 set cell   column_mux
-set pitch  3.2
+set pitch  4.32
 
 # ------------------------------------------------------------------------------
 # Helpers, in um
@@ -188,8 +193,9 @@ for {set c 0} {$c < 4} {incr c} {
 # Write stacks
 # ------------------------------------------------------------------------------
 # Each stack, from the left: vss, data gate, middle node, wen gate, data line.
-# The dl stack is driven by din_b, the dlb stack by din.
-set stacks [list {1.98 wl dl} {8.38 wr dlb}]
+# The dl stack is driven by din_b, the dlb stack by din. Each drain drop runs
+# up a band boundary (4.32 and 12.96 um), clear of the bands' strips.
+set stacks [list {3.10 wl dl} {11.74 wr dlb}]
 foreach stack $stacks {
     lassign $stack x name line
     set xd $x
@@ -260,6 +266,26 @@ drop [expr {$xi - 0.22}] [expr {$y_vss_low + 0.175}] $y_write
 via1 [expr {$xi - 0.22}] $y_invp
 via1 [expr {$xi - 0.22}] [expr {$y_vdd + 0.175}]
 drop [expr {$xi - 0.22}] $y_invp [expr {$y_vdd + 0.175}]
+
+# ------------------------------------------------------------------------------
+# Data-line exits
+# ------------------------------------------------------------------------------
+# Between the bands only the gap at the centre boundary is free of bit-line
+# and strip metal2 above the PMOS row, so both exits leave their buses there,
+# 0.23 um either side of the centre. Below the sel_b gate pads they turn out
+# to 1.5 um either side, clear of the data inverter, and run down to the
+# bottom edge.
+set xc     [expr {$width / 2}]
+set y_exit [expr {$y_well + 5.40}]
+foreach {line y_bus side} [list dl $y_dl -1 dlb $y_dlb 1] {
+    set xu [expr {$xc + $side * 0.23}]
+    set xe [expr {$xc + $side * 1.50}]
+    via1 $xu $y_bus
+    drop $xu $y_exit $y_bus
+    rect metal2 [expr {min($xu, $xe) - 0.13}] [expr {$y_exit - 0.16}] \
+                [expr {max($xu, $xe) + 0.13}] [expr {$y_exit + 0.16}]
+    rect metal2 [expr {$xe - 0.13}] -0.075 [expr {$xe + 0.13}] [expr {$y_exit + 0.16}]
+}
 
 # ------------------------------------------------------------------------------
 # Ports

@@ -16,6 +16,7 @@
 # Generated device cells are written to a folder of their own, so that no
 # cell left by an earlier run is read back in its place.
 set outdir [pwd]
+source [file join [file dirname [file normalize [info script]]] lib report.tcl]
 file delete -force sense_amp.cells
 file mkdir sense_amp.cells
 cd sense_amp.cells
@@ -601,24 +602,7 @@ pin qb   metal1 [expr {$g3 - 0.6}] $y_l3
 # ------------------------------------------------------------------------------
 # Checks and output
 # ------------------------------------------------------------------------------
-select top cell
-drc on
-drc check
-drc catchup
-puts "sense_amp: [drc list count total] Magic DRC errors"
-# The first error boxes of each rule are listed in um
-foreach {why boxes} [drc listall why] {
-    puts "  $why ([llength $boxes])"
-    foreach b [lrange $boxes 0 3] {
-        set u {}
-        foreach v $b { lappend u [expr {$v / 200.0}] }
-        puts "      $u"
-    }
-}
-box values 0 0 0 0
-select top cell
-lassign [box size] bw bh
-puts "sense_amp: [expr {$bw / 200.0}] um by [expr {$bh / 200.0}] um"
+report_cell sense_amp
 cd $outdir
 gds write sense_amp
 quit -noprompt
