@@ -21,7 +21,9 @@ bench or run that covers it.
 
 Section 2 speaks of the schematic with estimated wire loads. The runs of
 sections 3 to 6 use the drawn bitcell, precharge, column mux and sense amplifier
-from their extracted layouts, unless a run is marked schematic.
+from their extracted layouts, unless a run is marked schematic; the CI run of
+section 5 and the runs named x-slice use the extracted bitcell and the bit slice
+drawn as one cell from those blocks.
 
 2. Findings
 ===========
@@ -73,8 +75,8 @@ that covers it with the state of that run.
      - function
      - WLEN passes a dummy predecode stage matched to the address path, and RWL
        comes from a dummy decoder row.
-     - Read bench prints the largest glitch on an unselected word line (23.0 mV
-       at tt, 26.8 mV at fs_hot, the CI run). Macro bench changes row with
+     - Read bench prints the largest glitch on an unselected word line (22.8 mV
+       at tt, 26.6 mV at fs_hot, the CI run). Macro bench changes row with
        opposite data between accesses (ran in the CI run, 0 errors).
    * - DR5
      - Read delay taken from the paper's precharge-time expression misses by
@@ -95,9 +97,11 @@ that covers it with the state of that run.
        half-selected bit lines discharge fully.
      - margin
      - Split target 150 to 400 mV at tt and at least 80 mV at every corner.
-     - Read bench: 378 mV at tt and 254.9 to 833.2 mV over the corners in the
-       CI run, inside the target at tt. The earlier miss (725 mV at tt,
-       sign-off run 2) has its design note.
+     - Read bench: 433.5 mV at tt and 270.6 to 880.2 mV over the corners in
+       the CI run, on the extracted slice, so 33.5 mV above the target at tt
+       (378 mV on the drawn leaves with estimated slice wiring, in the CI run
+       at d89633f). The earlier miss (725 mV at tt, sign-off run 2) has its
+       design note.
    * - DR8
      - Five corners of a 256-cycle macro bench cost 100 to 200 CPU-min.
      - CI time
@@ -105,7 +109,7 @@ that covers it with the state of that run.
        run concurrently.
      - The README gives the measured CPU time of each bench at tt and the points
        a cycle of the macro bench. In the CI run the macro bench stays near 100
-       points a cycle but takes 35.4 CPU-min at tt and 56.3 at ff_cold, over its
+       points a cycle but takes 35.2 CPU-min at tt and 57.7 at ff_cold, over its
        budget, and is listed as pending.
    * - DR9
      - A 4 um2 input pair with minimum latch devices gives 6.6 to 10 mV of
@@ -113,16 +117,16 @@ that covers it with the state of that run.
      - sa_offset
      - Offset budgeted as a root sum of squares, latch pairs at 1.5 um2 each,
        C_DL carried as 45 fF.
-     - sa_offset row, 30 samples at tt: 2.89 mV sigma in the CI run, met
-       (6.46 mV in sign-off run 2, before the resizing of R4). Goal
-       split_over_offset met at 88.2.
+     - sa_offset row, 30 samples at tt: 3.41 mV sigma on the extracted slice
+       in the CI run, met (6.46 mV in sign-off run 2, before the resizing of
+       R4). Goal split_over_offset met at 79.4.
    * - DR10
      - The periphery alone leaks about 0.6 nA a bit at minimum L.
      - stretch
      - Leakage split 0.7 nA a bit for the array and 0.3 nA a bit for the
        periphery, with long L in the bitcell pull-up.
-     - Leakage row at ff_cold and 105 C: 12.96 nA a bit on the drawn bitcell in
-       the CI run, a missed stretch row, listed as pending.
+     - Leakage row at ff_cold and 105 C: 12.92 nA a bit on the extracted
+       bitcell and slice in the CI run, a missed stretch row, listed as pending.
    * - O1
      - start_q stays set after a write, so WLEN rises one gate after clk while
        address, select and data still hold the last access. wen pulses on the old
@@ -141,8 +145,8 @@ that covers it with the state of that run.
      - function
      - wen = we_q AND WLEN AND RWL, so the write drive waits for the replica word
        line, which follows the matched decoder path.
-     - ctrl_order bench prints wen after RWL on the Yosys netlist (335 ps at tt,
-       256 ps at ff_cold, the lowest, in the CI run). The same order on the
+     - ctrl_order bench prints wen after RWL on the Yosys netlist (342 ps at tt,
+       263 ps at ff_cold, the lowest, in the CI run). The same order on the
        routed controller with its wire loads needs the flow, which is not
        built, and stays pending under flow.
 
@@ -173,8 +177,8 @@ their output folders under build/signoff.
      - Read bench prints clock to word line: 1.18 ns at tt and 1.68 ns at
        sf_cold with one stage (run main-c5), 1.31 ns at tt and 1.83 ns at
        sf_cold with both (the CI run). ctrl_order, with a runt-clock cycle
-       whose access never ends: 206 ps at ff_cold, the lowest of the five
-       corners, and 178 ps at the cold crossing (the CI run).
+       whose access never ends: 195 ps at ff_cold, the lowest of the five
+       corners, and 158 ps at the cold crossing (the CI run).
    * - R2
      - SAE comes 0.27 to 0.40 ns after DONE through the controller, so the
        split at SAE is 742 mV at tt and 1.2 V at sf_cold.
@@ -183,8 +187,8 @@ their output folders under build/signoff.
      - Read bench: split 269 mV at tt and 230 to 506 mV over the corners, word
        line to SAE 0.36 ns at tt (run main-c5, before the resized sense
        amplifier, whose larger SAE load gave 0.54 ns and 389 mV at tt in run
-       main-sa-read). In the CI run: 378 mV and 0.54 ns at tt, 254.9 to
-       833.2 mV over the corners.
+       main-sa-read). In the CI run: 433.5 mV and 0.56 ns at tt, 270.6 to
+       880.2 mV over the corners.
    * - R3
      - The read word line stays on 0.54 to 0.72 ns after SAE, a write keeps it
        for 9.3 ns, and power is 228.5 of 250 uW before extraction.
@@ -194,7 +198,7 @@ their output folders under build/signoff.
      - Read bench: the read word line falls 0.41 ns after SAE at tt (run
        main-c5). The read energy did not fall, because the half-selected bit
        lines are fully discharged within about 0.3 ns either way. The power
-       row ran in the CI run, 320.1 uW, not met and pending (section 5).
+       row ran in the CI run, 328.1 uW, not met and pending (section 5).
    * - R4
      - The offset is 6.46 mV on a lighter load than the slice's, and at the
        slow corners the bench reports regeneration as offset.
@@ -203,7 +207,8 @@ their output folders under build/signoff.
        drives the real column mux and precharge and fails where the latch has
        not resolved 1.3 ns after SAE.
      - sa_offset: 2.67 mV sigma over 30 samples at tt on the extracted
-       amplifier (run sense-layout-ext, earlier bench), 2.89 mV in the CI run.
+       amplifier (run sense-layout-ext, earlier bench), 3.41 mV on the
+       extracted slice in the CI run.
        The resolution check failed at ss_hot in the CI run at d3743fd,
        because the bench's lines had not settled between its two reads. That
        is fixed in the bench, and all five corners resolve in the CI run
@@ -230,9 +235,10 @@ their output folders under build/signoff.
        the written node 2.5 ns after the word line falls (own row
        write_hold). The mux NMOS went to 2 um and the write stacks to 4 um.
      - write_flip 0.884 ns at ss_hot, the worst corner, and write_hold met at
-       every corner (run main-c5). In the CI run: write_flip 0.922 ns at
-       ss_hot, 0.958 ns in the column mux configuration; 1.017 ns at ss,
-       1.62 V and -40 C there, pending (section 6).
+       every corner (run main-c5). In the CI run: write_flip 0.897 ns at
+       ss_hot through the extracted slice, 0.924 ns in the column mux
+       configuration; at ss, 1.62 V and -40 C, 0.944 and 0.990 ns (run
+       x-slice, section 6).
    * - R7
      - No read in the macro bench follows a write of opposite data on its own
        bit line.
@@ -250,7 +256,7 @@ their output folders under build/signoff.
      - Read bench prints both, held by the own rows sae_in_write and
        dout_hold at 10% of VDD.
      - sae_in_write 1.77% and dout_hold 0.0002% at their worst corners (run
-       main-c5), 1.61% and 0.004% at fs_hot in the CI run.
+       main-c5), 1.69% and 0.004% at fs_hot in the CI run.
 
 4. Review of the access-sequence change
 =======================================
@@ -289,7 +295,7 @@ recovery of stop before the next edge held. The findings are below.
        SAE, which would eat the saving.
      - margin
      - Stacked PMOS at 6 um.
-     - Read bench: word line to SAE 0.36 ns at tt (run main-c5), 0.54 ns with
+     - Read bench: word line to SAE 0.36 ns at tt (run main-c5), 0.56 ns with
        the resized amplifier in the CI run.
    * - A3
      - Cutting clk_d to a 0 ps ctrl_order margin leaves no guard after a read
@@ -298,7 +304,7 @@ recovery of stop before the next edge held. The findings are below.
      - we_q on buf_4 and in the order bench. No floor above the row's 0 ps
        was set.
      - ctrl_order 87.6 ps at ss_hot, including we_q and the runt-clock case
-       (run main-c5), and at least 178 ps with the second delay gate in the CI
+       (run main-c5), and at least 158 ps with the second delay gate in the CI
        run.
    * - A4
      - A read DONE after the clock has fallen fires SAE on a collapsing split,
@@ -315,42 +321,44 @@ recovery of stop before the next edge held. The findings are below.
 5. Sign-off run
 ===============
 
-The CI run is the whole run of `bash .ci/run` in a fresh clone of main after
-commit d89633f, whose later commits change only documents. It is the sign-off of
-the drawn core: the bitcell, precharge, column mux and sense amplifier came from
-their extracted layouts, and the decoder, replica, controller and wiring from
-their schematics with estimated loads. The drawn blocks passed DRC, LVS and their
-own rows in their own configurations, and the planted layout fault of the column
-mux was caught by LVS. In the watbank configuration function_typical, function,
-read_access (3.66 ns at sf_cold), dl_split (254.9 mV at fs_hot), sa_offset
-(2.89 mV sigma), rsnm and the project's own rows were met at every corner, and
+The CI run is the whole run of `bash .ci/run` in a fresh clone of main at commit
+cba3d0a, whose later commits change only documents and the reasons in
+signoff/pending. It is the sign-off of the drawn core: the bitcell and the bit
+slice (four column precharges, the column mux and write buffer at the bitcell's
+4.32 um pitch, two data-line precharges and the sense amplifier, with the slice's
+own wiring) came from their extracted layouts, and the decoder, replica (on the
+extracted precharge), controller and array wiring from their schematics with
+estimated loads. The drawn blocks and the slice passed DRC, LVS and their own
+rows in their own configurations, and the planted layout fault of the column mux
+was caught by LVS. In the watbank configuration function_typical, function,
+read_access (3.80 ns at sf_cold), dl_split (270.6 mV at fs_hot), sa_offset
+(3.41 mV sigma), rsnm and the project's own rows were met at every corner, and
 the split exceeded six offset sigmas plus the systematic offset by at least
-176.9 mV at every corner. The power row (320.1 uW at tt) and the leakage stretch
-row (12.96 nA a bit) were missed, and the model, logic and flow rows have no
+179.4 mV at every corner. The power row (328.1 uW at tt) and the leakage stretch
+row (12.92 nA a bit) were missed, and the model, logic and flow rows have no
 bench. The macro holds no feedback amplifier and no self-biased block, so no
-stability or start-up row applies.
+stability or start-up row applies. The run took 61 minutes on 8 cores; its
+ngspice processes, sampled every 10 s, used 285 CPU-min, 211 of them in the macro
+bench.
 
-Two earlier CI runs on the drawn core are named where their figures are used.
-The run at d3743fd ended with SIGNOFF FAIL: at ss_hot the sa_offset bench without
-mismatch failed its resolution check, so the split margin at ss_hot had no
-figure. The cause was the bench, whose second read came before the lines had
-settled from the first read's kickback (design note on the offset bench's flip
-point). The second read now comes 8.3 ns after the split steps, and the check is
-unchanged. A run at 9cb9424, which listed that goal as pending, was stopped when
-the cause was found. The run at b7ba2ce ended green. Apart from the offset
-figures and the goals that take them, the three runs that finished gave the same
-figures. Since b7ba2ce the offset bench searches its sense-time edges only within
-their read, and the controller's two delay gates are wired by name, with the same
-cells and connections.
+Against the CI run at d89633f, on the drawn leaves with estimated slice wiring,
+the extracted slice moved the read at sf_cold from 3.66 to 3.80 ns, the split at
+SAE at tt from 378 to 433.5 mV, the offset sigma from 2.89 to 3.41 mV, the power
+from 320.1 to 328.1 uW and the order margin at ff_cold from 205.7 to 195.5 ps.
+Earlier CI runs on the drawn core are named where their figures are used. The run
+at d3743fd ended with SIGNOFF FAIL: at ss_hot the sa_offset bench without
+mismatch failed its resolution check, because the bench's second read came
+before the lines had settled from the first read's kickback (design note on the
+offset bench's flip point); the check is unchanged and the bench now waits 8.3 ns.
 
 The design targets of the repair (section 3), which are not rows, were met for the
-split (378 mV at tt, at least 254.9 mV at every corner) and missed for the read
-time (2.52 ns at tt against 2.0, 3.66 ns at sf_cold against 3.5) and for power
-(320.1 uW against 200). More than half of the read at tt is the clock to the word
-line, 1.31 ns, which holds the two delay gates that keep WLEN behind the address,
-select and data; the power is the subject of its design note, with three recorded
-attempts. The README gives every figure with its run, and signoff/pending lists
-every open row.
+split at every corner (at least 270.6 mV against 80) and missed for the split at
+tt (433.5 mV against 150 to 400), for the read time (2.52 ns at tt against 2.0,
+3.80 ns at sf_cold against 3.5) and for power (328.1 uW against 200). More than
+half of the read at tt is the clock to the word line, 1.31 ns, which holds the two
+delay gates that keep WLEN behind the address, select and data; the power is the
+subject of its design note, with three recorded attempts. The README gives every
+figure with its run, and signoff/pending lists every open row.
 
 6. Runs outside CI
 ==================
@@ -404,9 +412,22 @@ figures, from runs cross-ss-cold (sa_offset, snm, bitcell_write, leakage), x-ss2
 
 In the column mux configuration, where the kit's buffers are extracted too, the
 write flip at the slow cold crossing was 1.005 ns against the project's 1 ns, and
-1.017 ns when it was rerun on the drawn core before the last CI run (run
-xp-cross). It is listed in signoff/pending. The macro bench was not run at the
-crossings.
+1.017 ns when it was rerun on the drawn core (run xp-cross, mux drawn at a 3.2 um
+pitch, 20 fF a data line of estimated slice wiring). After the mux was redrawn at
+the bitcell's 4.32 um pitch and the slice drawn, the bench writes through the
+slice: the column mux configuration gave 0.990 ns at that crossing (drawn mux, the
+slice's other blocks and wiring from schematics, no estimate), and the watbank
+configuration 0.944 ns on the extracted bitcell and slice (run x-slice, on the
+tree committed as cba3d0a). Both meet the 1 ns, so the crossing is no longer listed in
+signoff/pending. The macro bench was not run at the crossings.
+
+The slice was assembled in runs of `signoff extract` and `signoff sim` on the
+slice configuration at tt (run x-slice). The first assembly failed Magic's DRC at
+the DOUT via, then LVS, with the mux's well and then one data-line precharge's
+well apart from vdd, and then gave an offset mean of -5.5 mV over 30 samples,
+because the sae line coupled 1.43 fF into dl and 0.64 fF into dlb; a vss shield
+now gives 0.581 and 0.582 fF (design notes on the slice's first assembly and on
+its sense-enable coupling).
 
 The passives were crossed against the devices in run xp-cross: ss at 1.62 V and
 105 C with the low resistance and capacitance corner, and ff at 1.98 V and -40 C

@@ -69,3 +69,10 @@ controller (1.7 to 1.8 pJ a cycle, clocked flops and buffers of kit cells), the
 replica and SAE line (about 1.35 pJ a read) and the half-selected bit lines of a
 write (about 0.9 pJ); each needs a change to the access sequence or to the
 controller, which goes through the design review first.
+
+With the slice drawn as one cell and extracted (CI run at cba3d0a), the macro
+bench gave 328.1 uW at tt against 320.1 uW on the drawn leaves with estimated
+slice wiring, and the read bench 8.09 pJ a read and 5.25 pJ a write at tt against
+7.90 and 5.11 pJ. The slice's select, data and write-enable lines run 17.28 um,
+where the leaves' mux was 12.8 um wide; how much of the rise each line carries was
+not split out. This is no new attempt on the row, which stays pending.
