@@ -64,11 +64,7 @@ proc rect {layer x1 y1 x2 y2} {
 # it upside down
 proc place {block name x y {flip ""}} {
     box 0 0 0 0
-    if {$flip eq ""} {
-        getcell $block child 0 0 parent [grid $x]um [grid $y]um
-    } else {
-        getcell $block $flip child 0 0 parent [grid $x]um [grid $y]um
-    }
+    getcell $block {*}$flip child 0 0 parent [grid $x]um [grid $y]um
     identify $name
     select clear
 }
@@ -80,13 +76,17 @@ proc via1 {x y} {
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
 }
 
-# Via2 of 0.28 um over a via1 at the same place: metal2 encloses it by 0.04
-# across and 0.09 along, metal3 by 0.07
+# Via2 of 0.28 um with its metal3 pad, alone or over a via1 at the same place;
+# the via1's metal2 pad grows to enclose the via2 by 0.04 across and 0.09 along
+proc via2 {x y} {
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+}
+
 proc via12 {x y} {
     via1 $x $y
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.23}] [expr {$x + 0.18}] [expr {$y + 0.23}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    via2 $x $y
 }
 
 # Vertical metal2 of 0.26 um, and metal3 of 0.42 um
@@ -254,11 +254,12 @@ via12 $x_vdd $y_vdd_pd
 via12 $x_vdd [expr {$y_mux + 9.875}]
 m3v $x_vdd $y_vdd_sa $y_vdd_pc
 
-# The column precharge's own metal2 drop at 16.26 to 16.52 um holds a via1
-# on the rail, so only a via2 is added beside it, on a pad that meets the drop
-rect metal2 16.26 [expr {$y_vdd_pc - 0.25}] [expr {$x_vdd + 0.27}] [expr {$y_vdd_pc + 0.25}]
-rect via2   [expr {$x_vdd - 0.14}] [expr {$y_vdd_pc - 0.14}] [expr {$x_vdd + 0.14}] [expr {$y_vdd_pc + 0.14}]
-rect metal3 [expr {$x_vdd - 0.21}] [expr {$y_vdd_pc - 0.21}] [expr {$x_vdd + 0.21}] [expr {$y_vdd_pc + 0.21}]
+# The last column precharge's own metal2 drop (1.14 to 1.40 um right of its
+# centre) holds a via1 on the rail, so only a via2 is added beside it, on a
+# pad that meets the drop
+set x_drop [expr {$pitch * 3.5 + 1.14}]
+rect metal2 $x_drop [expr {$y_vdd_pc - 0.25}] [expr {$x_vdd + 0.27}] [expr {$y_vdd_pc + 0.25}]
+via2 $x_vdd $y_vdd_pc
 
 # ------------------------------------------------------------------------------
 # DOUT
