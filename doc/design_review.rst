@@ -322,8 +322,9 @@ recovery of stop before the next edge held. The findings are below.
 ===============
 
 The CI run is the whole run of `bash .ci/run` in a fresh clone of main at commit
-cba3d0a, whose later commits change only documents and the reasons in
-signoff/pending. It is the sign-off of the drawn core: the bitcell and the bit
+cba3d0a. A second CI run at 2abdbbc, which changed only documents and the
+reasons in signoff/pending, gave the same tables; the commits after it leave
+every drawn shape and every bench as they were. It is the sign-off of the drawn core: the bitcell and the bit
 slice (four column precharges, the column mux and write buffer at the bitcell's
 4.32 um pitch, two data-line precharges and the sense amplifier, with the slice's
 own wiring) came from their extracted layouts, and the decoder, replica (on the

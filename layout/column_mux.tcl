@@ -277,7 +277,7 @@ drop [expr {$xi - 0.22}] $y_invp [expr {$y_vdd + 0.175}]
 # bottom edge.
 set xc     [expr {$width / 2}]
 set y_exit [expr {$y_well + 5.40}]
-foreach {line y_bus side} [list dl $y_dl -1 dlb $y_dlb 1] {
+foreach {y_bus side} [list $y_dl -1 $y_dlb 1] {
     set xu [expr {$xc + $side * 0.23}]
     set xe [expr {$xc + $side * 1.50}]
     via1 $xu $y_bus

@@ -82,8 +82,11 @@ The macro top (`watbank` in cells/watbank.sp) has the ports below.
 ## 4. Results
 
 Every figure below is from the CI run: `bash .ci/run` in a fresh clone of main
-at commit cba3d0a (the commits after it change only documents and the reasons in
-signoff/pending), which ran `signoff run` on each configuration in signoff/. In
+at commit cba3d0a, which ran `signoff run` on each configuration in signoff/. A
+second CI run at 2abdbbc, which changed only documents and the reasons in
+signoff/pending, gave the same tables. The later commits tidy the mux and slice
+scripts, whose GDS has no shape that differs, and reword a comment of the sense
+amplifier's configuration. In
 the column headed Netlist, "extracted core" means that the bitcell and the bit
 slice (column precharges, column mux with its write buffer, data-line precharge
 and sense amplifier, with the slice's own wiring) came from their extracted
