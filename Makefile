@@ -59,9 +59,9 @@ array: cells/array.sp
 cells/array.sp: scripts/gen_array.tcl
 	$(TCLSH) scripts/gen_array.tcl $@
 
-benches: benches/macro.sp benches/read.sp benches/ctrl_order.sp
+benches: benches/macro.sp benches/read.sp benches/ctrl_order.sp benches/model_read.sp
 
-benches/macro.sp benches/read.sp benches/ctrl_order.sp &: scripts/gen_benches.tcl
+benches/macro.sp benches/read.sp benches/ctrl_order.sp benches/model_read.sp &: scripts/gen_benches.tcl
 	$(TCLSH) scripts/gen_benches.tcl benches
 
 # ------------------------------------------------------------------------------

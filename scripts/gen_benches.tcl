@@ -79,6 +79,12 @@ proc read_sequence {} {
     }
 }
 
+# The model bench's transistor read: two words of opposite data in the top two
+# rows, then three reads that change DOUT after the first
+proc model_read_sequence {} {
+    return {{w 15 3 15} {w 14 3 0} {r 14 3 0} {r 15 3 15} {r 14 3 0}}
+}
+
 # ------------------------------------------------------------------------------
 # Deck pieces
 # ------------------------------------------------------------------------------
@@ -399,12 +405,15 @@ proc write_read_timing {out accesses} {
     puts $out "print wl_on_ns write_on_ns glitch_mv sae_write_pct dout_write_pct read_pj write_pj"
 }
 
-proc write_read {path} {
-    set accesses [read_sequence]
+proc write_read {path {accesses ""} {title ""}} {
+    if {$accesses eq ""} { set accesses [read_sequence] }
+    if {$title eq ""} {
+        set title "watbank read bench: timing chain, data-line split, energy a read and a write"
+    }
     set cycles [llength $accesses]
     set stop [edge_ns $cycles]
     set out [open $path w]
-    write_header $out "watbank read bench: timing chain, data-line split, energy a read and a write"
+    write_header $out $title
     write_stimulus $out $accesses
 
     open_control $out
@@ -524,5 +533,7 @@ if {[info exists argv0] && [file tail $argv0] eq "gen_benches.tcl"} {
     set folder [lindex $argv 0]
     write_macro $folder/macro.sp
     write_read  $folder/read.sp
+    write_read  $folder/model_read.sp [model_read_sequence] \
+        "watbank model bench: transistor read that the model is compared with"
     write_order $folder/ctrl_order.sp
 }

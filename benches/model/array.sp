@@ -1,0 +1,151 @@
+watbank model bench: bit-line, word-line and data-line parameters of the array
+* ==============================================================================
+* array.sp  Bit-line, word-line and data-line parameters
+* ==============================================================================
+.include ../../cells/array.sp
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vdd    vdd    0  pwl(0 0 2n {vdd})
+vss    vss    0  0
+vbench vbench 0  {vdd}
+
+.subckt bench_driver in out vbench
+xbuf in 0 0 vbench vbench out sky130_fd_sc_hd__buf_2
+.ends bench_driver
+
+* ------------------------------------------------------------------------------
+* Array and one slice under columns 0 to 3
+* ------------------------------------------------------------------------------
+xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss array
+
+xs bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
++ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout vdd vss slice
+xdout dout vss vss vbench vbench dout_load sky130_fd_sc_hd__buf_2
+
+* The other twelve columns keep their own precharge, as under their slices
+xpc4  bl4  blb4  pre_b vdd precharge
+xpc5  bl5  blb5  pre_b vdd precharge
+xpc6  bl6  blb6  pre_b vdd precharge
+xpc7  bl7  blb7  pre_b vdd precharge
+xpc8  bl8  blb8  pre_b vdd precharge
+xpc9  bl9  blb9  pre_b vdd precharge
+xpc10 bl10 blb10 pre_b vdd precharge
+xpc11 bl11 blb11 pre_b vdd precharge
+xpc12 bl12 blb12 pre_b vdd precharge
+xpc13 bl13 blb13 pre_b vdd precharge
+xpc14 bl14 blb14 pre_b vdd precharge
+xpc15 bl15 blb15 pre_b vdd precharge
+
+* Cell (0, 0) holds 0, so word line 0 draws the read current from bl0.
+* Cell (1, 1) holds 1, so word line 1 discharges blb1, which floats.
+.ic v(xarray.xr0c0.q)=0 v(xarray.xr0c0.qb)={vdd}
+.ic v(xarray.xr1c1.q)={vdd} v(xarray.xr1c1.qb)=0
+
+* ------------------------------------------------------------------------------
+* Drive
+* ------------------------------------------------------------------------------
+* bl0 and wl0 are held by sources behind 100 ohm, whose charge gives C_BL,
+* C_DL and C_WL. Steps of bl0 are 0.3 V, about the split that a read develops.
+* pre_b and sae are driven behind 200 ohm, so the charge of an edge gives the
+* load of one slice on each. SAE fires once while the data lines are held by
+* the precharge.
+vbl0   bl0_src 0 pwl(0 0 2n {vdd} 8n {vdd} 8.02n {vdd-0.3} 12n {vdd-0.3} 12.02n {vdd}
++ 37n {vdd} 37.02n {vdd-0.3})
+rbl0   bl0_src bl0 100
+vwl0   wl0_src 0 pwl(0 0 14n 0 14.05n {vdd} 18n {vdd} 18.05n 0)
+rwl0   wl0_src wl0 100
+
+vpre   pre_src 0 pwl(0 0 5n 0 5.05n {vdd} 20n {vdd} 20.05n 0 24n 0 24.05n {vdd}
++ 28n {vdd} 28.05n 0 32n 0 32.05n {vdd})
+rpre   pre_src pre_b 200
+vsae   sae_src 0 pwl(0 0 3n 0 3.05n {vdd} 4n {vdd} 4.05n 0)
+rsae   sae_src sae 200
+vwl1   wl1_src 0 pwl(0 0 25n 0 25.05n {vdd} 27n {vdd} 27.05n 0)
+rwl1   wl1_src wl1 100
+vsel0  sel0_in 0 pwl(0 0 34n 0 34.05n {vdd})
+vselb0 selb0_in 0 pwl(0 {vdd} 34n {vdd} 34.05n 0)
+xsel0  sel0_in  sel0    vbench bench_driver
+xselb0 selb0_in sel_b0  vbench bench_driver
+
+* Idle inputs
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vselb1 sel_b1 0 {vdd}
+vselb2 sel_b2 0 {vdd}
+vselb3 sel_b3 0 {vdd}
+vwen wen 0 0
+vdin din 0 0
+vwl2 wl2 0 0
+vwl3 wl3 0 0
+vwl4 wl4 0 0
+vwl5 wl5 0 0
+vwl6 wl6 0 0
+vwl7 wl7 0 0
+vwl8 wl8 0 0
+vwl9 wl9 0 0
+vwl10 wl10 0 0
+vwl11 wl11 0 0
+vwl12 wl12 0 0
+vwl13 wl13 0 0
+vwl14 wl14 0 0
+vwl15 wl15 0 0
+
+* ------------------------------------------------------------------------------
+* Run and measures
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(vdd) v(bl0) v(blb1) v(wl0) v(wl1) v(pre_b) v(xs.dl) i(vbl0) i(vwl0) i(vpre) i(vsae)
+tran 0.01n 46n
+
+meas tran supply find v(vdd) at=4n
+let half = supply / 2
+
+* C_BL: charge of a 0.3 V step with the column unselected
+meas tran q_bl integ i(vbl0) from=7.9n to=11.9n
+let c_bl_ff = abs(q_bl) / 0.3 * 1e15
+
+* C_WL: charge of word line 0 from 0 to vdd
+meas tran q_wl integ i(vwl0) from=13.9n to=17.9n
+let c_wl_ff = abs(q_wl) / supply * 1e15
+
+* I_PT: read current of cell (0, 0) into bl0 held at vdd
+meas tran i_read avg i(vbl0) from=16n to=17.9n
+let i_pt_ua = abs(i_read) * 1e6
+
+* R_cell: blb1 from vdd to half, with the column unselected
+meas tran wl1_on when v(wl1)=$&half rise=1 from=24.5n to=26n
+meas tran blb1_half when v(blb1)=$&half fall=1 from=24.5n to=27.5n
+let r_cell_kohm = (blb1_half - wl1_on) / (0.6931 * c_bl_ff * 1e-15) / 1e3
+
+* R_PC: blb1 restored from its low level, halfway to vdd
+meas tran blb1_low find v(blb1) at=28n
+meas tran pre_on when v(pre_b)=$&half fall=1 from=27.5n to=29n
+let restore_half = (supply + blb1_low) / 2
+meas tran blb1_up when v(blb1)=$&restore_half rise=1 from=27.5n to=32n
+let r_pc_kohm = (blb1_up - pre_on) / (0.6931 * c_bl_ff * 1e-15) / 1e3
+let v_bl_low_mv = blb1_low * 1000
+
+* C_DL and R_col: the same step with column 0 selected moves dl as well
+meas tran q_bl_dl integ i(vbl0) from=36.9n to=45.9n
+let c_dl_ff = abs(q_bl_dl) / 0.3 * 1e15 - c_bl_ff
+meas tran dl_start find v(xs.dl) at=36.9n
+let dl_target = dl_start - 0.3 * 0.6321
+meas tran dl_fall when v(xs.dl)=$&dl_target fall=1 from=37n to=45.9n
+let r_col_kohm = (dl_fall - 37.01n) / (c_dl_ff * 1e-15) / 1e3
+
+* Loads of one slice on SAE and on pre_b, from the charge of a rising edge
+meas tran q_sae integ i(vsae) from=2.9n to=3.9n
+let c_sae_ff = abs(q_sae) / supply * 1e15
+meas tran q_pre integ i(vpre) from=4.9n to=7.9n
+let c_pre_ff = abs(q_pre) / supply * 1e15
+
+print c_sae_ff c_pre_ff
+print c_bl_ff c_wl_ff c_dl_ff i_pt_ua r_cell_kohm r_pc_kohm r_col_kohm v_bl_low_mv
+.endc
+.end

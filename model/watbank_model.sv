@@ -1,0 +1,189 @@
+// =============================================================================
+// watbank_model.sv  Real-number model of read delay and access energy
+// =============================================================================
+
+module watbank_model;
+
+  // ---------------------------------------------------------------------------
+  // Organisation
+  // ---------------------------------------------------------------------------
+  localparam int  SLICES            = 4;
+  localparam int  COLUMNS_PER_SLICE = 4;
+  localparam int  K_REPLICA         = 6;
+  localparam int  N_DL_PRECHARGE    = 2;
+  localparam int  N_HALF            = SLICES * (COLUMNS_PER_SLICE - 1);
+  localparam real V_RESTORE         = 0.010;   // precharge ends within 10 mV
+  localparam real T_LOW             = 10.0e-9; // low phase at 50 MHz
+
+  // ---------------------------------------------------------------------------
+  // Parameters from the block simulations, in SI units
+  // ---------------------------------------------------------------------------
+  real V_DD;
+  real C_BL, C_DL, C_WL;
+  real R_cell, R_col, R_PC;
+  real I_PT;
+  real T_CK, T_DEC, T_SKEW, T_REP, T_INV, T_CHAIN;
+  real V_trip;
+  real T_ON_read, T_ON_write;
+  real T_SA_small, T_SA_large, dV_small, dV_large;
+  real E_path_read, E_path_write, E_SA;
+
+  // ---------------------------------------------------------------------------
+  // Terms
+  // ---------------------------------------------------------------------------
+  real tau_PC, T_PC;
+  real tau_read, tau_rep, T_REP_RC, T_WIN, dV_DL, tau_SA, T_SA, T_WL, T_read;
+  real V_BL, E_WL, E_sel_read, E_half_read, E_half_write, E_sel_write;
+  real E_logic_read, E_logic_write, E_read, E_write;
+
+  // Line left at V_DD - dV, recharged from the supply
+  function automatic real recharge(input real c, input real dv);
+    return c * V_DD * dv;
+  endfunction
+
+  // Half-selected bit line, discharged by I_PT for dt, at most to 0 V
+  function automatic real half_selected(input real dt);
+    real dv;
+    dv = I_PT * dt / C_BL;
+    if (dv > V_DD) dv = V_DD;
+    return recharge(C_BL, dv);
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Parameter file: one "name value" a line, every name required
+  // ---------------------------------------------------------------------------
+  localparam int N_PARAMETERS = 24;
+
+  string path;
+  bit [N_PARAMETERS-1:0] found;
+
+  task automatic set_parameter(input logic [8*24-1:0] name, input real value);
+    case (name)
+      "vdd":             begin V_DD         = value;          found[0]  = 1; end
+      "c_bl_ff":         begin C_BL         = value * 1e-15;  found[1]  = 1; end
+      "c_dl_ff":         begin C_DL         = value * 1e-15;  found[2]  = 1; end
+      "c_wl_ff":         begin C_WL         = value * 1e-15;  found[3]  = 1; end
+      "r_cell_kohm":     begin R_cell       = value * 1e3;    found[4]  = 1; end
+      "r_col_kohm":      begin R_col        = value * 1e3;    found[5]  = 1; end
+      "r_pc_kohm":       begin R_PC         = value * 1e3;    found[6]  = 1; end
+      "i_pt_ua":         begin I_PT         = value * 1e-6;   found[7]  = 1; end
+      "t_ck_ns":         begin T_CK         = value * 1e-9;   found[8]  = 1; end
+      "t_dec_ns":        begin T_DEC        = value * 1e-9;   found[9]  = 1; end
+      "t_skew_ns":       begin T_SKEW       = value * 1e-9;   found[10] = 1; end
+      "t_inv_ns":        begin T_INV        = value * 1e-9;   found[11] = 1; end
+      "t_chain_ns":      begin T_CHAIN      = value * 1e-9;   found[12] = 1; end
+      "v_trip":          begin V_trip       = value;          found[13] = 1; end
+      "t_wl_read_ns":    begin T_ON_read    = value * 1e-9;   found[14] = 1; end
+      "t_wl_write_ns":   begin T_ON_write   = value * 1e-9;   found[15] = 1; end
+      "t_sa_small_ns":   begin T_SA_small   = value * 1e-9;   found[16] = 1; end
+      "t_sa_large_ns":   begin T_SA_large   = value * 1e-9;   found[17] = 1; end
+      "split_small_mv":  begin dV_small     = value * 1e-3;   found[18] = 1; end
+      "split_large_mv":  begin dV_large     = value * 1e-3;   found[19] = 1; end
+      "e_path_read_pj":  begin E_path_read  = value * 1e-12;  found[20] = 1; end
+      "e_path_write_pj": begin E_path_write = value * 1e-12;  found[21] = 1; end
+      "e_sa_pj":         begin E_SA         = value * 1e-12;  found[22] = 1; end
+      "t_rep_ns":        begin T_REP        = value * 1e-9;   found[23] = 1; end
+      default:           ;
+    endcase
+  endtask
+
+  task automatic read_parameters;
+    logic [8*24-1:0] name;
+    real             value;
+    int              handle;
+    int              count;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "model: cannot open %s", path);
+    found = '0;
+    while (!$feof(handle)) begin
+      count = $fscanf(handle, "%s %f\n", name, value);
+      if (count == 2) set_parameter(name, value);
+      else if (count > 0) $fatal(1, "model: unparsed line in %s", path);
+    end
+    $fclose(handle);
+    if (~&found) $fatal(1, "model: parameters missing from %s (found %b)", path, found);
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Equations
+  // ---------------------------------------------------------------------------
+  task automatic evaluate;
+    // Precharge, equations 4 and 6 of section V, from a line at 0 V. The
+    // data line has N_DL_PRECHARGE cells of its own.
+    tau_PC = R_PC * ((C_DL / N_DL_PRECHARGE > C_BL) ? C_DL / N_DL_PRECHARGE : C_BL);
+    T_PC   = tau_PC * $ln(V_DD / V_RESTORE);
+
+    // Bit-line development, equation 7: cell driver and access in series
+    // onto the bit line, then through the column mux onto the data line
+    tau_read = R_cell * C_BL + (R_cell + R_col) * C_DL;
+
+    // Replica window, word line to SAE: the replica line falls to its first
+    // inverter's trip level (T_REP, from the replica's own simulation), then
+    // the inverters and the SAE gate. Equation 7 on the replica column, with
+    // K_REPLICA cells onto a bit line and a data line, is kept beside it.
+    tau_rep  = (R_cell / K_REPLICA) * C_BL + (R_cell / K_REPLICA + R_col) * C_DL;
+    T_REP_RC = tau_rep * $ln(V_DD / V_trip);
+    T_WIN    = T_SKEW + T_REP + T_INV + T_CHAIN;
+
+    // Split at SAE, equation 4's development term solved for the line
+    dV_DL = V_DD * (1.0 - $exp(-T_WIN / tau_read));
+
+    // Sense time: a regenerative latch, logarithmic in its input split
+    tau_SA = (T_SA_small - T_SA_large) / $ln(dV_large / dV_small);
+    T_SA   = T_SA_large + tau_SA * $ln(dV_large / dV_DL);
+
+    // Read delay: clock to word line, replica window, sense and DOUT driver
+    T_WL   = T_CK + T_DEC;
+    T_read = T_WL + T_WIN + T_SA;
+
+    // Read energy, equation 1 of section IV. Every line is charged back from
+    // the supply, C * V_DD * (V_DD - V_end), where equation 1 leaves a term of
+    // C * V_DD^2 / 2 on a line that never moved.
+    V_BL        = V_DD * $exp(-T_ON_read / tau_read);
+    E_WL        = C_WL * V_DD * V_DD;
+    E_sel_read  = recharge(C_BL + C_DL, V_DD - V_BL);
+    E_half_read = half_selected(T_ON_read);
+
+    // Write energy, equation 3: the written line and its data line swing fully
+    E_sel_write  = recharge(C_BL + C_DL, V_DD);
+    E_half_write = half_selected(T_ON_write);
+
+    // Controller, decoder, replica and their lines, less the word line above
+    E_logic_read  = E_path_read - E_WL;
+    E_logic_write = E_path_write - E_WL;
+
+    E_read  = E_WL + SLICES * E_sel_read + N_HALF * E_half_read + E_logic_read
+              + SLICES * E_SA;
+    E_write = E_WL + SLICES * E_sel_write + N_HALF * E_half_write + E_logic_write;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Run
+  // ---------------------------------------------------------------------------
+  initial begin
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE");
+    read_parameters();
+    evaluate();
+
+    $display("tau_read_ns = %0.4f", tau_read * 1e9);
+    $display("tau_rep_ns = %0.4f", tau_rep * 1e9);
+    $display("replica_rc_ns = %0.4f", T_REP_RC * 1e9);
+    $display("t_win_ns = %0.4f", T_WIN * 1e9);
+    $display("split_mv = %0.2f", dV_DL * 1e3);
+    $display("t_sa_ns = %0.4f", T_SA * 1e9);
+    $display("t_wl_ns = %0.4f", T_WL * 1e9);
+    $display("read_ns = %0.4f", T_read * 1e9);
+    $display("precharge_ns = %0.4f", T_PC * 1e9);
+    $display("precharge_in_low_phase = %0d", T_PC < T_LOW);
+    $display("read_pj = %0.3f", E_read * 1e12);
+    $display("write_pj = %0.3f", E_write * 1e12);
+    $display("read_parts_pj = wl %0.3f selected %0.3f half %0.3f logic %0.3f sense %0.3f",
+             E_WL * 1e12, SLICES * E_sel_read * 1e12, N_HALF * E_half_read * 1e12,
+             E_logic_read * 1e12, SLICES * E_SA * 1e12);
+    $display("write_parts_pj = wl %0.3f selected %0.3f half %0.3f logic %0.3f",
+             E_WL * 1e12, SLICES * E_sel_write * 1e12, N_HALF * E_half_write * 1e12,
+             E_logic_write * 1e12);
+    $finish;
+  end
+
+endmodule
