@@ -67,9 +67,11 @@ benches/macro.sp benches/read.sp benches/ctrl_order.sp &: scripts/gen_benches.tc
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: benches
+test: benches ctrl
 	$(TCLSH) tests/read_checks.tcl
 	$(TCLSH) tests/read_timing.tcl
+	$(TCLSH) tests/array_model.tcl
+	$(TCLSH) tests/logic_timing.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
