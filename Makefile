@@ -72,6 +72,7 @@ test: benches ctrl
 	$(TCLSH) tests/read_timing.tcl
 	$(TCLSH) tests/array_model.tcl
 	$(TCLSH) tests/logic_timing.tcl
+	$(TCLSH) tests/model_equations.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all

@@ -8,10 +8,9 @@ module watbank_model;
   // Organisation
   // ---------------------------------------------------------------------------
   localparam int  SLICES            = 4;
-  localparam int  COLUMNS_PER_SLICE = 4;
+  localparam int  WORDS_DRAWN       = 4;
   localparam int  K_REPLICA         = 6;
   localparam int  N_DL_PRECHARGE    = 2;
-  localparam int  N_HALF            = SLICES * (COLUMNS_PER_SLICE - 1);
   localparam real V_RESTORE         = 0.010;   // precharge ends within 10 mV
   localparam real T_LOW             = 10.0e-9; // low phase at 50 MHz
 
@@ -33,7 +32,7 @@ module watbank_model;
   // ---------------------------------------------------------------------------
   real tau_PC, T_PC;
   real tau_read, tau_rep, T_REP_RC, T_WIN, dV_DL, tau_SA, T_SA, T_WL, T_read;
-  real V_BL, E_WL, E_sel_read, E_half_read, E_half_write, E_sel_write;
+  real C_WL_row, V_BL, E_WL, E_sel_read, E_half_read, E_half_write, E_sel_write;
   real E_logic_read, E_logic_write, E_read, E_write;
 
   // Line left at V_DD - dV, recharged from the supply
@@ -56,6 +55,10 @@ module watbank_model;
 
   string path;
   bit [N_PARAMETERS-1:0] found;
+
+  // Words a row, four as drawn; +words=N scales the row for the energy record
+  int words;
+  int N_HALF;
 
   task automatic set_parameter(input logic [8*24-1:0] name, input real value);
     case (name)
@@ -87,18 +90,22 @@ module watbank_model;
     endcase
   endtask
 
+  // Lines that start with # are comments
   task automatic read_parameters;
     logic [8*24-1:0] name;
+    logic [8*24-1:0] rest;
+    string           line;
     real             value;
     int              handle;
     int              count;
     handle = $fopen(path, "r");
     if (handle == 0) $fatal(1, "model: cannot open %s", path);
     found = '0;
-    while (!$feof(handle)) begin
-      count = $fscanf(handle, "%s %f\n", name, value);
-      if (count == 2) set_parameter(name, value);
-      else if (count > 0) $fatal(1, "model: unparsed line in %s", path);
+    while ($fgets(line, handle)) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      count = $sscanf(line, "%s %f %s", name, value, rest);
+      if (count != 2) $fatal(1, "model: unparsed line in %s: %s", path, line);
+      set_parameter(name, value);
     end
     $fclose(handle);
     if (~&found) $fatal(1, "model: parameters missing from %s (found %b)", path, found);
@@ -136,11 +143,16 @@ module watbank_model;
     T_WL   = T_CK + T_DEC;
     T_read = T_WL + T_WIN + T_SA;
 
+    // A row of words other than WORDS_DRAWN scales the word line and the
+    // half-selected columns (2^Column - 1 a slice in equation 1)
+    N_HALF   = SLICES * (words - 1);
+    C_WL_row = C_WL * words / WORDS_DRAWN;
+
     // Read energy, equation 1 of section IV. Every line is charged back from
     // the supply, C * V_DD * (V_DD - V_end), where equation 1 leaves a term of
     // C * V_DD^2 / 2 on a line that never moved.
     V_BL        = V_DD * $exp(-T_ON_read / tau_read);
-    E_WL        = C_WL * V_DD * V_DD;
+    E_WL        = C_WL_row * V_DD * V_DD;
     E_sel_read  = recharge(C_BL + C_DL, V_DD - V_BL);
     E_half_read = half_selected(T_ON_read);
 
@@ -148,9 +160,10 @@ module watbank_model;
     E_sel_write  = recharge(C_BL + C_DL, V_DD);
     E_half_write = half_selected(T_ON_write);
 
-    // Controller, decoder, replica and their lines, less the word line above
-    E_logic_read  = E_path_read - E_WL;
-    E_logic_write = E_path_write - E_WL;
+    // Controller, decoder, replica and their lines, less the drawn word line
+    // that their simulation charged
+    E_logic_read  = E_path_read - C_WL * V_DD * V_DD;
+    E_logic_write = E_path_write - C_WL * V_DD * V_DD;
 
     E_read  = E_WL + SLICES * E_sel_read + N_HALF * E_half_read + E_logic_read
               + SLICES * E_SA;
@@ -162,6 +175,8 @@ module watbank_model;
   // ---------------------------------------------------------------------------
   initial begin
     if (!$value$plusargs("params=%s", path)) $fatal(1, "model: no +params=FILE");
+    if (!$value$plusargs("words=%d", words)) words = WORDS_DRAWN;
+    if (words < 1) $fatal(1, "model: %0d words a row", words);
     read_parameters();
     evaluate();
 
@@ -172,6 +187,7 @@ module watbank_model;
     $display("split_mv = %0.2f", dV_DL * 1e3);
     $display("t_sa_ns = %0.4f", T_SA * 1e9);
     $display("t_wl_ns = %0.4f", T_WL * 1e9);
+    $display("words = %0d", words);
     $display("read_ns = %0.4f", T_read * 1e9);
     $display("precharge_ns = %0.4f", T_PC * 1e9);
     $display("precharge_in_low_phase = %0d", T_PC < T_LOW);

@@ -26,19 +26,20 @@ xs bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
 + sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout vdd vss slice
 xdout dout vss vss vbench vbench dout_load sky130_fd_sc_hd__buf_2
 
-* The other twelve columns keep their own precharge, as under their slices
-xpc4  bl4  blb4  pre_b vdd precharge
-xpc5  bl5  blb5  pre_b vdd precharge
-xpc6  bl6  blb6  pre_b vdd precharge
-xpc7  bl7  blb7  pre_b vdd precharge
-xpc8  bl8  blb8  pre_b vdd precharge
-xpc9  bl9  blb9  pre_b vdd precharge
-xpc10 bl10 blb10 pre_b vdd precharge
-xpc11 bl11 blb11 pre_b vdd precharge
-xpc12 bl12 blb12 pre_b vdd precharge
-xpc13 bl13 blb13 pre_b vdd precharge
-xpc14 bl14 blb14 pre_b vdd precharge
-xpc15 bl15 blb15 pre_b vdd precharge
+* The other twelve columns keep their own precharge, as under their slices,
+* on a line of their own, so that pre_b carries one slice alone
+xpc4  bl4  blb4  pre_x vdd precharge
+xpc5  bl5  blb5  pre_x vdd precharge
+xpc6  bl6  blb6  pre_x vdd precharge
+xpc7  bl7  blb7  pre_x vdd precharge
+xpc8  bl8  blb8  pre_x vdd precharge
+xpc9  bl9  blb9  pre_x vdd precharge
+xpc10 bl10 blb10 pre_x vdd precharge
+xpc11 bl11 blb11 pre_x vdd precharge
+xpc12 bl12 blb12 pre_x vdd precharge
+xpc13 bl13 blb13 pre_x vdd precharge
+xpc14 bl14 blb14 pre_x vdd precharge
+xpc15 bl15 blb15 pre_x vdd precharge
 
 * Cell (0, 0) holds 0, so word line 0 draws the read current from bl0.
 * Cell (1, 1) holds 1, so word line 1 discharges blb1, which floats.
@@ -62,10 +63,16 @@ rwl0   wl0_src wl0 100
 vpre   pre_src 0 pwl(0 0 5n 0 5.05n {vdd} 20n {vdd} 20.05n 0 24n 0 24.05n {vdd}
 + 28n {vdd} 28.05n 0 32n 0 32.05n {vdd})
 rpre   pre_src pre_b 200
+xprex  pre_src pre_x vbench bench_driver
 vsae   sae_src 0 pwl(0 0 3n 0 3.05n {vdd} 4n {vdd} 4.05n 0)
 rsae   sae_src sae 200
-vwl1   wl1_src 0 pwl(0 0 25n 0 25.05n {vdd} 27n {vdd} 27.05n 0)
-rwl1   wl1_src wl1 100
+
+* Word line 1 rises through the decoder's always-selected dummy row, so the
+* cell current develops under a real word-line edge
+vwlen  wlen_in 0 pwl(0 0 25n 0 25.05n {vdd} 27n {vdd} 27.05n 0)
+xwlen  wlen_in wlen vbench bench_driver
+xdec   vss vss vss vss wlen vdd d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++ d10 d11 d12 d13 d14 d15 wl1 vdd vss row_decoder
 vsel0  sel0_in 0 pwl(0 0 34n 0 34.05n {vdd})
 vselb0 selb0_in 0 pwl(0 {vdd} 34n {vdd} 34.05n 0)
 xsel0  sel0_in  sel0    vbench bench_driver
@@ -118,7 +125,7 @@ let c_wl_ff = abs(q_wl) / supply * 1e15
 meas tran i_read avg i(vbl0) from=16n to=17.9n
 let i_pt_ua = abs(i_read) * 1e6
 
-* R_cell: blb1 from vdd to half, with the column unselected
+* R_cell: blb1 from vdd to half after word line 1, with the column unselected
 meas tran wl1_on when v(wl1)=$&half rise=1 from=24.5n to=26n
 meas tran blb1_half when v(blb1)=$&half fall=1 from=24.5n to=27.5n
 let r_cell_kohm = (blb1_half - wl1_on) / (0.6931 * c_bl_ff * 1e-15) / 1e3

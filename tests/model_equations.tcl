@@ -1,0 +1,122 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# model_equations.tcl  Known answers of the real-number model
+# ==============================================================================
+# Usage: tclsh tests/model_equations.tcl
+# A case that misses is printed as MISS. It fails the run unless tests/misses
+# lists it with its reason.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tests/harness.tcl
+cd $root
+
+set folder [file join build tests model_equations]
+file mkdir $folder
+set binary [file join $folder model.vvp]
+if {[catch {exec iverilog -g2012 -o $binary model/watbank_model.sv} message]} {
+    puts stderr "model_equations: iverilog: $message"
+    exit 1
+}
+
+proc run_model {path} {
+    global binary
+    set status [catch {exec vvp -n $binary +params=$path 2>@1} output]
+    return [list $status $output]
+}
+
+# Copy of the known file with one line replaced (or dropped when text is "")
+proc variant {name pattern text} {
+    global folder
+    set handle [open tests/cases/model_params_known.txt r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set out [open [file join $folder $name.txt] w]
+    foreach line $lines {
+        if {[regexp $pattern $line]} {
+            if {$text ne ""} { puts $out $text }
+        } else {
+            puts $out $line
+        }
+    }
+    close $out
+    return [file join $folder $name.txt]
+}
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+# Worked by hand from the parameters of tests/cases/model_params_known.txt:
+#   window   0 + 0.1 + 0.1 + 0.3                          = 0.5 ns
+#   tau_read 10k * 20f + 15k * 40f                        = 0.8 ns
+#   split    1.8 * (1 - exp(-0.5 / 0.8))                  = 836.54 mV
+#   tau_SA   0.1 / ln(4)                                  = 0.072135 ns
+#   T_SA     0.5 + 0.072135 * ln(0.4 / 0.83654)           = 0.446775 ns
+#   read     0.8 + 0.4 + 0.5 + 0.446775                   = 2.146775 ns
+#   precharge 10k * max(40f / 2, 20f) * ln(1.8 / 0.01)    = 1.038592 ns
+#   read energy: word line 0.162, selected 4 * 60f * 1.8 * (1.8 - 1.8 *
+#   exp(-0.7 / 0.8)) = 0.453449, half-selected 12 * 20f * 1.8 * 1.8 (fully
+#   discharged) = 0.7776, logic 3 - 0.162, sense 4 * 0.2: 5.031049 pJ
+#   write energy: 0.162 + 4 * 60f * 1.8^2 + 0.7776 + (2.5 - 0.162) = 4.0552 pJ
+#   with i_pt 20 uA the half-selected lines fall 0.7 V: read 4.556049 pJ
+#   with 8 words a row: word line 0.324, 28 half-selected 1.8144: 6.229849 pJ
+set known {
+    read_ns       2.146775
+    split_mv      836.54
+    t_sa_ns       0.446775
+    precharge_ns  1.038592
+    read_pj       5.031049
+    write_pj      4.0552
+}
+
+set listed [listed_misses $root]
+set misses 0
+set passed 0
+set failed 0
+
+proc report {name ok got} {
+    global passed failed misses listed
+    puts [format "%-6s %-26s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
+    if {$ok} { incr passed } else { incr failed }
+    if {!$ok && $name ni $listed} { incr misses }
+}
+
+lassign [run_model tests/cases/model_params_known.txt] status output
+foreach {name want} $known {
+    set got [figure $output $name]
+    set ok [expr {!$status && [string is double -strict $got]
+                  && abs($got - $want) <= 1e-3 * abs($want)}]
+    report model_known_$name $ok "$got against $want"
+}
+
+set path [variant partial_discharge {^i_pt_ua } "i_pt_ua 20"]
+lassign [run_model $path] status output
+set got [figure $output read_pj]
+report model_partial_discharge \
+    [expr {!$status && [string is double -strict $got] && abs($got - 4.556049) <= 4.6e-3}] \
+    "$got against 4.556049"
+
+set status [catch {exec vvp -n $binary +params=tests/cases/model_params_known.txt +words=8 2>@1} output]
+set got [figure $output read_pj]
+report model_eight_words \
+    [expr {!$status && [string is double -strict $got] && abs($got - 6.229849) <= 6.3e-3}] \
+    "$got against 6.229849"
+
+# ------------------------------------------------------------------------------
+# Broken parameter files must fail
+# ------------------------------------------------------------------------------
+set broken [list \
+    [list model_missing_parameter {^t_chain_ns } ""] \
+    [list model_garbled_value     {^c_dl_ff }    "c_dl_ff 4O"] \
+    [list model_no_value          {^r_pc_kohm }  "r_pc_kohm"]]
+foreach case $broken {
+    lassign $case name pattern text
+    lassign [run_model [variant $name $pattern $text]] status output
+    report $name [expr {$status != 0 || [regexp {FATAL|fatal} $output]}] \
+        [expr {$status ? "exit non-zero" : "exit 0"}]
+}
+lassign [run_model [file join $folder no_such_file.txt]] status output
+report model_missing_file [expr {$status != 0 || [regexp {FATAL|fatal} $output]}] \
+    [expr {$status ? "exit non-zero" : "exit 0"}]
+
+puts "$passed passed, $failed failed"
+exit [expr {$misses > 0}]
