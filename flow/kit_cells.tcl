@@ -1,0 +1,19 @@
+# ==============================================================================
+# kit_cells.tcl  Kit cells that the controller RTL places by name
+# ==============================================================================
+
+set kit_cells [dict create \
+    clock_buffer                   sky130_fd_sc_hd__clkbuf_4 \
+    coarse_delay                   sky130_fd_sc_hd__dlygate4sd3_1 \
+    fine_delay                     sky130_fd_sc_hd__dlygate4sd1_1 \
+    wlen_buffer                    sky130_fd_sc_hd__buf_2 \
+    wen_buffer                     sky130_fd_sc_hd__buf_4 \
+    we_q_buffer                    sky130_fd_sc_hd__buf_4 \
+    pre_b_buffer                   sky130_fd_sc_hd__buf_8]
+
+for {set bit 0} {$bit < 4} {incr bit} {
+    dict set kit_cells drive\[$bit\].row_buffer      sky130_fd_sc_hd__buf_2
+    dict set kit_cells drive\[$bit\].select_buffer   sky130_fd_sc_hd__buf_4
+    dict set kit_cells drive\[$bit\].select_b_buffer sky130_fd_sc_hd__buf_4
+    dict set kit_cells drive\[$bit\].data_buffer     sky130_fd_sc_hd__buf_2
+}

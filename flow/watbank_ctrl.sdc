@@ -1,0 +1,55 @@
+# ==============================================================================
+# watbank_ctrl.sdc  Controller constraints, 50 MHz with a 5% derate
+# ==============================================================================
+
+set period 20.0
+
+# ------------------------------------------------------------------------------
+# Clock
+# ------------------------------------------------------------------------------
+create_clock -name clk -period $period [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+
+# ------------------------------------------------------------------------------
+# Bench inputs
+# ------------------------------------------------------------------------------
+set_input_delay 2.0 -clock clk [get_ports {ra[*] ca[*] we din[*]}]
+
+# ------------------------------------------------------------------------------
+# Inputs from the analog blocks
+# ------------------------------------------------------------------------------
+# stop and rwl rise in the high phase and fall in the low phase, so each edge is
+# timed from the clock edge that starts its phase. stop rises within the 5 ns
+# read access and rwl within 3 ns, one decoder row behind wlen. Both fall early
+# in the low phase, which leaves the precharge its 3 ns before the next edge.
+# The fall of stop releases the clear of start_q and sets its recovery check.
+set_input_delay -clock clk -rise -max 5.0 [get_ports stop]
+set_input_delay -clock clk -rise -min 0.5 [get_ports stop]
+set_input_delay -clock clk -clock_fall -fall -max 5.0 [get_ports stop] -add_delay
+set_input_delay -clock clk -clock_fall -fall -min 0.5 [get_ports stop] -add_delay
+
+set_input_delay -clock clk -rise -max 3.0 [get_ports rwl]
+set_input_delay -clock clk -rise -min 0.5 [get_ports rwl]
+set_input_delay -clock clk -clock_fall -fall -max 3.0 [get_ports rwl] -add_delay
+set_input_delay -clock clk -clock_fall -fall -min 0.5 [get_ports rwl] -add_delay
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+# Every output settles 5 ns ahead of the next rising edge. The order of the
+# outputs within a cycle is checked apart from these constraints.
+set_output_delay -clock clk -max 5.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# Wire loads of the macro top level, in pF
+set_load 0.005 [get_ports {a[*] wlen}]
+set_load 0.010 [get_ports {din_q[*]}]
+set_load 0.015 [get_ports {sel[*] sel_b[*]}]
+set_load 0.020 [get_ports {wen we_q}]
+set_load 0.040 [get_ports pre_b]
+
+# ------------------------------------------------------------------------------
+# Derate
+# ------------------------------------------------------------------------------
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
