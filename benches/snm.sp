@@ -54,6 +54,11 @@ if snm_lower_mv < snm_upper_mv
 end
 print snm_upper_mv snm_lower_mv
 print rsnm_mv
+
+* Transfer curves for the datasheet's butterfly plot, into the run's own folder
+set wr_singlescale
+set wr_vecnames
+wrdata butterfly.txt v(q_out) v(qb_in) v(q_in) v(qb_out)
 .endc
 
 .end
