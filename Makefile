@@ -12,7 +12,7 @@ CTRL_NET := build/ctrl/watbank_ctrl.sp
 LAYOUTS  := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all ctrl array benches layout pictures test din-swap clean
+.PHONY: all ctrl array benches layout pictures plots test din-swap clean
 
 all: ctrl array benches layout
 
@@ -49,6 +49,13 @@ pictures: layout
 	done
 	$(PYTHON_EXE) scripts/render_layout.py build/gds/bitcell.gds doc/layout_bitcell_2x2.png \
 	    --tile 2 2 --pitch 4.32 1.81
+
+# Datasheet plots by gnuplot from a sign-off run folder. The butterfly needs
+# the snm bench's curves: signoff sim signoff/watbank.toml snm --corner tt --samples 0
+SIGNOFF_RUN  ?= build/signoff
+PLOT_OPTIONS ?=
+plots:
+	$(TCLSH) scripts/plots.tcl $(PLOT_OPTIONS) $(SIGNOFF_RUN)
 
 # ------------------------------------------------------------------------------
 # Generated netlists and decks

@@ -358,8 +358,9 @@ tt (433.5 mV against 150 to 400), for the read time (2.52 ns at tt against 2.0,
 3.80 ns at sf_cold against 3.5) and for power (328.1 uW against 200). More than
 half of the read at tt is the clock to the word line, 1.31 ns, which holds the two
 delay gates that keep WLEN behind the address, select and data; the power is the
-subject of its design note, with three recorded attempts. The README gives every
-figure with its run, and signoff/pending lists every open row.
+subject of its design note, with three recorded attempts. The README and the
+watbank datasheet give every figure with its run, and signoff/pending lists every
+open row.
 
 6. Runs outside CI
 ==================

@@ -7,7 +7,7 @@ extracted layouts, the read bench at tt gave 7.87 pJ a read and 5.08 pJ a write
 (run e1), about 320 uW at 50 MHz with reads and writes alternating, against the
 specification's 250 uW, which allows 5.0 pJ a cycle. The schematic with estimated
 loads had given 230.3 uW in the macro bench (run main-macro-tt). The macro bench
-of the CI run gives the figure of the power row (README, section 4).
+of the CI run gives the figure of the power row (README, section 3).
 
 ## Cause
 
