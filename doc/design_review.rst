@@ -67,8 +67,10 @@ that covers it with the state of that run.
      - function
      - WLEN = start_q AND clk_d, so no word line is on while the clock is low.
      - Macro bench powers up from a supply ramp with the clock low (ran). The
-       controller bench with DONE held low is not built and is pending under
-       logic.
+       logic bench holds DONE low in one read, checks that no word line, write
+       drive and precharge are ever on together and that the next access
+       works, and its reset test powers the controller up with the clock low
+       (logic_failures and logic_reset, LOGICRUN).
    * - DR4
      - WLEN and the address leave the flops on the same edge, so the old row
        fires for about 0.15 ns.
@@ -84,7 +86,8 @@ that covers it with the state of that run.
      - model_delay
      - The model's read delay is clk to Q, decode, development to the split at
        SAE, DONE to SAE, sense time and the driver.
-     - Model bench, not built. Pending as model and spec:model_delay.
+     - Model bench, with these terms from block simulations at each corner
+       and eq. 7 for the split at SAE (model_delay, MODELRUN).
    * - DR6
      - Under bit interleaving the physical checkerboard writes only 0000 and
        1111, so swapped data or DOUT bits pass.
@@ -136,9 +139,10 @@ that covers it with the state of that run.
        dlygate4sd1 (R1), so it rises after the slowest register output has
        settled.
      - ctrl_order bench and its rows (Yosys netlist with lumped loads, the CI
-       run): WLEN rises 334 ps after the last address, select or data output
-       settles at tt, 206 ps at ff_cold, the worst corner, and 178 ps at ss,
-       1.62 V and -40 C (ctrl_order_cold).
+       run at cba3d0a): WLEN rises 328.8 ps after the last address, select or
+       data output settles at tt, 195.5 ps at ff_cold, the worst corner, and
+       157.5 ps at ss, 1.62 V and -40 C (ctrl_order_cold). The flow bench
+       checks the same order on the routed controller (flow_order, FLOWRUN).
    * - O2
      - wen skips the matched delay, so it can rise while the old column select
        is still on and discharge an unselected word's bit lines.
@@ -146,9 +150,10 @@ that covers it with the state of that run.
      - wen = we_q AND WLEN AND RWL, so the write drive waits for the replica word
        line, which follows the matched decoder path.
      - ctrl_order bench prints wen after RWL on the Yosys netlist (342 ps at tt,
-       263 ps at ff_cold, the lowest, in the CI run). The same order on the
-       routed controller with its wire loads needs the flow, which is not
-       built, and stays pending under flow.
+       263 ps at ff_cold, the lowest, in the CI run at cba3d0a). The flow bench
+       checks on the routed controller, with its extracted wire loads at the
+       slow and fast corners, that we_q and the wen gate's other input settle
+       before WLEN rises, and so before RWL (flow_order, FLOWRUN).
 
 3. Review of the first circuit
 ==============================
