@@ -85,5 +85,23 @@ test: benches ctrl
 din-swap: all
 	$(TCLSH) tests/din_swap.tcl
 
+# ------------------------------------------------------------------------------
+# Model records
+# ------------------------------------------------------------------------------
+# Too long for CI: each writes its table into doc/records/, failures too.
+# The sweep is the model bench at tt over supply and temperature, about 50
+# CPU-min; the words record runs the model on the parameters of a tt run.
+MODEL_RUN ?= build/signoff/watbank
+
+model-sweep: all
+	-signoff sim signoff/watbank.toml model --corner tt --at vdd=1.62,1.8,1.98 \
+	    --at temp=-40,27,105 -j 3 --out build/signoff/model_sweep
+	@mkdir -p doc/records
+	$(TCLSH) scripts/model_records.tcl sweep build/signoff/model_sweep doc/records/model_sweep.txt
+
+model-words:
+	@mkdir -p doc/records
+	$(TCLSH) scripts/model_records.tcl words $(MODEL_RUN) doc/records/model_words.txt
+
 clean:
 	rm -rf build/ctrl build/gds

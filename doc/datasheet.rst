@@ -248,7 +248,7 @@ The specification's limit is 5 ns at every corner, and its stretch limit is 3 ns
 at tt. The read is 1.20 ns inside the limit at sf_cold, the slowest corner. More
 than half of the read at tt is the clock to the word line, which holds the two
 delay gates that keep WLEN behind the address, select and data (the ctrl_order
-rows of section 9).
+rows of section 11).
 
 .. figure:: plot_read_access.png
 
@@ -474,8 +474,177 @@ slices have not been assembled into one layout. The row decoder, the replica
 column and the controller are not drawn, so the area of the whole macro is not
 known.
 
-9. Results
-==========
+9. Real-number model
+====================
+
+model/watbank_model.sv is a real-number SystemVerilog model of the read delay
+and of the energy of a read and of a write. It is written from the RC and energy
+expressions of Delay and Energy Consumption Analysis of Conventional SRAM
+(Azizi-Mazreah et al.), sections III to V, with the terms that this macro adds
+named as such. Its parameters come from three block simulations that the model
+bench runs at the same corner, on the extracted bitcell and slice and on the
+schematics of the decoder, replica and controller.
+
+The table below lists the parameters and the block simulation that gives each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Symbol
+     - Meaning
+     - Block simulation
+   * - C_BL, C_DL
+     - Bit-line and data-line capacitance
+     - Array bench: charge of a 0.3 V step on a bit line held by a source,
+       with its column unselected and then selected
+   * - C_WL
+     - Word-line capacitance of a row of 16 cells
+     - Array bench: charge of the word line from 0 V to VDD
+   * - R_cell
+     - Cell driver and access transistor in series
+     - Array bench: half-swing time of a floating bit line after a word line
+       driven by the decoder's dummy row, R = t / (0.69 C_BL)
+   * - R_col
+     - Column mux transmission gate
+     - Array bench: time constant of the data line behind a step of its bit line
+   * - R_PC
+     - Column precharge
+     - Array bench: half-way restore time of a discharged bit line
+   * - I_PT
+     - Cell read current at a bit line held at VDD
+     - Array bench
+   * - T_CK, T_DEC, T_SKEW
+     - Clock to WLEN, WLEN to word line, word line to RWL
+     - Path bench: controller, decoder and replica on their loads
+   * - T_REP, T_INV, T_CHAIN
+     - RWL to the replica's first inverter switching, that inverter and the
+       next, done_b to SAE
+     - Path bench
+   * - T_ON
+     - Word-line pulse of a read and of a write
+     - Path bench
+   * - T_SA
+     - SAE to DOUT within 10% of its rail, at two splits
+     - Sense bench: four slices with SAE from the replica
+   * - E_path, E_SA
+     - Energy of the controller, decoder and replica, and of one sense
+       amplifier, a cycle
+     - Path and sense benches
+
+The read delay is the clock-to-word-line path, the replica window and the sense
+time:
+
+.. math::
+
+   T_{read} = (T_{CK} + T_{DEC}) + (T_{SKEW} + T_{REP} + T_{INV} + T_{CHAIN}) + T_{SA}(\Delta V)
+
+The split at SAE follows equation 7 of section V, with the cell onto the bit
+line and then through the mux onto the data line, over the window W from the
+word line to SAE:
+
+.. math::
+
+   \tau_{read} = R_{cell} C_{BL} + (R_{cell} + R_{col}) C_{DL},
+   \qquad \Delta V = V_{DD} \left(1 - e^{-W / \tau_{read}}\right)
+
+The sense time is that of a regenerative latch, logarithmic in its split and
+fitted to the two splits of the sense bench. The precharge term of equation 4,
+with equation 6 and the data line's two precharge cells, only checks that a line
+at 0 V is restored to within 10 mV inside the 10 ns low phase; the bench fails if
+it is not. The energies follow equations 1 and 3 of section IV, with one change.
+Every line is charged back from the supply, so a line that ends at V_end costs
+C V_DD (V_DD - V_end). Equation 1 as printed leaves C V_DD^2 / 2 on a line that
+never moved. The half-selected bit lines fall by I_PT T_ON / C_BL, at most to 0
+V. The controller, decoder, replica and sense amplifiers are the macro's own
+terms.
+
+Equation 7 applied to the replica column, with six cells onto a line taken as a
+bit line and a data line of the extracted core, gives REPRC at tt against REPSIM
+simulated on the replica itself. Its resistances are fitted at half swing of one
+cell, and the replica's own lines are schematic estimates rather than the C_BL and
+C_DL that the expression takes. The replica window therefore comes from the
+replica's own simulation, and the RC expression is printed beside it.
+
+The model bench compares the model with a short transistor read of the whole
+macro (benches/model_read.sp: two writes and three reads in the two rows
+farthest from the sense amplifiers), from the clock to the last DOUT bit within
+10% of its rail. The table gives each corner (MODELRUN).
+
+MODELTABLE
+
+The read delay agrees within MODELWORST at every corner against the
+specification's 15%. It agrees this closely because the clock-to-word-line path
+and the replica window, which take about three quarters of the read, are taken
+from block simulations of the same circuits. The split at SAE is where the RC
+expression shows its limit: it is high by up to half at ss_hot and fs_hot and low
+by a third at sf_cold, because R_cell is one resistance for a current that falls
+as the bit line and the cell's internal node move. The sense time depends only
+logarithmically on the split, so the delay hardly moves. The model's read energy
+is below the transistors' by MODELENERGY, and its write energy by MODELWRITE. It
+leaves out the DOUT loads and the charge that the cell's internal nodes and the
+kit cells' internal nodes take, which the whole-macro read includes.
+
+Two records use the model, because they are too long for CI, and each is a make
+target whose output is kept in doc/records/. `make model-sweep` runs the model
+bench at tt over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C and lists the model
+and transistor delays (SWEEPRUN). `make model-words` runs the model on the
+parameters of a tt run with 1 to 16 words a row, which scales the word line and
+the half-selected columns (WORDSRUN).
+
+10. Controller
+==============
+
+The controller, rtl/watbank_ctrl.sv, registers the address, data and write
+enable on the rising edge through kit flip-flops, sets the start flop, and
+raises WLEN once a copy of the clock delayed by two kit delay gates allows it.
+The replica's stop clears the start flop at the end of a read. wen is the AND of
+the registered write enable, WLEN and RWL, and pre_b holds the precharge on while
+the clock and RWL are both low. It has no reset pin, because every output that
+can disturb the array contains the clock, which is held low at power-up. Three
+benches judge it beside the transistor-level ctrl_order bench, and the table
+below gives their figures (LOGICRUN for the logic bench, FLOWRUN for the flow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figure
+   * - logic, testbench
+     - The RTL in Icarus around a behavioural model of the decoder, array,
+       replica and sense amplifiers, at a fast and a slow set of the model's
+       delays, with the first access a write and then a read
+     - LOGICFAIL failures
+   * - logic, reset test
+     - The RTL and the Yosys gate netlist in Icarus, powered up with the clock
+       low and every flop unknown
+     - LOGICRESET outputs unknown after the first edge
+   * - flow
+     - The kit's stock OpenROAD flow on sky130hd, routed, timed at the slow
+       (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5%
+       derate and the flow's extracted parasitics
+     - FLOWFIG
+
+The testbench checks read after write, write after read, the same row in
+another column, a row change, back-to-back writes to one word, the first access
+after power-up, and a read whose DONE never comes, followed by 256 random
+accesses and a read-back of all 64 words. The array model counts as a failure
+any word line, write drive and precharge on together, two word lines at once, a
+read of lines not restored, an address or select change while a word line is on,
+and wen before RWL. Its delays are the model bench's at ff_cold and the largest
+of the other corners (tests/cases/logic_timing.txt). The kit's Verilog cell
+models give every gate zero delay, so this bench does not see the order that the
+delay gates set up. That order is judged by the ctrl_order rows on transistors
+and by the flow's order check below.
+
+On the routed netlist the flow checks, at each corner with its own Liberty
+loaded, that the address, select, select-bar, data and write-enable outputs have
+settled before the earliest rise of WLEN, and that the inputs of the wen gate
+have settled before it too, taking RWL as no earlier than WLEN. The smallest
+margin is the project's own row flow_order.
+
+11. Results
+===========
 
 The figures below are from the CI run, which builds everything from source in a
 fresh clone of main at commit cba3d0a and runs `signoff run` on each configuration
@@ -718,7 +887,7 @@ every corner (target 80 mV), but 433.5 mV at tt, above the target of 150 to 400
 mV. The read takes 2.52 ns at tt against a target of 2.0 ns and 3.80 ns at sf_cold
 against 3.5 ns, and the power is 328.1 uW against 200 uW.
 
-10. Changes from the reference design
+12. Changes from the reference design
 =====================================
 
 The architecture is the conventional SRAM analysed in Delay and Energy Consumption
@@ -726,7 +895,7 @@ Analysis of Conventional SRAM (Azizi-Mazreah et al.), checked there in a 0.25 um
 process at 2.5 V (section VI). watbank carries it to SKY130 1.8 V devices. The
 changes below follow from the lower supply and from the extracted layout.
 
-10.1 Cell ratio
+12.1 Cell ratio
 ---------------
 
 The pull-down is 0.85/0.15 um (W/L 5.7) and the pass gate 0.42/0.18 um (W/L 2.3),
@@ -741,7 +910,7 @@ extracted). The pull-up is 0.42/0.30 um (W/L 1.4, a pull-up ratio of 0.6 against
 the pass gate). Its long channel cuts its leakage at ff and 105 C, and it keeps
 the pull-up weaker than the pass gate, so a write wins.
 
-10.2 Precharge level
+12.2 Precharge level
 --------------------
 
 The bit lines, data lines and replica bit line are precharged to the full VDD by
@@ -757,7 +926,7 @@ level moves with its threshold over the corners. A lower level would cut the
 energy of the half-selected bit lines, one of the terms of the missed power row,
 but it was not simulated.
 
-10.3 Metal share of the bit-line capacitance
+12.3 Metal share of the bit-line capacitance
 --------------------------------------------
 
 Section III of Delay and Energy Consumption Analysis of Conventional SRAM takes
@@ -821,7 +990,7 @@ small. The other part is the gate and overlap capacitance of the devices on the
 line, which the bench does not split further. A model built on the paper's
 equations must therefore take C_M from extraction, not from equation 2.
 
-11. Stability, start-up and noise
+13. Stability, start-up and noise
 =================================
 
 No stability or start-up row applies to watbank. The macro holds no feedback

@@ -24,10 +24,15 @@ macro is simulated with the extracted bitcell and slice. The row decoder, the
 replica column and the array wiring are schematics with estimated wire loads. The
 controller is SystemVerilog, synthesised by Yosys onto sky130_fd_sc_hd and written
 out as a SPICE netlist of kit cells, so the whole macro is simulated on transistors.
+The controller also has a self-checking testbench and a reset test in Icarus, and
+goes through the kit's stock OpenROAD flow. A real-number SystemVerilog model gives
+the read delay and the energy of a read and of a write from the RC and energy
+expressions of the reference analysis, with its parameters from block simulations
+at each corner.
 
 The watbank datasheet gives the ports, operating conditions, timing at every corner,
-read margins, power, leakage, area and the changes from the 0.25 um reference
-design. The access sequence, its signals and its special cases are described in the
+read margins, power, leakage, area, the model, the controller's benches and the
+changes from the 0.25 um reference design. The access sequence, its signals and its special cases are described in the
 watbank access design, section 1.
 
 ## 2. Block diagram
@@ -81,7 +86,7 @@ cells from their SPICE netlists) and the array wiring are schematics with estima
 wire loads. signoff prints such rows as met "on the schematic", because some of
 their cells have no layout. No figure is from the model, which is not built. The
 rows of the drawn blocks' own configurations are in the watbank datasheet, section
-9.
+11.
 
 | Row | Limit | Worst figure | At | Netlist | Run | State |
 |---|---|---|---|---|---|---|
@@ -205,7 +210,7 @@ The bitcell configuration's bitline_cap bench tiles the extracted bitcell 16 hig
 and splits the bit-line capacitance. Its metal part is 2.6 to 4.3 times the access
 transistors' drain junctions, where Delay and Energy Consumption Analysis of
 Conventional SRAM (section III, equation 2) takes a tenth of them. The table and
-what it means for the design are in the watbank datasheet, section 10.3.
+what it means for the design are in the watbank datasheet, section 12.3.
 
 ## 6. Sign-off
 
@@ -268,8 +273,11 @@ Each macro or read simulation holds about 2.3 GB, so CI runs seven at once.
 
 ## 8. Tools
 
-Yosys (with read_slang), ngspice, Magic, Tcl with tcllib, GNU make and patch, the
-SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), and `signoff`.
+Yosys (with read_slang), ngspice, Magic, Icarus Verilog (iverilog and vvp, for the
+model, the controller's testbench and reset test), OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME` (the controller's flow bench), Tcl with
+tcllib, GNU make and patch, the SKY130 PDK under `$PDK_ROOT` (sky130_fd_pr and
+sky130_fd_sc_hd), and `signoff`.
 `make pictures` also needs the klayout Python module (`$PYTHON_EXE`), and `make
 plots` needs gnuplot with its pngcairo terminal (Debian package gnuplot-nox). CI
 runs neither target.
