@@ -73,7 +73,7 @@ proc compile {image top sources delays} {
     global columns kit
     set overrides {}
     foreach column $columns value $delays { lappend overrides -P$top.$column=$value }
-    set command [list iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s $top -o $image \
+    set command [list iverilog -g2012 -Ibenches/logic -DFUNCTIONAL -DUNIT_DELAY= -s $top -o $image \
                      {*}$overrides {*}$sources -l $kit/primitives.v -l $kit/sky130_fd_sc_hd.v]
     if {[catch {exec {*}$command 2>@1} output]} {
         puts $output

@@ -25,34 +25,11 @@ module ctrl_reset_tb #(
   logic        we  = 1'b0;
   logic [3:0]  din = 4'b1010;
 
-  wire  [3:0]  a;
-  wire         wlen;
-  wire  [3:0]  sel;
-  wire  [3:0]  sel_b;
-  wire  [3:0]  din_q;
-  wire         wen;
-  wire         we_q;
-  wire         pre_b;
-  wire  [15:0] wl;
-  wire         rwl;
-  wire         sae;
-  wire         stop;
-  wire         stop_b;
-  wire  [3:0]  dout;
-
-  watbank_ctrl dut (
-      .clk(clk), .ra(ra), .ca(ca), .we(we), .din(din), .stop(stop), .rwl(rwl),
-      .a(a), .wlen(wlen), .sel(sel), .sel_b(sel_b), .din_q(din_q), .wen(wen),
-      .we_q(we_q), .pre_b(pre_b));
+  logic        power_good   = 1'b0;
+  logic        done_blocked = 1'b0;
 
   // The array's own checks stay off: this test counts unknown outputs only
-  watbank_array #(
-      .DECODE_NS(DECODE_NS), .REPLICA_NS(REPLICA_NS), .DONE_TO_SAE_NS(DONE_TO_SAE_NS),
-      .SENSE_NS(SENSE_NS), .PRECHARGE_NS(PRECHARGE_NS)
-  ) array (
-      .power_good(1'b0), .done_blocked(1'b0), .a(a), .wlen(wlen),
-      .sel(sel), .sel_b(sel_b), .din_q(din_q), .wen(wen), .we_q(we_q), .pre_b(pre_b),
-      .wl(wl), .rwl(rwl), .sae(sae), .stop(stop), .stop_b(stop_b), .dout(dout));
+  `include "ctrl_array.svh"
 
   wire [19:0] outputs = {a, wlen, sel, sel_b, din_q, wen, we_q, pre_b};
   wire [15:0] registered = {a, sel, sel_b, din_q};
