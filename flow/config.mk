@@ -13,12 +13,13 @@ export SYNTH_ARGS         = -flatten
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-# The kit's logic is slower at -40 C than at 100 C near 1.6 V, and faster at
-# 100 C than at -40 C near 1.95 V, so the extremes are these two.
+# The kit's logic is slower at -40 C than at 100 C near 1.6 V. Near 1.95 V its
+# flops and delay gates are faster at -40 C, as the macro's fast corner is cold,
+# so both extremes are cold.
 KIT_LIB                   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 
 # ------------------------------------------------------------------------------

@@ -170,14 +170,12 @@ foreach role {rwl write enable} {
     }
 }
 
-# write_q settles on either edge, wlen_int on its rise. The fall of wlen_int
-# ends the access, after rwl.
+# write_q settles on either edge before rwl can rise. A late wlen_int only
+# delays wen, so the enable input sets no order.
 set write_pin  [dict get $roles write]
-set enable_pin [dict get $roles enable]
 set gate_ps  1e9
 set gate_end ""
-foreach {pin edge} [list $write_pin -rise_through $write_pin -fall_through \
-                         $enable_pin -rise_through] {
+foreach {pin edge} [list $write_pin -rise_through $write_pin -fall_through] {
     set late [path_at $pin $edge [get_pins $pin] -to [get_ports wen] -path_delay max]
     set margin [margin_ps $wlen $late]
     if {$margin < $gate_ps} {

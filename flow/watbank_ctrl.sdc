@@ -13,7 +13,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # ------------------------------------------------------------------------------
 # Bench inputs
 # ------------------------------------------------------------------------------
-set_input_delay 2.0 -clock clk [get_ports {ra[*] ca[*] we din[*]}]
+# The benches change them 2 ns after the edge. A chip may drive them from flops
+# on the same edge, so hold is met from an input that changes at the edge.
+set_input_delay -max 2.0 -clock clk [get_ports {ra[*] ca[*] we din[*]}]
+set_input_delay -min 0.0 -clock clk [get_ports {ra[*] ca[*] we din[*]}]
 
 # ------------------------------------------------------------------------------
 # Inputs from the analog blocks
