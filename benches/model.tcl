@@ -138,6 +138,10 @@ if {![dict get $model precharge_in_low_phase]} {
 }
 
 puts [format "delay_error_pct = %.2f" [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]]
+set model_mv      [dict get $model split_mv]
+set transistor_mv [dict get $read split_mv]
+if {$transistor_mv <= 0} { fail "transistor split $transistor_mv mV" }
+puts [format "split_error_pct = %.2f" [expr {100.0 * abs($model_mv - $transistor_mv) / $transistor_mv}]]
 puts [format "model_read_ns = %.4f" $model_ns]
 puts [format "transistor_read_ns = %.4f" $transistor_ns]
 puts [format "model_split_mv = %.1f" [dict get $model split_mv]]

@@ -147,10 +147,12 @@ meas tran dlb_4 find v(xs0.dlb) when v(sae)=$&half rise=1 from=27.5n to=30.5n
 let split_small_mv = (dlb_2 - dl_2) * 1000
 let split_large_mv = (dlb_4 - dl_4) * 1000
 
-* Energy of slice 0 over a read cycle at the large split: the amplifier's
-* firing, its latch and DOUT driver, and its reset in the precharge
-meas tran q_sense integ i(vdds) from=27.5n to=33.9n
-let e_sa_pj = abs(q_sense) * supply * 1e12
+* Energy of slice 0 over a read cycle at the large split, the mean of a fall
+* and a rise of DOUT: the amplifier's firing, its latch and DOUT driver with its
+* load, and its reset in the precharge
+meas tran q_fall integ i(vdds) from=27.5n to=33.9n
+meas tran q_rise integ i(vdds) from=34.5n to=39.9n
+let e_sa_pj = (abs(q_fall) + abs(q_rise)) / 2 * supply * 1e12
 
 print t_sa_small_ns t_sa_large_ns split_small_mv split_large_mv e_sa_pj
 .endc
