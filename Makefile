@@ -91,7 +91,8 @@ din-swap: all
 # Too long for CI: each writes its table into doc/records/, failures too.
 # The sweep is the model bench at tt over supply and temperature, about 50
 # CPU-min; the words record runs the model on the parameters of a tt run.
-MODEL_RUN ?= build/signoff/watbank
+MODEL_RUN   ?= build/signoff/watbank
+MODEL_LABEL ?=
 
 model-sweep: all
 	-signoff sim signoff/watbank.toml model --corner tt --at vdd=1.62,1.8,1.98 \
@@ -101,7 +102,7 @@ model-sweep: all
 
 model-words:
 	@mkdir -p doc/records
-	$(TCLSH) scripts/model_records.tcl words $(MODEL_RUN) doc/records/model_words.txt
+	$(TCLSH) scripts/model_records.tcl words $(MODEL_RUN) doc/records/model_words.txt $(MODEL_LABEL)
 
 clean:
 	rm -rf build/ctrl build/gds

@@ -181,10 +181,16 @@ through the controller's clock buffer. The testbenches of the whole macro (macro
 read and ctrl_order) change the inputs 2 ns after a rising edge and hold them
 until 2 ns after the next one, so every simulated access had 18 ns of setup and 2
 ns of hold at the macro's pins, at 50 MHz and at all five corners. These are the
-only margins shown. The least setup and hold times have not been characterised,
-and no Liberty view is shipped, so a chip's static timing analysis has no arcs for
-the macro. Inputs launched by flip-flops on the same clock edge would change well
-before 2 ns after it, and that shorter hold has not been simulated.
+only margins shown on transistors. The least setup and hold times have not been
+characterised, and no Liberty view is shipped, so a chip's static timing analysis
+has no arcs for the macro.
+
+The controller's flow (section 10) times the routed controller with inputs that
+may change at the clock edge itself, as flip-flops on the same edge would drive
+them. Its hold repair adds delay on those inputs, and hold is then met with 0.192 ns of slack at the fast corner and 0.499 ns at the slow one (CI run at 1e77ebf).
+The controller netlist that the transistor benches simulate is Yosys's, without
+that delay, and it has not been simulated with inputs that change earlier than 2
+ns after the edge.
 
 4.2 Read access
 ---------------
@@ -550,7 +556,7 @@ word line to SAE:
 The sense time is that of a regenerative latch, logarithmic in its split and
 fitted to the two splits of the sense bench. The precharge term of equation 4,
 with equation 6 and the data line's two precharge cells, only checks that a line
-at 0 V is restored to within 10 mV inside the 10 ns low phase; the bench fails if
+at 0 V is restored to within 10 mV inside the 10 ns low phase. The bench fails if
 it is not. The energies follow equations 1 and 3 of section IV, with one change.
 Every line is charged back from the supply, so a line that ends at V_end costs
 C V_DD (V_DD - V_end). Equation 1 as printed leaves C V_DD^2 / 2 on a line that
@@ -559,7 +565,7 @@ V. The controller, decoder, replica and sense amplifiers are the macro's own
 terms.
 
 Equation 7 applied to the replica column, with six cells onto a line taken as a
-bit line and a data line of the extracted core, gives REPRC at tt against REPSIM
+bit line and a data line of the extracted core, gives 0.44 ns at tt against 0.11 ns
 simulated on the replica itself. Its resistances are fitted at half swing of one
 cell, and the replica's own lines are schematic estimates rather than the C_BL and
 C_DL that the expression takes. The replica window therefore comes from the
@@ -568,28 +574,107 @@ replica's own simulation, and the RC expression is printed beside it.
 The model bench compares the model with a short transistor read of the whole
 macro (benches/model_read.sp: two writes and three reads in the two rows
 farthest from the sense amplifiers), from the clock to the last DOUT bit within
-10% of its rail. The table gives each corner (MODELRUN).
+10% of its rail. The table gives each corner (CI run at 1e77ebf).
 
-MODELTABLE
+.. list-table::
+   :header-rows: 1
 
-The read delay agrees within MODELWORST at every corner against the
+   * - Corner
+     - Model read (ns)
+     - Transistor read (ns)
+     - Delay error (%)
+     - Model split (mV)
+     - Transistor split (mV)
+     - Split error (%)
+     - Model read (pJ)
+     - Transistor read (pJ)
+     - Model write (pJ)
+     - Transistor write (pJ)
+   * - tt
+     - 2.38
+     - 2.43
+     - 2.13
+     - 522.2
+     - 445.6
+     - 17.20
+     - 6.55
+     - 7.58
+     - 4.22
+     - 4.99
+   * - ss_hot
+     - 3.29
+     - 3.28
+     - 0.19
+     - 434.9
+     - 295.2
+     - 47.30
+     - 4.94
+     - 6.19
+     - 3.50
+     - 4.09
+   * - ff_cold
+     - 1.67
+     - 1.73
+     - 3.18
+     - 615.4
+     - 577.4
+     - 6.59
+     - 8.15
+     - 9.12
+     - 5.04
+     - 5.91
+   * - sf_cold
+     - 3.49
+     - 3.48
+     - 0.12
+     - 610.5
+     - 885.1
+     - 31.03
+     - 4.89
+     - 5.89
+     - 3.28
+     - 3.95
+   * - fs_hot
+     - 2.92
+     - 2.94
+     - 0.58
+     - 383.0
+     - 259.6
+     - 47.53
+     - 5.26
+     - 6.32
+     - 3.60
+     - 4.19
+
+The read delay agrees within 3.2% (ff_cold) at every corner against the
 specification's 15%. It agrees this closely because the clock-to-word-line path
 and the replica window, which take about three quarters of the read, are taken
 from block simulations of the same circuits. The split at SAE is where the RC
 expression shows its limit: it is high by up to half at ss_hot and fs_hot and low
 by a third at sf_cold, because R_cell is one resistance for a current that falls
 as the bit line and the cell's internal node move. The sense time depends only
-logarithmically on the split, so the delay hardly moves. The model's read energy
-is below the transistors' by MODELENERGY, and its write energy by MODELWRITE. It
-leaves out the DOUT loads and the charge that the cell's internal nodes and the
-kit cells' internal nodes take, which the whole-macro read includes.
+logarithmically on the split, so the delay hardly moves. The project's own
+stretch row model_split holds the split to the same 15% and is missed at every
+corner but ff_cold. The model's read energy is 11 to 20% below the transistors',
+and its write energy 14 to 17%. The difference has not been split by block.
 
 Two records use the model, because they are too long for CI, and each is a make
 target whose output is kept in doc/records/. `make model-sweep` runs the model
 bench at tt over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C and lists the model
-and transistor delays (SWEEPRUN). `make model-words` runs the model on the
+and transistor delays. At the nine points the delay error was 0.25 to 2.81% (run
+model-sweep, at commit d981160). `make model-words` runs the model on the
 parameters of a tt run with 1 to 16 words a row, which scales the word line and
-the half-selected columns (WORDSRUN).
+the half-selected columns. On the parameters of the CI run at 1e77ebf a read
+costs 5.71 pJ with one word a row, 6.55 pJ with four and 9.94 pJ with sixteen,
+and a write 3.37, 4.22 and 7.60 pJ.
+
+The planted fault replica_sae_write_gate is a slip in the replica, a block whose
+write energy the model takes: the upper PMOS of the SAE gate has its gate on vss
+instead of we_q, so SAE sits near half the supply through every write. CI catches
+it by the sae_in_write row. On a copy with the fault, the model bench at tt gave a
+model write energy of 12.25 pJ against 4.22 pJ without it (the transistor read's
+writes 17.43 against 4.99 pJ), with the read delay unchanged (runs fault-demo and
+model-base, `signoff sim` at commit 1e77ebf).
 
 10. Controller
 ==============
@@ -602,7 +687,7 @@ the registered write enable, WLEN and RWL, and pre_b holds the precharge on whil
 the clock and RWL are both low. It has no reset pin, because every output that
 can disturb the array contains the clock, which is held low at power-up. Three
 benches judge it beside the transistor-level ctrl_order bench, and the table
-below gives their figures (LOGICRUN for the logic bench, FLOWRUN for the flow).
+below gives their figures (CI run at 1e77ebf).
 
 .. list-table::
    :header-rows: 1
@@ -614,16 +699,16 @@ below gives their figures (LOGICRUN for the logic bench, FLOWRUN for the flow).
      - The RTL in Icarus around a behavioural model of the decoder, array,
        replica and sense amplifiers, at a fast and a slow set of the model's
        delays, with the first access a write and then a read
-     - LOGICFAIL failures
+     - 0 failures
    * - logic, reset test
      - The RTL and the Yosys gate netlist in Icarus, powered up with the clock
        low and every flop unknown
-     - LOGICRESET outputs unknown after the first edge
+     - 0 outputs unknown after the first edge
    * - flow
      - The kit's stock OpenROAD flow on sky130hd, routed, timed at the slow
-       (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5%
+       (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5%
        derate and the flow's extracted parasitics
-     - FLOWFIG
+     - No route violation. Setup slack 1.085 ns slow and 1.743 ns fast, hold slack 0.499 ns slow and 0.192 ns fast, order margin 774.6 ps slow and 308.4 ps fast.
 
 The testbench checks read after write, write after read, the same row in
 another column, a row change, back-to-back writes to one word, the first access
@@ -639,25 +724,27 @@ and by the flow's order check below.
 
 On the routed netlist the flow checks, at each corner with its own Liberty
 loaded, that the address, select, select-bar, data and write-enable outputs have
-settled before the earliest rise of WLEN, and that the inputs of the wen gate
-have settled before it too, taking RWL as no earlier than WLEN. The smallest
+settled before the earliest rise of WLEN, and that the registered write enable
+has settled at the wen gate before it too, taking RWL as no earlier than WLEN. The smallest
 margin is the project's own row flow_order.
 
 11. Results
 ===========
 
 The figures below are from the CI run, which builds everything from source in a
-fresh clone of main at commit cba3d0a and runs `signoff run` on each configuration
-in signoff/. The CI runs at 2abdbbc and 2cd133b gave identical tables, and the
-plots of this datasheet are drawn from the run folder of the one at 2cd133b. In
+fresh clone of main at commit 1e77ebf and runs `signoff run` on each configuration
+in signoff/. Its analog figures equal those of the CI runs at cba3d0a, 2abdbbc
+and 2cd133b, and the plots of this datasheet are drawn from the run folder of the
+one at 2cd133b. In
 the column headed From, "extracted core" means that the bitcell and the bit slice
 came from their extracted layouts while the row decoder, the replica column, the
 controller and the array wiring are schematics with estimated wire loads. signoff
 prints such rows as met on the schematic, because some of their cells have no
 layout. "Extracted slice" is the same netlist for a bench that holds one slice,
 "extracted" is a drawn block alone in its own configuration, and "schematic" is a
-figure from schematics alone. No figure is from the model, which is not built.
-Rows that are pending have their reason in signoff/pending.
+figure from schematics alone. The model's rows compare the model, on parameters
+from block simulations of the extracted core, with a transistor read of the
+extracted core. Rows that are pending have their reason in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -735,46 +822,46 @@ Rows that are pending have their reason in signoff/pending.
      - not met, pending
    * - model_delay
      - 15%
-     - pending
-     -
-     -
-     -
-     - pending, the model is not built
+     - 3.18%
+     - ff_cold
+     - model against extracted core
+     - CI run
+     - met
    * - logic_failures
      - 0
-     - pending
-     -
-     -
-     -
-     - pending, the controller bench is not built
+     - 0
+     - fast and slow timing sets
+     - RTL and array model in Icarus
+     - CI run
+     - met
    * - logic_reset
      - 0
-     - pending
-     -
-     -
-     -
-     - pending, the reset test is not built
+     - 0
+     - power-up
+     - RTL and gate netlist in Icarus
+     - CI run
+     - met
    * - flow_violations
      - 0
-     - pending
-     -
-     -
-     -
-     - pending, the flow has not been run
+     - 0
+     - routed
+     - routed controller
+     - CI run
+     - met
    * - flow_setup_slack
      - at least 0 ns
-     - pending
-     -
-     -
-     -
-     - pending, the flow has not been run
+     - 1.085 ns
+     - slow Liberty, 5% derate
+     - routed controller
+     - CI run
+     - met
    * - flow_hold_slack
      - at least 0 ns
-     - pending
-     -
-     -
-     -
-     - pending, the flow has not been run
+     - 0.192 ns
+     - fast Liberty, 5% derate
+     - routed controller
+     - CI run
+     - met
    * - write_flip (own)
      - 1 ns
      - 0.897 ns
@@ -817,6 +904,20 @@ Rows that are pending have their reason in signoff/pending.
      - extracted core
      - CI run
      - met
+   * - flow_order (own)
+     - at least 0 ps
+     - 308.4 ps
+     - fast Liberty
+     - routed controller with its parasitics
+     - CI run
+     - met
+   * - model_split (own, stretch)
+     - 15%
+     - 47.53%
+     - fs_hot
+     - model against extracted core
+     - CI run
+     - not met, pending (stretch)
    * - split_over_offset (goal)
      - at least 6
      - 79.4
@@ -836,6 +937,20 @@ Rows that are pending have their reason in signoff/pending.
      - caught by rsnm
      -
      - schematic half cell
+     - CI run
+     - met
+   * - fault replica_sae_write_gate
+     - caught
+     - caught by sae_in_write
+     - 
+     - extracted core
+     - CI run
+     - met
+   * - fault ctrl_precharge_early
+     - caught
+     - caught by logic_failures
+     - 
+     - RTL in Icarus
      - CI run
      - met
    * - read_current (bitcell configuration)

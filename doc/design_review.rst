@@ -70,7 +70,7 @@ that covers it with the state of that run.
        logic bench holds DONE low in one read, checks that no word line, write
        drive and precharge are ever on together and that the next access
        works, and its reset test powers the controller up with the clock low
-       (logic_failures and logic_reset, LOGICRUN).
+       (logic_failures and logic_reset, CI run at 1e77ebf: 0 and 0).
    * - DR4
      - WLEN and the address leave the flops on the same edge, so the old row
        fires for about 0.15 ns.
@@ -87,7 +87,7 @@ that covers it with the state of that run.
      - The model's read delay is clk to Q, decode, development to the split at
        SAE, DONE to SAE, sense time and the driver.
      - Model bench, with these terms from block simulations at each corner
-       and eq. 7 for the split at SAE (model_delay, MODELRUN).
+       and eq. 7 for the split at SAE (model_delay, CI run at 1e77ebf: within 3.18% at every corner).
    * - DR6
      - Under bit interleaving the physical checkerboard writes only 0000 and
        1111, so swapped data or DOUT bits pass.
@@ -142,7 +142,7 @@ that covers it with the state of that run.
        run at cba3d0a): WLEN rises 328.8 ps after the last address, select or
        data output settles at tt, 195.5 ps at ff_cold, the worst corner, and
        157.5 ps at ss, 1.62 V and -40 C (ctrl_order_cold). The flow bench
-       checks the same order on the routed controller (flow_order, FLOWRUN).
+       checks the same order on the routed controller (flow_order, CI run at 1e77ebf: 308.4 ps).
    * - O2
      - wen skips the matched delay, so it can rise while the old column select
        is still on and discharge an unselected word's bit lines.
@@ -153,7 +153,7 @@ that covers it with the state of that run.
        263 ps at ff_cold, the lowest, in the CI run at cba3d0a). The flow bench
        checks on the routed controller, with its extracted wire loads at the
        slow and fast corners, that we_q and the wen gate's other input settle
-       before WLEN rises, and so before RWL (flow_order, FLOWRUN).
+       before WLEN rises, and so before RWL (flow_order, CI run at 1e77ebf: 308.4 ps).
 
 3. Review of the first circuit
 ==============================
@@ -327,25 +327,29 @@ recovery of stop before the next edge held. The findings are below.
 ===============
 
 The CI run is the whole run of `bash .ci/run` in a fresh clone of main at commit
-cba3d0a. A second CI run at 2abdbbc, which changed only documents and the
-reasons in signoff/pending, gave the same tables; the commits after it leave
-every drawn shape and every bench as they were. It is the sign-off of the drawn core: the bitcell and the bit
-slice (four column precharges, the column mux and write buffer at the bitcell's
-4.32 um pitch, two data-line precharges and the sense amplifier, with the slice's
-own wiring) came from their extracted layouts, and the decoder, replica (on the
-extracted precharge), controller and array wiring from their schematics with
-estimated loads. The drawn blocks and the slice passed DRC, LVS and their own
-rows in their own configurations, and the planted layout fault of the column mux
-was caught by LVS. In the watbank configuration function_typical, function,
-read_access (3.80 ns at sf_cold), dl_split (270.6 mV at fs_hot), sa_offset
-(3.41 mV sigma), rsnm and the project's own rows were met at every corner, and
-the split exceeded six offset sigmas plus the systematic offset by at least
-179.4 mV at every corner. The power row (328.1 uW at tt) and the leakage stretch
-row (12.92 nA a bit) were missed, and the model, logic and flow rows have no
-bench. The macro holds no feedback amplifier and no self-biased block, so no
-stability or start-up row applies. The run took 61 minutes on 8 cores; its
-ngspice processes, sampled every 10 s, used 285 CPU-min, 211 of them in the macro
-bench.
+1e77ebf, the first to run the model, logic and flow benches. Its analog figures
+equal those of the CI runs at cba3d0a, 2abdbbc and 2cd133b, which ran the same
+drawn core and the same benches. It is the sign-off of the drawn core: the bitcell
+and the bit slice (four column precharges, the column mux and write buffer at the
+bitcell's 4.32 um pitch, two data-line precharges and the sense amplifier, with
+the slice's own wiring) came from their extracted layouts, and the decoder,
+replica (on the extracted precharge), controller and array wiring from their
+schematics with estimated loads. The drawn blocks and the slice passed DRC, LVS
+and their own rows in their own configurations, and the planted layout fault of
+the column mux was caught by LVS. In the watbank configuration function_typical,
+function, read_access (3.80 ns at sf_cold), dl_split (270.6 mV at fs_hot),
+sa_offset (3.41 mV sigma), rsnm, model_delay (3.18% at ff_cold), logic_failures
+and logic_reset (0 and 0), the flow rows (no route violation, setup slack 1.085 ns
+and hold slack 0.192 ns) and the project's own rows were met at every corner, and
+the split exceeded six offset sigmas plus the systematic offset by at least 179.4
+mV at every corner. The power row (328.1 uW at tt), the leakage stretch row (12.92
+nA a bit) and the model_split stretch row (47.53% at fs_hot) were missed. The
+faults in the bitcell's half cell, the replica and the controller were caught by
+rsnm, sae_in_write and logic_failures. The macro holds no feedback amplifier and
+no self-biased block, so no stability or start-up row applies. The run took 76
+minutes on 8 cores, 11 of them in the faults check. Its ngspice processes,
+sampled every 10 s, used 341 CPU-min, 220 of them in the macro bench and 35 in
+the model bench.
 
 Against the CI run at d89633f, on the drawn leaves with estimated slice wiring,
 the extracted slice moved the read at sf_cold from 3.66 to 3.80 ns, the split at
@@ -458,3 +462,18 @@ time. It reported 8 errors, from two reads of row 0 that followed a write to row
 The same deck at the default tolerance of 1e-3 reported no error, and a read bench
 built for that sequence at a 0.05 ns step read it correctly. The looser tolerance
 was therefore dropped.
+
+The model bench ran at the five corners on the tree of commit d981160 (run
+model-corners, read delay within 0.12 to 3.18% of the transistor read) and at tt
+over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C (run model-sweep, 0.25 to 2.81%,
+the record of make model-sweep). An earlier first cut, whose replica window came from the
+RC expression, was 10% off at tt with two errors in part cancelling (design note
+on the model's replica window). At commit 1e77ebf it ran at tt on main (run
+model-base) and on a copy with the replica fault applied (run fault-demo): the
+model's write energy moved from 4.22 to 12.25 pJ and its read delay stayed at
+2.383 ns. The flow bench ran by `signoff sim` at commit 218dc4f with the same
+figures as the CI run (run flowcheck). A run of the faults check alone caught all
+three planted faults (rsnm, sae_in_write from 15.9 to 74.5% of VDD at the five
+corners, and logic_failures), and was stopped before its own clean baseline, which
+reruns every row of the specification one at a time. None of the model, logic
+and flow benches was run at the corner crossings.

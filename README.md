@@ -74,18 +74,18 @@ replica column and the controller are shared.
 ## 3. Results
 
 Every figure below is from the CI run, which built everything from source in a fresh
-clone of main at commit cba3d0a and ran the sign-off command on each configuration
-in signoff/. The CI runs at 2abdbbc and 2cd133b gave the same tables. The commits
-between them changed documents, the reasons in signoff/pending and a comment, and
-tidied the mux and slice scripts, whose GDS has no shape that differs. In the column
+clone of main at commit 1e77ebf and ran the sign-off command on each configuration
+in signoff/. Its analog figures equal those of the earlier CI runs at cba3d0a,
+2abdbbc and 2cd133b, on the same drawn core. In the column
 headed Netlist, "extracted core" means that the bitcell and the bit slice (column
 precharges, column mux with its write buffer, data-line precharge and sense
 amplifier, with the slice's own wiring) came from their extracted layouts, while the
 row decoder, the replica column (on the extracted precharge), the controller (kit
 cells from their SPICE netlists) and the array wiring are schematics with estimated
 wire loads. signoff prints such rows as met "on the schematic", because some of
-their cells have no layout. No figure is from the model, which is not built. The
-rows of the drawn blocks' own configurations are in the watbank datasheet, section
+their cells have no layout. The model's rows compare the model, on parameters from
+block simulations of the extracted core, with a transistor read of the extracted
+core. The rows of the drawn blocks' own configurations are in the watbank datasheet, section
 11.
 
 | Row | Limit | Worst figure | At | Netlist | Run | State |
@@ -99,18 +99,31 @@ rows of the drawn blocks' own configurations are in the watbank datasheet, secti
 | rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | CI run | met |
 | power | 250 uW | 328.1 uW | tt | extracted core | CI run | not met, pending |
 | leakage (stretch) | 1 nA a bit | 12.92 nA a bit | ff_cold at 105 C | extracted core | CI run | not met, pending |
-| model_delay | 15% | none | | none | none | model not built, pending |
-| logic_failures, logic_reset | 0, 0 | none | | none | none | controller bench not built, pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | none | none | flow not built, pending |
+| model_delay | 15% | 3.18% | ff_cold | model against extracted core | CI run | met |
+| logic_failures | 0 | 0 | fast and slow timing sets | RTL in Icarus | CI run | met |
+| logic_reset | 0 | 0 | power-up | RTL and gate netlist in Icarus | CI run | met |
+| flow_violations | 0 | 0 | routed | routed controller | CI run | met |
+| flow_setup_slack | at least 0 ns | 1.085 ns | slow Liberty, 5% derate | routed controller | CI run | met |
+| flow_hold_slack | at least 0 ns | 0.192 ns | fast Liberty, 5% derate | routed controller | CI run | met |
 | write_flip (own) | 1 ns | 0.897 ns | ss_hot | extracted core | CI run | met |
 | write_hold (own) | 162 mV | 0.0002 mV | ss_hot | extracted core | CI run | met |
 | ctrl_order (own) | at least 0 ps | 195.5 ps | ff_cold | extracted core, schematic controller | CI run | met |
 | ctrl_order_cold (own) | at least 0 ps | 157.5 ps | ss at 1.62 V and -40 C | extracted core, schematic controller | CI run | met |
 | sae_in_write (own) | 10% of VDD | 1.69% | fs_hot | extracted core | CI run | met |
 | dout_hold (own) | 10% of VDD | 0.004% | fs_hot | extracted core | CI run | met |
+| flow_order (own) | at least 0 ps | 308.4 ps | fast Liberty | routed controller with its parasitics | CI run | met |
+| model_split (own, stretch) | 15% | 47.53% | fs_hot | model against extracted core | CI run | not met, pending |
 | split_over_offset (goal) | at least 6 | 79.4 | | extracted core | CI run | met |
 | split margin at each corner (goals) | at least 0 mV | 179.4 mV | fs_hot | extracted core | CI run | met |
 | fault bitcell_pass_gate_width | caught | caught by rsnm | | schematic half cell | CI run | met |
+| fault replica_sae_write_gate | caught | caught by sae_in_write | | extracted core | CI run | met |
+| fault ctrl_precharge_early | caught | caught by logic_failures | | RTL in Icarus | CI run | met |
+
+The model's read delay is within 3.2% of a transistor read of the extracted core at
+every corner. Its split at SAE, the figure that the RC expression sets, is off by 6.6
+to 47.5% and misses the project's own 15% stretch row at four corners. The model,
+its parameters and its records are in the watbank datasheet, section 9, and the
+controller's benches in section 10.
 
 The plots below are drawn from the run folder of the CI run at 2cd133b. The read
 access of the macro bench stands over the timing chain of the read bench, whose
@@ -145,6 +158,14 @@ function, read access and power rows, takes about 35 CPU-min at tt (CI run):
 
 ```
 signoff sim signoff/watbank.toml macro --corner tt
+```
+
+The model bench prints the model's read delay, split and energies beside those of
+a short transistor read, with every block parameter, in about 7 CPU-min at tt (CI
+run at 1e77ebf):
+
+```
+signoff sim signoff/watbank.toml model --corner tt
 ```
 
 `bash .ci/run` builds from source, prints signoff/pending, runs `signoff run` on
@@ -227,12 +248,16 @@ that everything that failed is listed in signoff/pending, which CI prints.
 The CPU times below are user and system time at tt of one `signoff sim` of each
 bench, with one ngspice thread and one job, measured with `/usr/bin/time` while up
 to seven of them shared the machine (run cpu-slice, at commit cba3d0a with the
-documents of the next commit), except the macro bench, whose time is that of its
-ngspice process in the CI run.
+documents of the next commit). The macro and model benches' times are those of
+their ngspice processes in the CI run at 1e77ebf, sampled every 10 s, and the
+flow's is one `signoff sim` at commit 218dc4f.
 
 | Configuration | Bench | CPU at tt | Runs in the CI run |
 |---|---|---|---|
-| watbank | macro | 35.2 min (98.7 points a cycle) | 5 corners |
+| watbank | macro | 36.9 min (98.7 points a cycle) | 5 corners |
+| watbank | model | 7.0 min: array 185 s, path 98 s, transistor read 128 s, sense 11 s | 5 corners |
+| watbank | logic | about 1 s, Icarus | once |
+| watbank | flow | about 1 min, OpenROAD on 2 threads | once |
 | watbank | read | 236 s | 5 corners |
 | watbank | ctrl_order | 305 s for its two runs (tt and -40 C) | 5 corners and the cold crossing |
 | watbank | column | 60 s a sample | 3 samples at each of the 5 corners |
@@ -249,22 +274,25 @@ ngspice process in the CI run.
 
 The macro bench is over its budget of 25 CPU-min a corner at every corner. Its
 points a cycle and the CPU time of its ngspice process, sampled every 10 s, are
-given below for each corner of the CI run.
+given below for each corner of the CI run at 1e77ebf. The CI run at cba3d0a gave
+the same points a cycle and 35.2, 32.2, 57.7, 53.9 and 31.9 CPU-min.
 
 | Corner | Points a cycle | CPU-min |
 |---|---|---|
-| tt | 98.7 | 35.2 |
-| ss_hot | 93.1 | 32.2 |
-| ff_cold | 115.7 | 57.7 |
-| sf_cold | 109.2 | 53.9 |
-| fs_hot | 94.0 | 31.9 |
+| tt | 98.7 | 36.9 |
+| ss_hot | 93.1 | 33.8 |
+| ff_cold | 115.7 | 59.9 |
+| sf_cold | 109.2 | 56.2 |
+| fs_hot | 94.0 | 33.4 |
 
 Its time-out is therefore 110 minutes. On the schematic its matrix had 15,344
 equations for 2877 MOSFETs, because the kit's models carry a body resistor network.
-The CI run took 61 minutes on 8 cores, within the 100 minutes allowed for the
-extracted views. Its ngspice processes, sampled every 10 s, add up to 285 CPU-min,
-of which 211 are the macro bench (runs shorter than the sampling interval are
-missed). KLU, a 1 ns step cap, input edges moved onto the falling clock edge and a
+The CI run at 1e77ebf took 76 minutes on 8 cores, within the 100 minutes allowed
+for the extracted views. Its ngspice processes, sampled every 10 s, add up to 341
+CPU-min, of which 220 are the macro bench and 35 the model bench (runs shorter than
+the sampling interval are missed). After the other benches had ended, the faults
+check reran the read bench at the five corners on a copy with the replica fault,
+and that took 11 of the 76 minutes. KLU, a 1 ns step cap, input edges moved onto the falling clock edge and a
 relative tolerance of 2e-3 were tried. The last gave two false read failures at tt
 and was dropped, and the input edges saved under 3%. The overrun is listed in
 signoff/pending.
