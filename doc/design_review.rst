@@ -16,8 +16,9 @@ and O2 from a second reading of the access sequence. The first circuit was then
 read block by block with its read bench rerun (findings R1 to R8, section 3), and
 the change to the access sequence that followed was reviewed by one reviewer
 given only the specification and the changed design (findings A1 to A5,
-section 4). Each finding is listed with the fix carried into the design and the
-bench or run that covers it.
+section 4). The model, logic and flow benches were read by one more reviewer
+(findings M1 to M7, section 7). Each finding is listed with the fix carried into
+the design and the bench or run that covers it.
 
 Section 2 speaks of the schematic with estimated wire loads. The runs of
 sections 3 to 6 use the drawn bitcell, precharge, column mux and sense amplifier
@@ -112,8 +113,9 @@ that covers it with the state of that run.
        run concurrently.
      - The README gives the measured CPU time of each bench at tt and the points
        a cycle of the macro bench. In the CI run the macro bench stays near 100
-       points a cycle but takes 35.2 CPU-min at tt and 57.7 at ff_cold, over its
-       budget, and is listed as pending.
+       points a cycle but takes 36.9 CPU-min at tt and 59.9 at ff_cold (CI run at
+       1e77ebf; 35.2 and 57.7 at cba3d0a), over its budget, and is listed as
+       pending.
    * - DR9
      - A 4 um2 input pair with minimum latch devices gives 6.6 to 10 mV of
        offset.
@@ -477,3 +479,54 @@ three planted faults (rsnm, sae_in_write from 15.9 to 74.5% of VDD at the five
 corners, and logic_failures), and was stopped before its own clean baseline, which
 reruns every row of the specification one at a time. None of the model, logic
 and flow benches was run at the corner crossings.
+
+7. Review of the model, logic and flow benches
+==============================================
+
+The model, logic and flow benches were read by one reviewer given the
+specification and the benches, with runs in a scratch folder. The table gives its
+findings, the fix, and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and state
+   * - M1
+     - The read delay takes the clock-to-word-line path and the replica window from block simulations, so model_delay moves by 0.4% when R_cell or the line capacitances double, and cannot catch an error in the RC terms.
+     - model checked on one figure
+     - None to the delay. The split at SAE, which equation 7 sets, is compared with the transistor read as the stretch row model_split.
+     - model_split in the CI run at 1e77ebf: 6.6 to 47.5%, missed at four corners and pending.
+   * - M2
+     - The replica fault is judged by sae_in_write alone, so no run shows the model figure that it moves.
+     - claim not shown
+     - Runs model-base and fault-demo at tt: the model write energy moved from 4.22 to 12.25 pJ.
+     - Ran outside CI (section 6). CI catches the fault by sae_in_write.
+   * - M3
+     - The sense energy window covered a read that pulls DOUT low and ended at the precharge, so the DOUT load and the reset were missed.
+     - energy low
+     - Whole read cycle, mean of a fall and a rise of DOUT (design note on the sense energy window).
+     - CI run at 1e77ebf: model read energy 11 to 20% below the transistors'.
+   * - M4
+     - The documents held placeholders and said that the model, logic and flow were not built.
+     - false claim
+     - Filled from the CI run at 1e77ebf, and the datasheet kept in signoff/pending until then.
+     - Read in the README, the datasheet and this review at a19e2fe.
+   * - M5
+     - The wen order compared the enable input of the wen gate, which can only delay wen.
+     - check guards nothing
+     - The registered write enable alone (design note on the flow's fast corner and hold).
+     - flow_order 308.4 ps in the CI run at 1e77ebf.
+   * - M6
+     - The flow's fast corner was ff at 100 C, slower at 1.95 V than ff at -40 C.
+     - corner missed
+     - ff at -40 C and 1.95 V.
+     - CI run at 1e77ebf.
+   * - M7
+     - An earliest input delay of 2.0 ns left every register 1.84 ns of hold, so flow_hold_slack could not fail. The SDC loads pre_b with 40 fF against about 165 fF in the model bench.
+     - check cannot fail
+     - Inputs may change at the clock edge, and the flow repairs hold. The pre_b load is left at the wire estimate. A retiming outside CI with 165 fF gave 0.983 ns of setup slack.
+     - flow_hold_slack 0.192 ns in the CI run at 1e77ebf. The retiming with 165 fF was a scratch run of the review, not repeated.
