@@ -84,7 +84,7 @@ cblb3  blb3 vss 20f
 * it where the slice is drawn.
 .include ../cells/slice.sp
 xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
-+      sel_b0 sel_b1 sel_b2 sel_b3 din wen vss pre_b dout vdd vss slice
++      sel_b0 sel_b1 sel_b2 sel_b3 din wen vss pre_b dout vdd vdd vss slice
 xload  dout vss vss vbench vbench dout_buf sky130_fd_sc_hd__buf_2
 
 * Written cell starts at q = 1. The load cells hold qb = 1, so their pass gates

@@ -100,7 +100,7 @@ xstop   stop vss vss vbench vbench stop_n sky130_fd_sc_hd__clkinv_1
 xdec a0 a1 a2 a3 wlen stop_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
 + wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss row_decoder
 
-xrep rwl pre_b we_q sae stop stop_b vdd vss replica
+xrep rwl wlen we_q sae stop stop_b vdd vss replica
 
 * ------------------------------------------------------------------------------
 * Column group: four columns of 16 cells
@@ -226,7 +226,7 @@ cwl15 wl15 vss 31.6f
 * Slice under test
 * ------------------------------------------------------------------------------
 xs bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
-+ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout vdd vss slice
++ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout vdd vdd vss slice
 
 xdout   dout vss vss vbench vbench dout_load sky130_fd_sc_hd__buf_2
 cdout   dout vss 10f
@@ -237,11 +237,11 @@ cdout   dout vss 10f
 * Real slices load sel, sel_b, wen, pre_b and SAE as in the macro. Their
 * columns have no cells, so each line is its 20 fF of wire and junctions.
 xs1 bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 sel0 sel1 sel2 sel3
-+ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout1 vdd vss slice
++ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout1 vdd vdd vss slice
 xs2 bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 sel0 sel1 sel2 sel3
-+ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout2 vdd vss slice
++ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout2 vdd vdd vss slice
 xs3 bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 sel0 sel1 sel2 sel3
-+ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout3 vdd vss slice
++ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout3 vdd vdd vss slice
 
 cbl4   bl4     vss 20f
 cblb4  blb4    vss 20f
@@ -271,27 +271,27 @@ cblb15 blb15   vss 20f
 * ------------------------------------------------------------------------------
 * Estimated wire loads, as in the macro's top level
 * ------------------------------------------------------------------------------
-csel0   sel0   vss 15f
-csel1   sel1   vss 15f
-csel2   sel2   vss 15f
-csel3   sel3   vss 15f
-cselb0  sel_b0 vss 15f
-cselb1  sel_b1 vss 15f
-cselb2  sel_b2 vss 15f
-cselb3  sel_b3 vss 15f
-cpre    pre_b  vss 40f
-csae    sae    vss 20f
-cwen    wen    vss 20f
-cdin    din    vss 10f
+csel0   sel0   vss 3f
+csel1   sel1   vss 3f
+csel2   sel2   vss 3f
+csel3   sel3   vss 3f
+cselb0  sel_b0 vss 3f
+cselb1  sel_b1 vss 3f
+cselb2  sel_b2 vss 3f
+cselb3  sel_b3 vss 3f
+cpre    pre_b  vss 3f
+csae    sae    vss 2f
+cwen    wen    vss 3f
+cdin    din    vss 3f
 ca0     a0     vss 5f
 ca1     a1     vss 5f
 ca2     a2     vss 5f
 ca3     a3     vss 5f
-cwlen   wlen   vss 5f
+cwlen   wlen   vss 18f
 crwl    rwl    vss 45f
-cstop   stop   vss 5f
-cstopb  stop_b vss 20f
-cweq    we_q   vss 20f
+cstop   stop   vss 14f
+cstopb  stop_b vss 14f
+cweq    we_q   vss 14f
 
 * ------------------------------------------------------------------------------
 * Run and measures

@@ -22,6 +22,7 @@ sa_offset: sense amplifier offset and speed in the bit slice
 vdd    vdd    0  {vdd}
 vss    vss    0  0
 vbench vbench 0  {vdd}
+vsa    vdd_sa 0  {vdd}
 
 * ------------------------------------------------------------------------------
 * Selected column
@@ -44,7 +45,7 @@ cblb0  blb0   vss   {cbl}
 * ngspice includes the schematic; signoff drops it where the slice is drawn.
 .include ../cells/slice.sp
 xslice bl0 vdd vdd vdd blb0 vdd vdd vdd vbench vss vss vss
-+      vss vbench vbench vbench vss vss sae vbench dout vdd vss slice
++      vss vbench vbench vbench vss vss sae vbench dout vdd vdd_sa vss slice
 
 * ------------------------------------------------------------------------------
 * Sense enable, two reads
@@ -54,8 +55,11 @@ xslice bl0 vdd vdd vdd blb0 vdd vdd vdd vbench vss vss vss
 * settled as the precharge of each cycle settles them in the macro. With
 * 3.4 ns the first read's kickback left about 0.5 mV on dl - dlb at the
 * second, and the flip point followed the first read's data.
-vsae   saein  0  pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 10n 0 10.1n {vdd} 11.5n {vdd})
-xbsae  saein vss vss vbench vbench sae sky130_fd_sc_hd__buf_2
+* The second sense enable falls after the sample time, so the sense-time runs,
+* which go on to 14 ns, also see the reset that closes the read.
+vsae   saein  0  pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 10n 0 10.1n {vdd} 11.5n {vdd} 11.6n 0)
+xbsae  saein vss vss vbench vbench saebuf sky130_fd_sc_hd__buf_2
+vmsae  saebuf sae 0
 
 * ------------------------------------------------------------------------------
 * DOUT load
@@ -66,14 +70,15 @@ cdout  dout   vss  10f
 .control
 set num_threads=1
 save v(xslice.dl) v(xslice.dlb) v(sae) v(dout) v(xslice.xsa.q) v(xslice.xsa.outl) v(xslice.xsa.outr) v(vdd)
+save i(vsa) i(vmsae)
 
 * ------------------------------------------------------------------------------
 * Resolution check
 * ------------------------------------------------------------------------------
 * A read is judged at 11.4 ns, 1.3 ns after the second sense enable. The latch
 * has resolved when its outputs are half vdd apart and DOUT is within a tenth
-* of vdd of a rail. The +-60 mV reads and two reads 1 mV either side of the
-* flip point found by the search must resolve, and the last two must give
+* of vdd of a rail. The +-60 mV reads and the reads 1 mV either side of each
+* flip point found by the search must resolve, and each such pair must give
 * opposite data. Otherwise the deck ends on an undefined vector, so the run
 * fails instead of reading regeneration time as offset.
 set worst = 1
@@ -89,7 +94,7 @@ set worst = 1
 alterparam pre = -100
 alterparam test = 60
 reset
-tran 5p 11.5n
+tran 5p 14n
 let halfvdd = v(vdd)[0]/2
 set half = "$&halfvdd"
 let vsupply = v(vdd)[0]
@@ -108,11 +113,15 @@ let worst = min($worst, margin)
 set worst = "$&worst"
 set trise = "$&trise"
 set tqrise = "$&tqrise"
+meas tran qsa integ i(vsa) from=9.9n to=14n
+meas tran qsae integ i(vmsae) from=9.9n to=11.4n
+set erise = "$&qsa"
+set qsae = "$&qsae"
 
 alterparam pre = 100
 alterparam test = -60
 reset
-tran 5p 11.5n
+tran 5p 14n
 meas tran sae2 when v(sae)=$half rise=1 from=9.9n to=10.5n
 set s2 = "$&sae2"
 meas tran dfall when v(dout)=$half fall=1 from=$s2 to=11.4n
@@ -126,69 +135,122 @@ let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
 let worst = min($worst, margin)
 set worst = "$&worst"
 
+meas tran qsa integ i(vsa) from=9.9n to=14n
+
 let t_sa_ns = 1e9*max($trise, tfall)
 let t_latch_ns = 1e9*max($tqrise, tqfall)
 echo "t_sa_ns = $&t_sa_ns"
 echo "t_latch_ns = $&t_latch_ns"
 
 * ------------------------------------------------------------------------------
+* Energy of one sense
+* ------------------------------------------------------------------------------
+* The amplifier's own supply over the second read, from just before SAE
+* rises to the end of its reset, averaged over a rising and a falling DOUT.
+* Current out of a supplying source reads negative. The SAE charge is that of
+* the rising edge only, from the bench's buffer into the slice's sae net.
+let sense_pj = -1e12*$supply*($erise + qsa)/2
+let sae_ff = 1e15*$qsae/$supply
+echo "sense_pj = $&sense_pj"
+echo "sae_ff = $&sae_ff"
+
+* ------------------------------------------------------------------------------
 * Offset search
 * ------------------------------------------------------------------------------
-* Both reads get the same split and the second one is judged, so it sees the
-* history of a real read. The +-60 mV reads above bound the flip point, and
-* nine steps leave it within 0.24 mV.
-set low = -60
-set high = 60
-set iterations = 0
-repeat 9
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alterparam pre = $middle
-  alterparam test = $middle
-  reset
-  tran 5p 11.5n
-  meas tran so find v(dout) at=11.4n
-  if so > $half
-    set high = "$middle"
-  else
-    set low = "$middle"
-  end
-  let count = $iterations + 1
-  set iterations = "$&count"
-end
-let offset_mv = ($low + $high)/2
-set offset = "$&offset_mv"
-
-* ------------------------------------------------------------------------------
-* Reads either side of the flip point
-* ------------------------------------------------------------------------------
+* The first read of each run is a full read at 60 mV, the floor of the data
+* line split at SAE, because in the macro every read that precedes another has
+* resolved. A first read at the searched split would sit near its own flip
+* point, and its partial discharge of xl, xr and tail would move the second
+* read's flip point.
+* The flip point is searched once after a first read of each sign. The
+* larger of the two is the offset, so any memory of the last read counts in
+* the direction that hurts. The +-60 mV bounds are checked by the reads either
+* side of each flip point, and nine steps leave it within 0.24 mV.
 set sides = 0
-foreach step 1 -1
-  let split = $offset + $step
-  set split = "$&split"
-  alterparam pre = $split
-  alterparam test = $split
-  reset
-  tran 5p 11.5n
-  meas tran sl find v(xslice.xsa.outl) at=11.4n
-  meas tran sr find v(xslice.xsa.outr) at=11.4n
-  meas tran so find v(dout) at=11.4n
-  let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
-  let worst = min($worst, margin)
-  set worst = "$&worst"
-  if $step > 0
-    let sides = $sides + (so gt $half)
-  else
-    let sides = $sides + (so lt $half)
+set firsts = 0
+set iterations = 0
+foreach previous 60 -60
+  set low = -60
+  set high = 60
+  repeat 9
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    alterparam pre = $previous
+    alterparam test = $middle
+    reset
+    tran 5p 11.5n
+    meas tran sp find v(dout) at=9.9n
+    meas tran so find v(dout) at=11.4n
+    if $previous > 0
+      let firsts = $firsts + (sp gt $half)
+    else
+      let firsts = $firsts + (sp lt $half)
+    end
+    set firsts = "$&firsts"
+    if so > $half
+      set high = "$middle"
+    else
+      set low = "$middle"
+    end
+    let count = $iterations + 1
+    set iterations = "$&count"
   end
-  set sides = "$&sides"
+  let flip = ($low + $high)/2
+  set flip = "$&flip"
+
+  * Reads either side of the flip point
+  foreach step 1 -1
+    let split = $flip + $step
+    set split = "$&split"
+    alterparam pre = $previous
+    alterparam test = $split
+    reset
+    tran 5p 11.5n
+    meas tran sp find v(dout) at=9.9n
+    if $previous > 0
+      let firsts = $firsts + (sp gt $half)
+    else
+      let firsts = $firsts + (sp lt $half)
+    end
+    set firsts = "$&firsts"
+    meas tran sl find v(xslice.xsa.outl) at=11.4n
+    meas tran sr find v(xslice.xsa.outr) at=11.4n
+    meas tran so find v(dout) at=11.4n
+    let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
+    let worst = min($worst, margin)
+    set worst = "$&worst"
+    if $step > 0
+      let sides = $sides + (so gt $half)
+    else
+      let sides = $sides + (so lt $half)
+    end
+    set sides = "$&sides"
+  end
+
+  if $previous > 0
+    set after_high = "$flip"
+  else
+    set after_low = "$flip"
+  end
 end
 
+* ------------------------------------------------------------------------------
+* Offset and memory
+* ------------------------------------------------------------------------------
+* The run fails unless every first read gave its own data and all four reads
+* either side of the flip points resolved to opposite data.
+let memory_mv = $after_high - $after_low
+let offset_mv = $after_high
+if abs($after_low) > abs($after_high)
+  let offset_mv = $after_low
+end
 echo "resolve_margin = $worst"
 echo "iterations = $iterations"
-let offset_mv = $offset
-if $worst < 0 or $sides < 2
-  echo "unresolved read at the sample time, search ended at $offset mV"
+echo "offset_after_high_mv = $after_high"
+echo "offset_after_low_mv = $after_low"
+echo "memory_mv = $&memory_mv"
+if $worst < 0 or $sides < 4 or $firsts < 22
+  echo "unresolved read at the sample time, search ended at $after_high and $after_low mV"
   let offset_mv = unresolved_at_sample_time
 end
 echo "offset_mv = $&offset_mv"

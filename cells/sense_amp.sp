@@ -12,44 +12,45 @@
 .subckt sense_amp dl dlb sae dout vdd vss
 
 * Tail
-* Six 2 um units; more current than the pair needs so the common-mode fall
-* of outl and outr takes about 70 ps at tt
-xtail  tail  sae  vss  vss  sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+* Two 2 um units. A third of the old 12 um adds about 35 ps to the sense at
+* tt and takes 11 fF off SAE.
+xtail  tail  sae  vss  vss  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * Input pair
-* W*L of 8 um2 each, twice the planned 4 um2: the pair sets most of the
-* offset, and 4 um2 left 5.0 mV sigma on the slice's load against 4.5 mV
+* W*L of 8 um2 each: the pair sets most of the offset, and 4 um2 left 5.0 mV
+* sigma on the slice's load against 4.5 mV. At 8/1.0 the same area gave
+* 4.9 against 4.4 mV with a 4/0.15 latch and a sense 85 ps slower.
 xinl   xl    dl   tail vss  sky130_fd_pr__nfet_01v8 w=16.0 l=0.50 nf=8 ad=2.32 as=4.64 pd=18.32 ps=36.64
 xinr   xr    dlb  tail vss  sky130_fd_pr__nfet_01v8 w=16.0 l=0.50 nf=8 ad=2.32 as=4.64 pd=18.32 ps=36.64
 
 * Cross-coupled latch
-* 1.5 um2 a device at minimum L, the same area as 3/0.5 with 11 times the
-* W/L. At L = 0.2 um the extracted latch left a 1 mV split unresolved at
-* sf_cold 1.3 ns after SAE.
-xnl    outl  outr xl   vss  sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xnr    outr  outl xr   vss  sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xpl    outl  outr vdd  vdd  sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xpr    outr  outl vdd  vdd  sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* NMOS at 6/0.15, where 4/0.15 left 4.4 mV sigma on the schematic alone. The
+* PMOS only restores the high side once the NMOS have decided, so it is a
+* third as wide; halving it moved the sigma less than the spread of 30 samples.
+xnl    outl  outr xl   vss  sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xnr    outr  outl xr   vss  sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xpl    outl  outr vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xpr    outr  outl vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * Reset
-* The internal nodes are reset too, so no charge from the last read remains
-* to bias the next one.
-xrol   outl  sae  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xror   outr  sae  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrxl   xl    sae  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrxr   xr    sae  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Equaliser at 1.26 um, wide enough that the outl and outr tracks it joins
-* can run apart
-xreq   outl  sae  outr vdd  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* Minimum width. The output resets hold outl and outr at vdd between reads.
+* xl and xr are not charged to vdd. The equaliser ties them together while
+* the latch NMOS raise them from the reset outputs, so the next read starts
+* with them level. They settle slowest at sf_cold, where the flip point still
+* moves by about 5 mV with the last read's data.
+xrol   outl  sae  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xror   outr  sae  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xeq    xl    sae  xr   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Output buffers and SR latch
 * ------------------------------------------------------------------------------
 * Both outputs dip while the latch regenerates, and the loser recovers. The
-* inverters are skewed to trip well below mid-supply, under that dip.
-xbnl   setl  outl vss  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* inverters trip below mid-supply, under that dip, with equal widths; 0.84 um
+* is the least that the drawn column takes a strap and a rail contact on.
+xbnl   setl  outl vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbpl   setl  outl vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbnr   setr  outr vss  vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+xbnr   setr  outr vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbpr   setr  outr vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * NOR latch: setl high sets q, setr high clears it, both low hold
@@ -59,9 +60,9 @@ xqb    qb q  setl vdd vss sa_nor2
 * ------------------------------------------------------------------------------
 * DOUT driver
 * ------------------------------------------------------------------------------
-* Sized for a buf_2 input and 10 fF of wire in 0.1 ns
-xdn    dout  qb   vss  vss  sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdp    dout  qb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A buf_2 input and 10 fF of wire, about 0.1 ns from q at tt
+xdn    dout  qb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdp    dout  qb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends sense_amp
 
 * ------------------------------------------------------------------------------

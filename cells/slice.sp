@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt slice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
-+ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout vdd vss
++ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout vdd vdd_sa vss
 
 * Column precharge
 xpc0 bl0 blb0 pre_b vdd precharge
@@ -20,6 +20,6 @@ xpd0 dl dlb pre_b vdd precharge
 xpd1 dl dlb pre_b vdd precharge
 
 * Sense amplifier, SR latch and DOUT driver
-xsa dl dlb sae dout vdd vss sense_amp
+xsa dl dlb sae dout vdd_sa vss sense_amp
 
 .ends slice

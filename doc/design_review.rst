@@ -530,3 +530,128 @@ findings, the fix, and the run that covers each.
      - check cannot fail
      - Inputs may change at the clock edge, and the flow repairs hold. The pre_b load is left at the wire estimate. A retiming outside CI with 165 fF gave 0.983 ns of setup slack.
      - flow_hold_slack 0.192 ns in the CI run at 1e77ebf. The retiming with 165 fF was a scratch run of the review, not repeated.
+
+8. Review of the drawn core and of the energy repair
+=====================================================
+
+The macro on the extracted bitcell and slice was read block by block, with the
+read bench rerun at tt, at sf_cold and at ss, 1.62 V, -40 C and a 0 V source in
+the supply of each block (findings R9 to R13). The repair that followed changed
+the controller and the replica, and so the access sequence. It was reviewed
+twice before it was built, each time by one reviewer given only the
+specification and the changed design: first the controller, the read footer
+and SAE from DONE alone (findings A6 to A10), then the replica precharged by
+RWL, which makes SAE a pulse, and the half-scale replica (findings P1 to P3).
+The table gives each finding, its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and state
+   * - R9
+     - The top level added estimated wire on sel, sel_b, pre_b, sae and wen
+       although the drawn slice carries those lines across its own width, so
+       that wire was counted twice.
+     - power, timing
+     - Only the route from the controller or the replica to the nearest
+       slice is added, from a floorplan distance stated beside each
+       capacitor.
+     - Read bench at tt on the extracted core: 7.86 pJ a read and 5.04 pJ a
+       write with the routes (run r9-tt), against 8.08 and 5.35 pJ before.
+   * - R10
+     - Power 328.1 uW at tt against 250 uW. The amplifier, the controller and
+       the replica took most of it.
+     - binding power row
+     - Energy budget by block at tt (watbank access design, section 4),
+       printed by the read bench beside each block's figure. Amplifier
+       resized, with an equaliser between its internal nodes in place of
+       their resets. Controller with the select registered once and drivers
+       sized to their lines. Replica at half scale, with its precharge on RWL
+       so that the amplifiers reset before the data lines are precharged.
+     - Power row and read bench energies by block in the CI run (section 5).
+       The amplifiers and the controller stay over their shares (design notes
+       on the amplifier's energy and on the controller's energy).
+   * - R11
+     - SAE fired at 270 to 917 mV of split.
+     - read time, energy
+     - Read footer under the replica cells in place of a gate on the word
+       line, SAE from DONE through one inverter, k = 3 on the half-scale
+       replica (design note on the replica window).
+     - Read bench split at every corner in the CI run and at the two
+       crossings (section 6).
+   * - R12
+     - The model's read delay cannot fail on an error in its RC terms.
+     - model checked on one figure
+     - Not part of this repair.
+     - Open, listed in signoff/pending with the model's split.
+   * - R13
+     - Leakage 12.92 nA a bit at ff and 105 C, not split by block.
+     - stretch
+     - The leakage bench splits the current by block and separates the bit
+       lines from the slices' own devices. The replica's write-stack stand-in
+       is a stack of two.
+     - Leakage bench in the CI run, split recorded in the watbank datasheet,
+       section 7.
+   * - A6
+     - Data flops that load only in writes leave din_q unknown after power-up
+       until the first write, and the reset test fails on any unknown output.
+     - misses a row
+     - The data flops load on every edge.
+     - logic_reset in the CI run.
+   * - A7
+     - The time budget did not add up at tt and had no worst-corner column.
+     - read time at risk
+     - The budget takes its figures from the read bench and gives the worst
+       corner beside tt.
+     - Read bench timing chain at every corner in the CI run.
+   * - A8
+     - A slip in the new write gate of the replica would fire the replica in a
+       write, and with SAE and stop_b from DONE alone the write word line would
+       end early.
+     - write margin
+     - stop_b keeps its rd gate, so a replica that fired in a write cannot end
+       the write. The planted replica fault is now the read footer's gate tied
+       to vdd, which sae_in_write must catch.
+     - Faults check in the CI run.
+   * - A9
+     - The slice's schematic carries no wire on the lines that it carries.
+     - margin
+     - None. Every macro bench takes the slice from extraction, which carries
+       them, and the drivers were sized on the extracted loads. The slice's
+       schematic serves only the column mux configuration's write bench.
+     - Read and macro benches on the extracted slice in the CI run.
+   * - A10
+     - The data-line capacitance was stated three ways, and the replica's
+       stand-in for an amplifier input was a gate tied across its channel, in
+       full inversion.
+     - documentation, replica load
+     - The stand-in is a copy of the input device biased as the amplifier's
+       input sits while the line develops.
+     - Read bench split at every corner in the CI run.
+   * - P1
+     - stop_b returns high when the replica line is restored. If WLEN had not
+       fallen by then, the word line and RWL would open a second time. The
+       estimated margin was about 0.15 ns at every corner, and nothing held
+       the order.
+     - margin
+     - The replica's precharge waits for WLEN as well as RWL, so DONE and
+       stop_b can only return after WLEN is low.
+     - Read bench at every corner in the CI run.
+   * - P2
+     - A DONE inside the window between the clock's fall and RWL's fall fires
+       a shortened SAE, and DOUT is then undefined for that cycle.
+     - documentation
+     - Stated in the access design's special cases. A 50 MHz clock never
+       causes it.
+     - None ran.
+   * - P3
+     - Comments and the access design still described the full replica and a
+       replica precharge on pre_b.
+     - documentation
+     - Updated. The replica's pre_b port became wlen.
+     - Read in the files.

@@ -44,12 +44,19 @@ set_input_delay -clock clk -clock_fall -fall -min 0.5 [get_ports rwl] -add_delay
 set_output_delay -clock clk -max 5.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# Wire loads of the macro top level, in pF
-set_load 0.005 [get_ports {a[*] wlen}]
-set_load 0.010 [get_ports {din_q[*]}]
-set_load 0.015 [get_ports {sel[*] sel_b[*]}]
-set_load 0.020 [get_ports {wen we_q}]
-set_load 0.040 [get_ports pre_b]
+# Loads of the macro top level in pF. Each is the charge that the line takes in
+# one swing at tt over the supply: the extracted slice's own line (times four
+# where every slice shares it), the route capacitor of the top level, and the
+# decoder and replica gates that the line meets. din_q takes slice 3, the
+# longest route.
+set_load 0.020 [get_ports wlen]
+set_load 0.011 [get_ports {a[*]}]
+set_load 0.016 [get_ports we_q]
+set_load 0.027 [get_ports {din_q[*]}]
+set_load 0.029 [get_ports {sel_b[*]}]
+set_load 0.033 [get_ports {sel[*]}]
+set_load 0.056 [get_ports wen]
+set_load 0.122 [get_ports pre_b]
 
 # ------------------------------------------------------------------------------
 # Derate

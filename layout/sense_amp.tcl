@@ -214,15 +214,13 @@ foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 0.35 }
 via $x_vss 0.35
 
 # ------------------------------------------------------------------------------
-# Tail, six 2 um units
+# Tail, two 2 um units
 # ------------------------------------------------------------------------------
 set y_tvss  1.55
 set y_ttail 2.85
 set y_tsae  3.95
-set tail {}
-for {set i 0} {$i < 6} {incr i} {
+foreach i {2 3} {
     set d [dev xtail$i nfet 2.0 0.15 1 [expr {3.56 + $i * 1.23}] 1.2]
-    lappend tail $d
     if {$i < 3} { sd $d 0 $y_tvss; sd $d 1 $y_ttail } else { sd $d 0 $y_ttail; sd $d 1 $y_tvss }
     gateup $d $y_tsae
 }
@@ -235,7 +233,6 @@ via $x_tailr $y_ttail
 via $x_sae $y_tsae
 via $x_sael $y_tsae
 via $x_saer $y_tsae
-
 # ------------------------------------------------------------------------------
 # Input pair, cross-quad
 # ------------------------------------------------------------------------------
@@ -304,41 +301,66 @@ vm2 $x_dlb 0 [tcl::mathfunc::max {*}$dlb_vias]
 # ------------------------------------------------------------------------------
 # Latch NMOS, A B B A
 # ------------------------------------------------------------------------------
+# The units sit above their tracks, and every strip reaches down on li to its
+# own track. vss shields separate the outl and outr tracks. The B units have
+# source and drain swapped, so the strips that face each other between units
+# carry outl and outr, never an output and the other side's xl or xr.
 set lat_x {3.685 4.865 6.045 7.225 8.405 9.585}
-set dy 12.4
-set y_nxl   12.75
-set y_nxr   13.45
-set y_nsh1  14.2
-set y_noutl 14.95
-set y_nsh2  15.7
-set y_noutr 16.45
-set y_nsh3  17.2
-set y_ngate 18.15
+set y_nxl   12.55
+set y_nxr   12.98
+set y_nsh1  13.41
+set y_noutl 13.84
+set y_nsh2  14.27
+set y_noutr 14.7
+set y_nsh3  15.13
+set dy      15.41
 
-# Each latch gate drops to its drain track on a short metal2 stub, so outl
-# and outr never run side by side, and vss shields separate their tracks.
-# xl and xr lie below, where no stub crosses them.
-# Every stub reaches down to the lower of the two tracks, so the stubs of
-# both nets pass over the same diffusion strips.
+# Each latch gate drops to its drain track on a metal2 stub, and every stub
+# reaches down to the lower of the two tracks, so the stubs of both nets pass
+# over the same strips. With ygate "bar" the stub starts on the gate bar
+# itself, which keeps the NMOS row clear of the tap row above it.
 proc crossgate {d ygate ytrack ylow} {
+    if {$ygate eq "bar"} {
+        set b [gatebar $d]
+        set ygate [expr {([lindex $b 2] + [lindex $b 3]) / 2.0}]
+    }
     set x [gateup $d $ygate]
     via $x $ygate
     vm2 $x $ylow $ygate
     via $x $ytrack
 }
-set d [dev xnd0 nfet 5.0 0.15 1 [lindex $lat_x 0] $dy]
+
+# Strip i down to the track at y, with the li stub carried on to ylow
+proc sddown {d i y ylow} {
+    set x [strip $d $i]
+    vli $x $ylow [expr {[dict get $d y1] + 0.2}]
+    mcon $x $y
+}
+
+set d [dev xnd0 nfet 3.0 0.15 1 [lindex $lat_x 0] $dy]
 dummy $d
-set d [dev xnd1 nfet 5.0 0.15 1 [lindex $lat_x 5] $dy]
+set d [dev xnd1 nfet 3.0 0.15 1 [lindex $lat_x 5] $dy]
 dummy $d
-set d [dev xnA0 nfet 5.0 0.15 1 [lindex $lat_x 1] $dy]
-sd $d 0 $y_nxl; sd $d 1 $y_noutl; crossgate $d $y_ngate $y_noutr $y_noutl
-set d [dev xnB0 nfet 5.0 0.15 1 [lindex $lat_x 2] $dy]
-sd $d 0 $y_nxr; sd $d 1 $y_noutr; crossgate $d $y_ngate $y_noutl $y_noutl
-set d [dev xnB1 nfet 5.0 0.15 1 [lindex $lat_x 3] $dy]
-sd $d 0 $y_noutr; sd $d 1 $y_nxr; crossgate $d $y_ngate $y_noutl $y_noutl
-set d [dev xnA1 nfet 5.0 0.15 1 [lindex $lat_x 4] $dy]
-sd $d 0 $y_noutl; sd $d 1 $y_nxl; crossgate $d $y_ngate $y_noutr $y_noutl
-foreach y [list $y_nxl $y_nxr $y_noutl $y_noutr] { hm1 $y 3.84 10.16 }
+set d [dev xnA0 nfet 3.0 0.15 1 [lindex $lat_x 1] $dy]
+sddown $d 0 $y_nxl $y_nxl; sddown $d 1 $y_noutl $y_noutl; crossgate $d bar $y_noutr $y_noutl
+set d [dev xnB0 nfet 3.0 0.15 1 [lindex $lat_x 2] $dy]
+sddown $d 0 $y_noutr $y_noutr; sddown $d 1 $y_nxr $y_nxr; crossgate $d bar $y_noutl $y_noutl
+set d [dev xnB1 nfet 3.0 0.15 1 [lindex $lat_x 3] $dy]
+sddown $d 0 $y_nxr $y_nxr; sddown $d 1 $y_noutr $y_noutr; crossgate $d bar $y_noutl $y_noutl
+set d [dev xnA1 nfet 3.0 0.15 1 [lindex $lat_x 4] $dy]
+sddown $d 0 $y_noutl $y_noutl; sddown $d 1 $y_nxl $y_nxl; crossgate $d bar $y_noutr $y_noutl
+foreach y [list $y_noutl $y_noutr] { hm1 $y 3.84 10.16 }
+
+# xl and xr climb to their resets on columns outside the latch, clear of the
+# latch's gate stubs, each of which belongs to one side only
+set x_xlup  2.2
+set x_xrup 11.8
+hm1 $y_nxl $x_xlup 10.16
+hm1 $y_nxr 3.84 $x_xrup
+via $x_xlup $y_nxl
+via $x_xrup $y_nxr
+vm2 $x_xlup $y_nxl 26.95
+vm2 $x_xrup $y_nxl 26.95
 foreach y [list $y_nsh1 $y_nsh2 $y_nsh3] {
     hm1 $y $x_vss $x_vdd
     via $x_vss $y
@@ -347,10 +369,12 @@ via $x_xl $y_nxl
 via $x_xr $y_nxr
 via $x_outl $y_noutl
 via $x_outr $y_noutr
-ptap 2.9 $dy 3.39 [expr {$dy + 5.0}]
-hli [expr {$dy + 2.0}] 3.1 3.8
-ptap 10.61 $dy 11.1 [expr {$dy + 5.0}]
-hli [expr {$dy + 2.0}] 10.2 10.9
+vm2 $x_xl 4.95 $y_nxr
+vm2 $x_xr 4.95 $y_nxr
+ptap 2.9 $dy 3.39 [expr {$dy + 3.0}]
+hli [expr {$dy + 1.5}] 3.1 3.8
+ptap 10.61 $dy 11.1 [expr {$dy + 3.0}]
+hli [expr {$dy + 1.5}] 10.2 10.9
 
 # Tap row between the latch NMOS and the n-well
 ptap 0.3 19.1 13.7 19.5
@@ -359,73 +383,73 @@ foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 19.3 }
 via $x_vss 19.3
 
 # ------------------------------------------------------------------------------
-# Latch PMOS, A B B A, and the reset devices
+# Latch PMOS, A B B A, and the resets
 # ------------------------------------------------------------------------------
+# Tracks under the units as in the NMOS rows, with a vdd shield between outl
+# and outr. The resets sit either side of the latch on the same tracks, and
+# the xl and xr track is split at the axis.
 R nwell 0 19.85 $W 28.75
-set dy 20.25
-set y_pvdd   [expr {$dy + 0.4}]
-set y_pxl    [expr {$dy + 0.85}]
-set y_pvdda  [expr {$dy + 1.9}]
-set y_poutl  [expr {$dy + 2.35}]
-set y_poutr  [expr {$dy + 3.25}]
-set y_pvddb  [expr {$dy + 3.7}]
-set y_pgate  [expr {$dy + 5.75}]
-set y_psae   [expr {$dy + 6.25}]
-set d [dev xpd0 pfet 5.0 0.15 1 [lindex $lat_x 0] $dy]
-dummy $d; sd $d 0 $y_pvdd
-set d [dev xpd1 pfet 5.0 0.15 1 [lindex $lat_x 5] $dy]
-dummy $d; sd $d 1 $y_pvdd
-set d [dev xpA0 pfet 5.0 0.15 1 [lindex $lat_x 1] $dy]
-sd $d 0 $y_pvdd; sd $d 1 $y_poutl; crossgate $d $y_pgate $y_poutr $y_poutl
-set d [dev xpB0 pfet 5.0 0.15 1 [lindex $lat_x 2] $dy]
-sd $d 0 $y_pvdd; sd $d 1 $y_poutr; crossgate $d $y_pgate $y_poutl $y_poutl
-set d [dev xpB1 pfet 5.0 0.15 1 [lindex $lat_x 3] $dy]
-sd $d 0 $y_poutr; sd $d 1 $y_pvdd; crossgate $d $y_pgate $y_poutl $y_poutl
-set d [dev xpA1 pfet 5.0 0.15 1 [lindex $lat_x 4] $dy]
-sd $d 0 $y_poutl; sd $d 1 $y_pvdd; crossgate $d $y_pgate $y_poutr $y_poutl
+set y_pvdda 21.0
+set y_poutl 21.6
+set y_pvddm 22.2
+set y_poutr 22.8
+set y_pvddb 23.4
+set dy      23.75
+set y_pgate 25.45
+set y_psae  26.05
+set d [dev xpd0 pfet 1.0 0.15 1 [lindex $lat_x 0] $dy]
+dummy $d; sddown $d 0 $y_pvdda $y_pvdda
+set d [dev xpd1 pfet 1.0 0.15 1 [lindex $lat_x 5] $dy]
+dummy $d; sddown $d 1 $y_pvdda $y_pvdda
+set d [dev xpA0 pfet 1.0 0.15 1 [lindex $lat_x 1] $dy]
+sddown $d 0 $y_pvdda $y_pvdda; sddown $d 1 $y_poutl $y_pvdda; crossgate $d $y_pgate $y_poutr $y_poutl
+set d [dev xpB0 pfet 1.0 0.15 1 [lindex $lat_x 2] $dy]
+sddown $d 0 $y_pvdda $y_pvdda; sddown $d 1 $y_poutr $y_pvdda; crossgate $d $y_pgate $y_poutl $y_poutl
+set d [dev xpB1 pfet 1.0 0.15 1 [lindex $lat_x 3] $dy]
+sddown $d 0 $y_poutr $y_pvdda; sddown $d 1 $y_pvdda $y_pvdda; crossgate $d $y_pgate $y_poutl $y_poutl
+set d [dev xpA1 pfet 1.0 0.15 1 [lindex $lat_x 4] $dy]
+sddown $d 0 $y_poutl $y_pvdda; sddown $d 1 $y_pvdda $y_pvdda; crossgate $d $y_pgate $y_poutr $y_poutl
 
-# Resets: each sits across the two tracks it joins. The internal-node resets
-# take their gate through a poly bridge from the output reset above them.
-set rxl [dev xrxl pfet 0.84 0.15 1 2.25 [expr {$dy + 0.2}]]
-sd $rxl 0 $y_pvdd; sd $rxl 1 $y_pxl
-set rol [dev xrol pfet 0.84 0.15 1 2.25 [expr {$dy + 1.7}]]
-sd $rol 0 $y_pvdda; sd $rol 1 $y_poutl
-set rxr [dev xrxr pfet 0.84 0.15 1 11.02 [expr {$dy + 0.2}]]
-sd $rxr 0 $y_pxl; sd $rxr 1 $y_pvdd
-set ror [dev xror pfet 0.84 0.15 1 11.02 [expr {$dy + 3.05}]]
-sd $ror 0 $y_poutr; sd $ror 1 $y_pvddb
-set req [dev xreq pfet 1.26 0.15 1 12.17 [expr {$dy + 2.15}]]
-sd $req 0 $y_poutl; sd $req 1 $y_poutr
-foreach {lo hi} [list $rxl $rol $rxr $ror] {
-    set g [lindex [dict get $lo gx] 0]
-    set p [lindex [dict get $lo pc] 0]
-    R poly [expr {$g - 0.075}] [lindex $p 1] [expr {$g + 0.075}] [expr {[dict get $hi y1] - 0.1}]
-}
-foreach d [list $rol $ror $req] { gateup $d $y_psae }
+# Output resets at minimum width, mirrored about the axis, gates on the sae
+# track
+set rol [dev xrol pfet 0.42 0.15 1 2.25 $dy]
+sddown $rol 0 $y_pvdda $y_pvdda; sddown $rol 1 $y_poutl $y_poutl
+set ror [dev xror pfet 0.42 0.15 1 10.91 $dy]
+sddown $ror 0 $y_poutr $y_poutr; sddown $ror 1 $y_pvdda $y_pvdda
+foreach d [list $rol $ror] { gateup $d $y_psae }
 
-hm1 $y_pvdd  2.2 $x_vdd
-hm1 $y_pxl   2.7 [expr {$x_xl + 0.1}]
-hm1 $y_pxl   [expr {$x_xr - 0.1}] 11.3
-hm1 $y_pvdda 2.2 $x_vdd
-hm1 $y_poutl 2.7 12.9
-hm1 $y_poutr 2.7 12.9
+# Equaliser on the axis above the sae track, its gate dropped onto the track
+# and its strips on one track, xl to the left and xr to the right
+set y_eq 26.95
+set eq [dev xeq pfet 0.42 0.15 1 6.635 [expr {$y_eq - 0.21}] bottom]
+set b [gatebar $eq]
+set xc [expr {([lindex $b 0] + [lindex $b 1]) / 2.0}]
+vli $xc $y_psae [lindex $b 2]
+mcon $xc $y_psae
+sd $eq 0 $y_eq
+sd $eq 1 $y_eq
+R metal1 [expr {$x_xlup - 0.16}] [expr {$y_eq - 0.115}] [expr {[strip $eq 0] + 0.145}] [expr {$y_eq + 0.115}]
+R metal1 [expr {[strip $eq 1] - 0.145}] [expr {$y_eq - 0.115}] [expr {$x_xrup + 0.16}] [expr {$y_eq + 0.115}]
+puts "equaliser strips [dict get $eq strips] gate $xc"
+
+hm1 $y_pvdda 1.1 $x_vdd
+hm1 $y_poutl 2.6 11.4
+hm1 $y_pvddm 2.2 $x_vdd
+hm1 $y_poutr 2.6 11.4
 hm1 $y_pvddb 2.2 $x_vdd
-hm1 $y_psae  2.4 12.7
-foreach y [list $y_pvdd $y_pvdda $y_pvddb] { via $x_vdd $y }
-via $x_xl $y_pxl
-via $x_xr $y_pxl
+hm1 $y_psae  1.2 12.8
+foreach y [list $y_pvdda $y_pvddm $y_pvddb] { via $x_vdd $y }
+via $x_xlup $y_eq
+via $x_xrup $y_eq
 via $x_outl $y_poutl
 via $x_outr $y_poutr
 via $x_sael $y_psae
 via $x_saer $y_psae
-vm2 $x_xl 4.95 $y_pxl
-vm2 $x_xr 4.95 $y_pxl
 # sae climbs on two mirrored columns outside the latch, so that it couples
 # to outl and outr alike
 vm2 $x_sae 0 $y_tsae
 vm2 $x_sael $y_tsae $y_psae
 vm2 $x_saer $y_tsae $y_psae
-
 # n-well tap
 ntap 0.3 28.05 13.7 28.45
 R metal1 0.2 28.135 13.8 28.365
@@ -457,13 +481,13 @@ set y_pt [expr {$yp + 0.65}]
 # outr reach their buffers over equal lengths.
 set cx {2.885 4.385 5.885 7.385 8.885 10.385 11.885}
 set cols {
-    {xbnl 1.26 xbpl 0.84}
+    {xbnl 0.84 xbpl 0.84}
     {xnb2 0.84 xpb2 1.68}
     {xna2 0.84 xpa2 1.68}
     {xna1 0.84 xpa1 1.68}
     {xnb1 0.84 xpb1 1.68}
-    {xbnr 1.26 xbpr 0.84}
-    {xdn  1.00 xdp  2.00}
+    {xbnr 0.84 xbpr 0.84}
+    {xdn  0.84 xdp  0.84}
 }
 set nd {}; set pd {}
 foreach c $cols x $cx {
@@ -571,7 +595,7 @@ via $x_vdd 36.45
 
 # Power columns
 vm2 $x_vss 0.35 $y_nv
-vm2 $x_vdd $y_pvdd 36.45
+vm2 $x_vdd $y_pvdda 36.45
 
 # ------------------------------------------------------------------------------
 # Labels
@@ -591,8 +615,8 @@ pin vss  metal1 7.0    0.35  6
 # Inner nets, for probes on the extracted netlist
 pin outl metal1 3.0  $y_poutl
 pin outr metal1 11.0 $y_poutr
-pin xl   metal1 3.0  $y_pxl
-pin xr   metal1 11.0 $y_pxl
+pin xl   metal1 5.0  $y_nxl
+pin xr   metal1 9.0  $y_nxr
 pin tail metal1 4.0  $y_ttail
 pin setl metal1 [expr {[strip [lindex $nd 0] 1] + 0.2}] $y_l1
 pin setr metal1 [expr {[strip [lindex $nd 5] 0] - 0.2}] $y_l1

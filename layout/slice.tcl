@@ -26,10 +26,10 @@
 # its halves alike, so its common-centroid pair and latch stay matched.
 #
 # Supplies and control. vss reaches the amplifier from the mux's edge
-# columns on metal2 (0.15 and 17.13 um); vdd joins the four rails (column
-# precharge, mux, data-line precharge, amplifier) on a metal3 strap at
-# 16.64 um; the two pre_b lines join on a metal3 strap at 8.64 um. DOUT
-# leaves the driver on metal3 to the bottom edge. The mux's select, data
+# columns on metal2 (0.15 and 17.13 um); vdd joins three rails (column
+# precharge, mux, data-line precharge) on a metal3 strap at 16.64 um, and the
+# amplifier's own rail is the vdd_sa pin. The two pre_b lines join on a metal3
+# strap at 8.64 um. DOUT leaves the driver on metal3 to the bottom edge. The mux's select, data
 # and write-enable lines run across the whole width, as do sae and pre_b,
 # so the slices of a macro join them by abutment.
 
@@ -241,18 +241,16 @@ foreach x $x_edge {
 # ------------------------------------------------------------------------------
 # vdd
 # ------------------------------------------------------------------------------
-# Rails: amplifier (its own 36.15 to 36.75 um), data-line precharge, mux
-# (its tap rail at 9.70 to 10.05 um), column precharge
+# Rails: data-line precharge, mux (its tap rail at 9.70 to 10.05 um), column
+# precharge. The amplifier's own rail (36.15 to 36.75 um) stays apart as
+# vdd_sa, so the macro can take the amplifiers' supply current on its own.
 set x_vdd 16.64
-set y_vdd_sa [expr {$y_sa - 36.45}]
 set y_vdd_pd [expr {$y_pd - 1.225}]
 set y_vdd_pc [expr {$y_pc - 1.225}]
-rect metal1 [expr {$x_sa + 13.5}] [expr {$y_sa - 36.75}] [expr {$x_vdd + 0.25}] [expr {$y_sa - 36.15}]
 rect metal1 [expr {$x_pd0 - 1.6}] [expr {$y_pd - 1.40}]  [expr {$x_vdd + 0.25}] [expr {$y_pd - 1.05}]
-via12 $x_vdd $y_vdd_sa
 via12 $x_vdd $y_vdd_pd
 via12 $x_vdd [expr {$y_mux + 9.875}]
-m3v $x_vdd $y_vdd_sa $y_vdd_pc
+m3v $x_vdd $y_vdd_pd $y_vdd_pc
 
 # The last column precharge's own metal2 drop (1.14 to 1.40 um right of its
 # centre) holds a via1 on the rail, so only a via2 is added beside it, on a
@@ -307,8 +305,9 @@ port_label wen   metal1 0.3 [expr {$y_mux + 2.00}] 0.6 [expr {$y_mux + 2.26}] 18
 port_label sae   metal1 0.3 [expr {$y_sae - 0.16}] 0.6 [expr {$y_sae + 0.16}] 19
 port_label pre_b metal1 0.3 [expr {$y_pc + 0.625}] 0.6 [expr {$y_pc + 0.855}] 20
 port_label dout  metal3 [expr {$x_dout - 0.21}] 0 [expr {$x_dout + 0.21}] 0.3 21
-port_label vdd   metal1 [expr {$x_vdd - 0.2}] [expr {$y_sa - 36.75}] [expr {$x_vdd + 0.2}] [expr {$y_sa - 36.15}] 22
-port_label vss   metal1 0.3 [expr {$y_sa - 0.6}] 0.6 [expr {$y_sa - 0.1}] 23
+port_label vdd   metal1 [expr {$x_vdd - 0.2}] [expr {$y_pd - 1.40}] [expr {$x_vdd + 0.2}] [expr {$y_pd - 1.05}] 22
+port_label vdd_sa metal1 [expr {$x_sa + 13.0}] [expr {$y_sa - 36.75}] [expr {$x_sa + 13.4}] [expr {$y_sa - 36.15}] 23
+port_label vss   metal1 0.3 [expr {$y_sa - 0.6}] 0.6 [expr {$y_sa - 0.1}] 24
 
 # Inner nets, for probes on the extracted netlist
 foreach {name y x} [list dl $y_bdl [expr {$x_xdl - 0.8}] dlb $y_bdlb [expr {$x_xdlb + 0.8}]] {

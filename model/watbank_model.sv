@@ -9,6 +9,8 @@ module watbank_model;
   // ---------------------------------------------------------------------------
   localparam int  SLICES            = 4;
   localparam int  WORDS_DRAWN       = 4;
+  // Three cells on the half-scale replica discharge it as six would a full
+  // bit line and data line, which the expression below takes.
   localparam int  K_REPLICA         = 6;
   localparam int  N_DL_PRECHARGE    = 2;
   localparam real V_RESTORE         = 0.010;   // precharge ends within 10 mV

@@ -25,7 +25,6 @@ module watbank_ctrl (
   logic       clk_d;
   logic [3:0] row_q;
   logic [3:0] select_q;
-  logic [3:0] select_b_q;
   logic [3:0] data_q;
   logic       write_q;
   logic       start_q;
@@ -37,12 +36,12 @@ module watbank_ctrl (
   // ---------------------------------------------------------------------------
   // Clock
   // ---------------------------------------------------------------------------
-  sky130_fd_sc_hd__clkbuf_4 clock_buffer (.A(clk), .X(clk_buf));
+  sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(clk), .X(clk_buf));
 
   // Delay chain. clk_d holds wlen low until every register output below has
   // settled, because start_q is still set at the edge after a write or after a
   // read whose DONE never came. The chain must stay longer than the slowest
-  // flop clk-to-Q plus its output buffer at every corner and crossing, ss at
+  // flop clk-to-Q plus its output driver at every corner and crossing, ss at
   // -40 C included, where one dlygate4sd3 alone fell 26 ps short.
   sky130_fd_sc_hd__dlygate4sd3_1 coarse_delay (.A(clk_buf),    .X(clk_coarse));
   sky130_fd_sc_hd__dlygate4sd1_1 fine_delay   (.A(clk_coarse), .X(clk_d));
@@ -51,11 +50,10 @@ module watbank_ctrl (
   // Access registers
   // ---------------------------------------------------------------------------
   always_ff @(posedge clk_buf) begin
-    row_q      <= ra;
-    select_q   <= 4'b0001 << ca;
-    select_b_q <= ~(4'b0001 << ca);
-    data_q     <= din;
-    write_q    <= we;
+    row_q    <= ra;
+    select_q <= 4'b0001 << ca;
+    data_q   <= din;
+    write_q  <= we;
   end
 
   // Start flop, set by every edge and cleared by stop, which the replica
@@ -88,16 +86,24 @@ module watbank_ctrl (
   // ---------------------------------------------------------------------------
   // Output drivers
   // ---------------------------------------------------------------------------
+  // Each driver is sized to its line (loads in the timing constraints): buf_1
+  // up to about 12 fF, buf_2 or inv_2 up to about 60 fF, buf_4 above. sel
+  // keeps a buf_4 on 33 fF because its rise, two stages behind the select
+  // flop, is the last output before wlen at the slow cold crossing. wen keeps
+  // its buf_4 on 56 fF because it sets the write flip time. wlen stays on a
+  // buf_1 although its route to the replica's precharge brings it to 20 fF,
+  // because a faster wlen would only spend the order margin. sel_b is the
+  // select flop inverted, so the select is registered once.
   for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : drive
-    sky130_fd_sc_hd__buf_2 row_buffer      (.A(row_q[bit_index]),      .X(a[bit_index]));
-    sky130_fd_sc_hd__buf_4 select_buffer   (.A(select_q[bit_index]),   .X(sel[bit_index]));
-    sky130_fd_sc_hd__buf_4 select_b_buffer (.A(select_b_q[bit_index]), .X(sel_b[bit_index]));
-    sky130_fd_sc_hd__buf_2 data_buffer     (.A(data_q[bit_index]),     .X(din_q[bit_index]));
+    sky130_fd_sc_hd__buf_1 row_buffer        (.A(row_q[bit_index]),    .X(a[bit_index]));
+    sky130_fd_sc_hd__buf_4 select_buffer     (.A(select_q[bit_index]), .X(sel[bit_index]));
+    sky130_fd_sc_hd__inv_2 select_b_inverter (.A(select_q[bit_index]), .Y(sel_b[bit_index]));
+    sky130_fd_sc_hd__buf_2 data_buffer       (.A(data_q[bit_index]),   .X(din_q[bit_index]));
   end
 
-  sky130_fd_sc_hd__buf_2 wlen_buffer  (.A(wlen_int),  .X(wlen));
+  sky130_fd_sc_hd__buf_1 wlen_buffer  (.A(wlen_int),  .X(wlen));
   sky130_fd_sc_hd__buf_4 wen_buffer   (.A(wen_int),   .X(wen));
-  sky130_fd_sc_hd__buf_4 we_q_buffer  (.A(write_q),   .X(we_q));
-  sky130_fd_sc_hd__buf_8 pre_b_buffer (.A(pre_b_int), .X(pre_b));
+  sky130_fd_sc_hd__buf_2 we_q_buffer  (.A(write_q),   .X(we_q));
+  sky130_fd_sc_hd__buf_4 pre_b_buffer (.A(pre_b_int), .X(pre_b));
 
 endmodule

@@ -295,18 +295,33 @@ proc write_macro {path} {
 # Every event is searched inside its own cycle and stored under a name of that
 # cycle, so a missing word line, SAE or DOUT edge leaves an undefined vector
 # and voids the run instead of taking the next cycle's event.
+# Block supplies of the macro, each through a 0 V source vm_<name>, with the
+# budget of a read and of a write at tt in pJ
+set energy_blocks {
+    sa    sense_amplifiers  1.0  0.05
+    rep   replica           0.6  0.15
+    ctrl  controller        1.2  1.2
+    dec   decoder           0.6  0.6
+    slice slices            1.3  1.9
+    array array             0.1  0.1
+}
+
 proc write_read_timing {out accesses} {
-    global sample_ns period_ns
+    global sample_ns period_ns energy_blocks
     puts $out "meas tran supply find v(vdd) at=10n"
     puts $out "let half = supply / 2"
     puts $out "let dout_low = 0.1 * supply"
     puts $out "let dout_high = 0.9 * supply"
     puts $out "let split_mv = 1e4"
-    foreach name {clk_to_wl_ns wl_to_sae_ns sae_to_dout_ns read_ns wl_on_ns
+    foreach name {clk_to_wl_ns clk_to_wlen_ns wlen_to_wl_ns wl_to_sae_ns sae_to_dout_ns read_ns wl_on_ns
                   glitch_mv sae_write_pct dout_write_pct read_pj write_pj} {
         puts $out "let $name = 0"
     }
     puts $out "let write_on_ns = 1e3"
+    foreach {block - - -} $energy_blocks {
+        puts $out "let read_${block}_pj = 0"
+        puts $out "let write_${block}_pj = 0"
+    }
     set reads 0
     set writes 0
     set held ""
@@ -324,6 +339,11 @@ proc write_read_timing {out accesses} {
         # Energy drawn from vdd over the cycle, precharge included
         puts $out "meas tran charge_$cycle integ i(vdd) from=${edge}n to=${next}n"
         puts $out "let energy_$cycle = -charge_$cycle * supply * 1e12"
+        set access [expr {$kind eq "r" ? "read" : "write"}]
+        foreach {block - - -} $energy_blocks {
+            puts $out "meas tran charge_${block}_$cycle integ i(v.xdut.vm_$block) from=${edge}n to=${next}n"
+            puts $out "let ${access}_${block}_pj = ${access}_${block}_pj + charge_${block}_$cycle * supply * 1e12"
+        }
 
         if {$kind eq "r"} {
             incr reads
@@ -332,7 +352,10 @@ proc write_read_timing {out accesses} {
             puts $out "meas tran wl_$cycle when v(xdut.wl$row)=\$&half rise=1 $window"
             puts $out "meas tran wl_off_$cycle when v(xdut.wl$row)=\$&half fall=1 $window"
             puts $out "meas tran sae_$cycle when v(xdut.sae)=\$&half rise=1 $window"
+            puts $out "meas tran wlen_$cycle when v(xdut.wlen)=\$&half rise=1 $window"
             puts $out "let clk_to_wl_ns = max(clk_to_wl_ns, (wl_$cycle - clk_$cycle) * 1e9)"
+            puts $out "let clk_to_wlen_ns = max(clk_to_wlen_ns, (wlen_$cycle - clk_$cycle) * 1e9)"
+            puts $out "let wlen_to_wl_ns = max(wlen_to_wl_ns, (wl_$cycle - wlen_$cycle) * 1e9)"
             puts $out "let wl_to_sae_ns = max(wl_to_sae_ns, (sae_$cycle - wl_$cycle) * 1e9)"
             puts $out "let wl_on_ns = max(wl_on_ns, (wl_off_$cycle - wl_$cycle) * 1e9)"
 
@@ -401,8 +424,42 @@ proc write_read_timing {out accesses} {
     puts $out ""
     puts $out "let read_pj = read_pj / $reads"
     puts $out "let write_pj = write_pj / $writes"
-    puts $out "print split_mv clk_to_wl_ns wl_to_sae_ns sae_to_dout_ns read_ns"
+    puts $out "let blocks_read_pj = 0"
+    puts $out "let blocks_write_pj = 0"
+    foreach {block - - -} $energy_blocks {
+        puts $out "let read_${block}_pj = read_${block}_pj / $reads"
+        puts $out "let write_${block}_pj = write_${block}_pj / $writes"
+        puts $out "let blocks_read_pj = blocks_read_pj + read_${block}_pj"
+        puts $out "let blocks_write_pj = blocks_write_pj + write_${block}_pj"
+    }
+    # Whatever the block sources do not carry, which must stay near zero
+    puts $out "let unsplit_pj = max(abs(read_pj - blocks_read_pj), abs(write_pj - blocks_write_pj))"
+    puts $out "print split_mv clk_to_wl_ns clk_to_wlen_ns wlen_to_wl_ns wl_to_sae_ns sae_to_dout_ns read_ns"
     puts $out "print wl_on_ns write_on_ns glitch_mv sae_write_pct dout_write_pct read_pj write_pj"
+    set names {}
+    foreach {block - - -} $energy_blocks { lappend names read_${block}_pj write_${block}_pj }
+    puts $out "print [join $names] unsplit_pj"
+    write_budget_table $out
+}
+
+# Timing chain and energy beside their budgets at tt, for the reader of the
+# log; the figures above are the ones that are judged
+proc write_budget_table {out} {
+    global energy_blocks
+    puts $out "echo"
+    puts $out "echo Timing chain by block, worst read, against the budget at tt in ns"
+    puts $out "echo   controller   clock to WLEN        \$&clk_to_wlen_ns   1.05"
+    puts $out "echo   decoder      WLEN to word line    \$&wlen_to_wl_ns   0.50"
+    puts $out "echo   replica      word line to SAE     \$&wl_to_sae_ns   0.40"
+    puts $out "echo   amplifier    SAE to DOUT          \$&sae_to_dout_ns   0.60"
+    puts $out "echo   macro        clock to DOUT        \$&read_ns   2.55"
+    puts $out "echo Energy by block, mean a cycle, against the budget at tt in pJ"
+    puts $out "echo   block read budget write budget"
+    foreach {block label read write} $energy_blocks {
+        puts $out "echo   $label   \$&read_${block}_pj   $read   \$&write_${block}_pj   $write"
+    }
+    puts $out "echo   total   \$&read_pj   5.0   \$&write_pj   4.0"
+    puts $out "echo"
 }
 
 proc write_read {path {accesses ""} {title ""}} {
@@ -419,7 +476,8 @@ proc write_read {path {accesses ""} {title ""}} {
     open_control $out
     # Only the vectors that the checks read are kept, so a run holds a few
     # hundred megabytes instead of about 2.5 GB.
-    set saves {v(clk) v(vdd) i(vdd) v(xdut.sae) v(xdut.wen)}
+    set saves {v(clk) v(vdd) i(vdd) v(xdut.sae) v(xdut.wen) v(xdut.wlen)}
+    foreach {block - - -} $::energy_blocks { lappend saves i(v.xdut.vm_$block) }
     for {set r 0} {$r < 16} {incr r} { lappend saves v(xdut.wl$r) }
     for {set b 0} {$b < 4} {incr b} {
         lappend saves v(dout$b) v(xdut.xs$b.dl) v(xdut.xs$b.dlb)

@@ -33,6 +33,12 @@ proc write_case {path accesses waves} {
     }
     puts $out "vsae sae 0 [dict get $waves sae]"
     puts $out "vwen wen 0 [dict get $waves wen]"
+    puts $out "vwlen wlen 0 [dict get $waves wlen]"
+    foreach {block - - -} $::energy_blocks {
+        if {![dict exists $waves i_$block]} continue
+        puts $out "vm_$block supply_$block 0 0"
+        puts $out "i_$block 0 supply_$block [dict get $waves i_$block]"
+    }
     puts $out ".ends case_top"
     puts $out "xdut case_top"
     puts $out "vdd vdd 0 1.8"

@@ -23,7 +23,7 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss array
 
 xs bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel0 sel1 sel2 sel3
-+ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout vdd vss slice
++ sel_b0 sel_b1 sel_b2 sel_b3 din wen sae pre_b dout vdd vdd vss slice
 xdout dout vss vss vbench vbench dout_load sky130_fd_sc_hd__buf_2
 
 * The other twelve columns keep their own precharge, as under their slices,

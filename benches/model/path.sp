@@ -46,7 +46,7 @@ xctrl clk ra0 ra1 ra2 ra3 ca0 ca1 we din0 din1 din2 din3 stop rwl
 xdec a0 a1 a2 a3 wlen stop_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
 + wl10 wl11 wl12 wl13 wl14 wl15 rwl vdd vss row_decoder
 
-xrep rwl pre_b we_q sae stop stop_b vdd vss replica
+xrep rwl wlen we_q sae stop stop_b vdd vss replica
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -69,31 +69,34 @@ cwl12 wl12 vss {cwl}
 cwl13 wl13 vss {cwl}
 cwl14 wl14 vss {cwl}
 cwl15 wl15 vss {cwl}
-csae  sae   vss {4*csae + 20f}
-cpre  pre_b vss {4*cpre + 40f}
+csae  sae   vss {4*csae + 2f}
+cpre  pre_b vss {4*cpre + 3f}
 
-csel0   sel0   vss 15f
-csel1   sel1   vss 15f
-csel2   sel2   vss 15f
-csel3   sel3   vss 15f
-cselb0  sel_b0 vss 15f
-cselb1  sel_b1 vss 15f
-cselb2  sel_b2 vss 15f
-cselb3  sel_b3 vss 15f
-cwen    wen    vss 20f
-cdin0   din_q0 vss 10f
-cdin1   din_q1 vss 10f
-cdin2   din_q2 vss 10f
-cdin3   din_q3 vss 10f
+* The controller's lines as four extracted slices load them (line metal and
+* gates, about 11, 8, 16 and 14 fF a slice on sel, sel_b, wen and din), plus
+* the routes of the macro's top level
+csel0   sel0   vss 47f
+csel1   sel1   vss 47f
+csel2   sel2   vss 47f
+csel3   sel3   vss 47f
+cselb0  sel_b0 vss 35f
+cselb1  sel_b1 vss 35f
+cselb2  sel_b2 vss 35f
+cselb3  sel_b3 vss 35f
+cwen    wen    vss 67f
+cdin0   din_q0 vss 17f
+cdin1   din_q1 vss 20f
+cdin2   din_q2 vss 22f
+cdin3   din_q3 vss 25f
 ca0     a0     vss 5f
 ca1     a1     vss 5f
 ca2     a2     vss 5f
 ca3     a3     vss 5f
-cwlen   wlen   vss 5f
+cwlen   wlen   vss 18f
 crwl    rwl    vss 45f
-cstop   stop   vss 5f
-cstopb  stop_b vss 20f
-cweq    we_q   vss 20f
+cstop   stop   vss 14f
+cstopb  stop_b vss 14f
+cweq    we_q   vss 14f
 
 * ------------------------------------------------------------------------------
 * Run and measures
