@@ -17,8 +17,10 @@ read block by block with its read bench rerun (findings R1 to R8, section 3), an
 the change to the access sequence that followed was reviewed by one reviewer
 given only the specification and the changed design (findings A1 to A5,
 section 4). The model, logic and flow benches were read by one more reviewer
-(findings M1 to M7, section 7). Each finding is listed with the fix carried into
-the design and the bench or run that covers it.
+(findings M1 to M7, section 7). The drawn core was then read again and the energy
+repair that followed was reviewed twice before it was built (findings R9 to R13,
+A6 to A10 and P1 to P3, section 8). Each finding is listed with the fix carried
+into the design and the bench or run that covers it.
 
 Section 2 speaks of the schematic with estimated wire loads. The runs of
 sections 3 to 6 use the drawn bitcell, precharge, column mux and sense amplifier
@@ -49,7 +51,7 @@ that covers it with the state of that run.
      - wen = we_q AND WLEN AND RWL, and pre_b falls only while clk and RWL are
        both low.
      - Macro bench (function, power) and read bench (opposite data read right
-       after a write). Both ran at every corner in the CI run (section 5):
+       after a write). Both ran at every corner in the CI run at 1e77ebf:
        function met, power not met and pending.
    * - DR2
      - The slow corner taken cold from the kit's Liberty is not the slowest, and
@@ -57,7 +59,7 @@ that covers it with the state of that run.
      - worst corner missed
      - Corners tt, ss_hot, ff_cold, sf_cold and fs_hot, with leakage at ff and
        105 C.
-     - Every row at every corner in the CI run. The crossings outside CI (ss
+     - Every row at every corner in the CI run at 1e77ebf. The crossings outside CI (ss
        at 1.62 V and -40 C, ff at 1.62 V and 105 C, and the passives against
        the devices) ran on the shortest bench of each block (section 6). The
        macro bench was not run at the crossings.
@@ -79,8 +81,8 @@ that covers it with the state of that run.
      - WLEN passes a dummy predecode stage matched to the address path, and RWL
        comes from a dummy decoder row.
      - Read bench prints the largest glitch on an unselected word line (22.8 mV
-       at tt, 26.6 mV at fs_hot, the CI run). Macro bench changes row with
-       opposite data between accesses (ran in the CI run, 0 errors).
+       at tt, 26.6 mV at fs_hot, the CI run at 1e77ebf). Macro bench changes row with
+       opposite data between accesses (ran in the CI run at 1e77ebf, 0 errors).
    * - DR5
      - Read delay taken from the paper's precharge-time expression misses by
        +60% or -80%.
@@ -103,7 +105,7 @@ that covers it with the state of that run.
      - Split target 150 to 400 mV at tt and at least 80 mV at every corner.
      - Read bench: 433.5 mV at tt and 270.6 to 880.2 mV over the corners in
        the CI run, on the extracted slice, so 33.5 mV above the target at tt
-       (378 mV on the drawn leaves with estimated slice wiring, in the CI run
+       (378 mV on the drawn leaves with estimated slice wiring, in the CI run at 1e77ebf
        at d89633f). The earlier miss (725 mV at tt, sign-off run 2) has its
        design note.
    * - DR8
@@ -112,7 +114,7 @@ that covers it with the state of that run.
      - Macro bench held to 250 points a cycle and 25 CPU-min a corner, corners
        run concurrently.
      - The README gives the measured CPU time of each bench at tt and the points
-       a cycle of the macro bench. In the CI run the macro bench stays near 100
+       a cycle of the macro bench. In the CI run at 1e77ebf the macro bench stays near 100
        points a cycle but takes 36.9 CPU-min at tt and 59.9 at ff_cold (CI run at
        1e77ebf; 35.2 and 57.7 at cba3d0a), over its budget, and is listed as
        pending.
@@ -123,7 +125,7 @@ that covers it with the state of that run.
      - Offset budgeted as a root sum of squares, latch pairs at 1.5 um2 each,
        C_DL carried as 45 fF.
      - sa_offset row, 30 samples at tt: 3.41 mV sigma on the extracted slice
-       in the CI run, met (6.46 mV in sign-off run 2, before the resizing of
+       in the CI run at 1e77ebf, met (6.46 mV in sign-off run 2, before the resizing of
        R4). Goal split_over_offset met at 79.4.
    * - DR10
      - The periphery alone leaks about 0.6 nA a bit at minimum L.
@@ -131,7 +133,7 @@ that covers it with the state of that run.
      - Leakage split 0.7 nA a bit for the array and 0.3 nA a bit for the
        periphery, with long L in the bitcell pull-up.
      - Leakage row at ff_cold and 105 C: 12.92 nA a bit on the extracted
-       bitcell and slice in the CI run, a missed stretch row, listed as pending.
+       bitcell and slice in the CI run at 1e77ebf, a missed stretch row, listed as pending.
    * - O1
      - start_q stays set after a write, so WLEN rises one gate after clk while
        address, select and data still hold the last access. wen pulses on the old
@@ -183,9 +185,9 @@ their output folders under build/signoff.
        26 ps short, so a dlygate4sd1 follows it (design note on the WLEN delay).
      - Read bench prints clock to word line: 1.18 ns at tt and 1.68 ns at
        sf_cold with one stage (run main-c5), 1.31 ns at tt and 1.83 ns at
-       sf_cold with both (the CI run). ctrl_order, with a runt-clock cycle
+       sf_cold with both (the CI run at 1e77ebf). ctrl_order, with a runt-clock cycle
        whose access never ends: 195 ps at ff_cold, the lowest of the five
-       corners, and 158 ps at the cold crossing (the CI run).
+       corners, and 158 ps at the cold crossing (the CI run at 1e77ebf).
    * - R2
      - SAE comes 0.27 to 0.40 ns after DONE through the controller, so the
        split at SAE is 742 mV at tt and 1.2 V at sf_cold.
@@ -194,7 +196,7 @@ their output folders under build/signoff.
      - Read bench: split 269 mV at tt and 230 to 506 mV over the corners, word
        line to SAE 0.36 ns at tt (run main-c5, before the resized sense
        amplifier, whose larger SAE load gave 0.54 ns and 389 mV at tt in run
-       main-sa-read). In the CI run: 433.5 mV and 0.56 ns at tt, 270.6 to
+       main-sa-read). In the CI run at 1e77ebf: 433.5 mV and 0.56 ns at tt, 270.6 to
        880.2 mV over the corners.
    * - R3
      - The read word line stays on 0.54 to 0.72 ns after SAE, a write keeps it
@@ -205,7 +207,7 @@ their output folders under build/signoff.
      - Read bench: the read word line falls 0.41 ns after SAE at tt (run
        main-c5). The read energy did not fall, because the half-selected bit
        lines are fully discharged within about 0.3 ns either way. The power
-       row ran in the CI run, 328.1 uW, not met and pending (section 5).
+       row ran in the CI run at 1e77ebf, 328.1 uW, not met and pending; 255.6 uW after the energy repair (section 5).
    * - R4
      - The offset is 6.46 mV on a lighter load than the slice's, and at the
        slow corners the bench reports regeneration as offset.
@@ -215,10 +217,10 @@ their output folders under build/signoff.
        not resolved 1.3 ns after SAE.
      - sa_offset: 2.67 mV sigma over 30 samples at tt on the extracted
        amplifier (run sense-layout-ext, earlier bench), 3.41 mV on the
-       extracted slice in the CI run.
+       extracted slice in the CI run at 1e77ebf.
        The resolution check failed at ss_hot in the CI run at d3743fd,
        because the bench's lines had not settled between its two reads. That
-       is fixed in the bench, and all five corners resolve in the CI run
+       is fixed in the bench, and all five corners resolve in the CI run at 1e77ebf
        (section 5). The energy of this amplifier is the subject of the power
        note.
    * - R5
@@ -229,7 +231,7 @@ their output folders under build/signoff.
        cycle and stored under that cycle's name.
      - `make test`: the read timing checks on known waveforms, where a read
        with SAE held low, a DOUT that never falls and a missing word line
-       must each fail the run. All pass in the CI run. The offset bench's
+       must each fail the run. All pass in the CI run at 1e77ebf. The offset bench's
        sense-time measures had the same fault and now search only within
        their read (design note on the offset bench's sense-time window),
        shown on one scratch copy; its measures have no tests yet (pending
@@ -242,7 +244,7 @@ their output folders under build/signoff.
        the written node 2.5 ns after the word line falls (own row
        write_hold). The mux NMOS went to 2 um and the write stacks to 4 um.
      - write_flip 0.884 ns at ss_hot, the worst corner, and write_hold met at
-       every corner (run main-c5). In the CI run: write_flip 0.897 ns at
+       every corner (run main-c5). In the CI run at 1e77ebf: write_flip 0.897 ns at
        ss_hot through the extracted slice, 0.924 ns in the column mux
        configuration; at ss, 1.62 V and -40 C, 0.944 and 0.990 ns (run
        x-slice, section 6).
@@ -256,14 +258,14 @@ their output folders under build/signoff.
        column (cycles 8 and 10).
      - Macro bench at tt on the schematic with the new order: 0 errors
        (run main-macro-tt). Macro bench on the drawn core: 0 errors at every
-       corner in the CI run.
+       corner in the CI run at 1e77ebf.
    * - R8
      - No row judges SAE low in writes or DOUT steady through writes.
      - a write that disturbs DOUT passes
      - Read bench prints both, held by the own rows sae_in_write and
        dout_hold at 10% of VDD.
      - sae_in_write 1.77% and dout_hold 0.0002% at their worst corners (run
-       main-c5), 1.69% and 0.004% at fs_hot in the CI run.
+       main-c5), 1.69% and 0.004% at fs_hot in the CI run at 1e77ebf.
 
 4. Review of the access-sequence change
 =======================================
@@ -295,7 +297,7 @@ recovery of stop before the next edge held. The findings are below.
        raised the energy of every cycle (read 8.12 to 7.87 pJ and write 5.43
        to 5.08 pJ without it, tt, runs main-sa-read and e1). Writes end with
        the clock.
-     - Read bench prints wen to word-line fall (write_on_ns), in the CI run
+     - Read bench prints wen to word-line fall (write_on_ns), in the CI run at 1e77ebf
        at every corner.
    * - A2
      - A NOR2 sized like the chain takes about 0.3 ns to lift the 72 fF of
@@ -303,7 +305,7 @@ recovery of stop before the next edge held. The findings are below.
      - margin
      - Stacked PMOS at 6 um.
      - Read bench: word line to SAE 0.36 ns at tt (run main-c5), 0.56 ns with
-       the resized amplifier in the CI run.
+       the resized amplifier in the CI run at 1e77ebf.
    * - A3
      - Cutting clk_d to a 0 ps ctrl_order margin leaves no guard after a read
        whose DONE never came, and we_q is not in the order check.
@@ -323,55 +325,37 @@ recovery of stop before the next edge held. The findings are below.
      - stop, stop_b and we_q have no estimated wire loads.
      - cosmetic
      - Loads added in the top level.
-     - Read and macro benches, which carry those loads, ran in the CI run.
+     - Read and macro benches, which carry those loads, ran in the CI run at 1e77ebf.
 
 5. Sign-off run
 ===============
 
 The CI run is the whole run of `bash .ci/run` in a fresh clone of main at commit
-1e77ebf, the first to run the model, logic and flow benches. Its analog figures
-equal those of the CI runs at cba3d0a, 2abdbbc and 2cd133b, which ran the same
-drawn core and the same benches. It is the sign-off of the drawn core: the bitcell
-and the bit slice (four column precharges, the column mux and write buffer at the
-bitcell's 4.32 um pitch, two data-line precharges and the sense amplifier, with
-the slice's own wiring) came from their extracted layouts, and the decoder,
-replica (on the extracted precharge), controller and array wiring from their
-schematics with estimated loads. The drawn blocks and the slice passed DRC, LVS
-and their own rows in their own configurations, and the planted layout fault of
-the column mux was caught by LVS. In the watbank configuration function_typical,
-function, read_access (3.80 ns at sf_cold), dl_split (270.6 mV at fs_hot),
-sa_offset (3.41 mV sigma), rsnm, model_delay (3.18% at ff_cold), logic_failures
-and logic_reset (0 and 0), the flow rows (no route violation, setup slack 1.085 ns
-and hold slack 0.192 ns) and the project's own rows were met at every corner, and
-the split exceeded six offset sigmas plus the systematic offset by at least 179.4
-mV at every corner. The power row (328.1 uW at tt), the leakage stretch row (12.92
-nA a bit) and the model_split stretch row (47.53% at fs_hot) were missed. The
-faults in the bitcell's half cell, the replica and the controller were caught by
+2c2e722, after the energy repair of section 8. It is the sign-off of the drawn
+core: the bitcell and the bit slice (four column precharges, the column mux and
+write buffer, two data-line precharges and the sense amplifier, with the slice's
+own wiring) came from their extracted layouts, and the decoder, replica (on the
+extracted precharge), controller and array wiring from their schematics with
+estimated routes. The drawn blocks and the slice passed DRC, LVS and their own
+rows in their own configurations, and the planted layout fault of the column mux
+was caught by LVS. In the watbank configuration function_typical, function,
+read_access (3.82 ns at sf_cold), dl_split (167.9 mV at ss_hot), sa_offset (4.29
+mV sigma), rsnm, model_delay (2.75% at ff_cold), logic_failures and logic_reset (0
+and 0), the flow rows (no route violation, setup slack 0.928 ns and hold slack
+0.165 ns) and the project's own rows were met at every corner, and the split
+exceeded six offset sigmas plus the systematic offset by at least 65.3 mV at every
+corner. The power row (255.6 uW at tt), the leakage stretch row (10.21 nA a bit)
+and the model_split stretch row (126.2% at ff_cold) were missed. The faults in the
+bitcell's half cell, the replica's read footer and the controller were caught by
 rsnm, sae_in_write and logic_failures. The macro holds no feedback amplifier and
-no self-biased block, so no stability or start-up row applies. The run took 76
-minutes on 8 cores, 11 of them in the faults check. Its ngspice processes,
-sampled every 10 s, used 341 CPU-min, 220 of them in the macro bench and 35 in
-the model bench.
+no self-biased block, so no stability or start-up row applies. The run took 68
+minutes on 8 cores and 329.8 CPU-min, of which the macro bench's ngspice
+processes took 181.3.
 
-Against the CI run at d89633f, on the drawn leaves with estimated slice wiring,
-the extracted slice moved the read at sf_cold from 3.66 to 3.80 ns, the split at
-SAE at tt from 378 to 433.5 mV, the offset sigma from 2.89 to 3.41 mV, the power
-from 320.1 to 328.1 uW and the order margin at ff_cold from 205.7 to 195.5 ps.
-Earlier CI runs on the drawn core are named where their figures are used. The run
-at d3743fd ended with SIGNOFF FAIL: at ss_hot the sa_offset bench without
-mismatch failed its resolution check, because the bench's second read came
-before the lines had settled from the first read's kickback (design note on the
-offset bench's flip point); the check is unchanged and the bench now waits 8.3 ns.
-
-The design targets of the repair (section 3), which are not rows, were met for the
-split at every corner (at least 270.6 mV against 80) and missed for the split at
-tt (433.5 mV against 150 to 400), for the read time (2.52 ns at tt against 2.0,
-3.80 ns at sf_cold against 3.5) and for power (328.1 uW against 200). More than
-half of the read at tt is the clock to the word line, 1.31 ns, which holds the two
-delay gates that keep WLEN behind the address, select and data; the power is the
-subject of its design note, with three recorded attempts. The README and the
-watbank datasheet give every figure with its run, and signoff/pending lists every
-open row.
+Against the CI run at 1e77ebf, before the repair, the read at sf_cold moved from
+3.80 to 3.82 ns and at tt from 2.52 to 2.55 ns, the smallest split at SAE from
+270.6 to 167.9 mV, the offset sigma from 3.41 to 4.29 mV, the power from 328.1 to
+255.6 uW and the leakage from 12.92 to 10.21 nA a bit.
 
 6. Runs outside CI
 ==================
@@ -480,6 +464,15 @@ corners, and logic_failures), and was stopped before its own clean baseline, whi
 reruns every row of the specification one at a time. None of the model, logic
 and flow benches was run at the corner crossings.
 
+The read bench ran once more at both crossings on the tree committed as
+2c2e722, after the energy repair (runs f-read-xss and f-read-xff, extracted
+bitcell and slice). At ss, 1.62 V and -40 C the split at SAE was 199.8 mV, the
+read 3.55 ns (clock to WLEN 1.34, WLEN to word line 0.82, word line to SAE
+0.56, SAE to DOUT 0.84 ns), and a read and a write took 4.53 and 3.59 pJ. At ff,
+1.62 V and 105 C the split was 177.6 mV, the read 2.46 ns, and a read and a write
+took 4.91 and 3.74 pJ. The other benches were not rerun at the crossings after
+the repair.
+
 7. Review of the model, logic and flow benches
 ==============================================
 
@@ -573,17 +566,22 @@ The table gives each finding, its fix and the run that covers it.
        their resets. Controller with the select registered once and drivers
        sized to their lines. Replica at half scale, with its precharge on RWL
        so that the amplifiers reset before the data lines are precharged.
-     - Power row and read bench energies by block in the CI run (section 5).
-       The amplifiers and the controller stay over their shares (design notes
-       on the amplifier's energy and on the controller's energy).
+     - CI run at 2c2e722: power 255.6 uW at tt, not met and pending; read
+       bench at tt 5.88 pJ a read and 4.43 pJ a write against 8.08 and 5.35
+       pJ. The amplifiers, the controller, the replica and the slices stay over
+       their shares (design notes on the amplifier's energy, on the
+       controller's energy and on power).
    * - R11
      - SAE fired at 270 to 917 mV of split.
      - read time, energy
      - Read footer under the replica cells in place of a gate on the word
        line, SAE from DONE through one inverter, k = 3 on the half-scale
        replica (design note on the replica window).
-     - Read bench split at every corner in the CI run and at the two
-       crossings (section 6).
+     - Read bench split in the CI run at 2c2e722: 167.9 mV at ss_hot to
+       289.4 mV at sf_cold, 192.8 mV at tt; 199.8 and 177.6 mV at the two
+       crossings (section 6). The column bench's worst of three mismatch
+       samples fell to 92.8 mV at fs_hot, below the 100 mV floor, and is
+       listed in signoff/pending.
    * - R12
      - The model's read delay cannot fail on an error in its RC terms.
      - model checked on one figure
@@ -595,20 +593,21 @@ The table gives each finding, its fix and the run that covers it.
      - The leakage bench splits the current by block and separates the bit
        lines from the slices' own devices. The replica's write-stack stand-in
        is a stack of two.
-     - Leakage bench in the CI run, split recorded in the watbank datasheet,
-       section 7.
+     - 10.21 nA a bit in the CI run at 2c2e722, a missed stretch row; the
+       split (run f-leak) is in the watbank datasheet, section 7.
    * - A6
      - Data flops that load only in writes leave din_q unknown after power-up
        until the first write, and the reset test fails on any unknown output.
      - misses a row
      - The data flops load on every edge.
-     - logic_reset in the CI run.
+     - logic_reset 0 in the CI run at 2c2e722.
    * - A7
      - The time budget did not add up at tt and had no worst-corner column.
      - read time at risk
      - The budget takes its figures from the read bench and gives the worst
        corner beside tt.
-     - Read bench timing chain at every corner in the CI run.
+     - Read bench timing chain at every corner in the CI run at 2c2e722,
+       within the tt and worst-corner budgets.
    * - A8
      - A slip in the new write gate of the replica would fire the replica in a
        write, and with SAE and stop_b from DONE alone the write word line would
@@ -617,22 +616,24 @@ The table gives each finding, its fix and the run that covers it.
      - stop_b keeps its rd gate, so a replica that fired in a write cannot end
        the write. The planted replica fault is now the read footer's gate tied
        to vdd, which sae_in_write must catch.
-     - Faults check in the CI run.
+     - Faults check in the CI run at 2c2e722: caught by sae_in_write.
    * - A9
      - The slice's schematic carries no wire on the lines that it carries.
      - margin
      - None. Every macro bench takes the slice from extraction, which carries
        them, and the drivers were sized on the extracted loads. The slice's
        schematic serves only the column mux configuration's write bench.
-     - Read and macro benches on the extracted slice in the CI run.
+     - Read and macro benches on the extracted slice in the CI run at
+       2c2e722.
    * - A10
      - The data-line capacitance was stated three ways, and the replica's
        stand-in for an amplifier input was a gate tied across its channel, in
        full inversion.
      - documentation, replica load
      - The stand-in is a copy of the input device biased as the amplifier's
-       input sits while the line develops.
-     - Read bench split at every corner in the CI run.
+       input sits while the line develops. The data-line capacitance was not
+       measured again as one figure.
+     - Read bench split at every corner in the CI run at 2c2e722.
    * - P1
      - stop_b returns high when the replica line is restored. If WLEN had not
        fallen by then, the word line and RWL would open a second time. The
@@ -641,7 +642,10 @@ The table gives each finding, its fix and the run that covers it.
      - margin
      - The replica's precharge waits for WLEN as well as RWL, so DONE and
        stop_b can only return after WLEN is low.
-     - Read bench at every corner in the CI run.
+     - Read bench at every corner in the CI run at 2c2e722. A saved waveform
+       of the design without the WLEN gate showed one word-line pulse a read
+       at ss, 1.62 V, -40 C and at ff_cold (runs p6c-xc and p6c-ff). No run
+       with a delay added between stop and the clear was made.
    * - P2
      - A DONE inside the window between the clock's fall and RWL's fall fires
        a shortened SAE, and DOUT is then undefined for that cycle.

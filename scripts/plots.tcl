@@ -274,29 +274,38 @@ plot '@DATA@' using 2:xtic(1) title "smallest split, column bench, @COUNT@ sampl
 }]
 
 # ------------------------------------------------------------------------------
-# Read energy and write energy
+# Read energy and write energy by block
 # ------------------------------------------------------------------------------
+set blocks {sa rep ctrl dec slice array}
 set lines {}
 foreach corner $corners {
     set log $spec/read/$corner/run.log
-    lappend lines [format "%-8s %8.2f %8.2f" $corner [figure $log read_pj] [figure $log write_pj]]
+    foreach access {read write} {
+        set values {}
+        foreach block $blocks { lappend values [format %8.3f [figure $log ${access}_${block}_pj]] }
+        lappend lines "\"$corner $access\" [join $values] [format %8.2f [figure $log ${access}_pj]]"
+    }
 }
 set data [write_data energy $lines]
 
 plot plot_energy [string map [list @DATA@ $data \
-        @TITLE@ "Energy a cycle, read bench, $label, $netlist"] {
+        @TITLE@ "Energy a cycle by block, read bench, $label, $netlist"] {
 set title "@TITLE@"
 set ylabel "pJ a 20 ns cycle, precharge included"
-set yrange [0:12]
-set xrange [-0.6:4.6]
+set yrange [0:9]
 set style data histograms
-set style histogram clustered gap 1
-set boxwidth 0.9
+set style histogram rowstacked
+set style fill solid 0.9 border -1
+set boxwidth 0.7
+set xtics rotate by -45 scale 0
 set key top right vertical Left reverse noopaque nobox
-plot '@DATA@' using 2:xtic(1) title "read" lc rgb "#4e79a7", \
-     '' using 3 title "write" lc rgb "#f28e2b", \
-     '' using ($0 - 0.17):2:(sprintf("%.2f", $2)) with labels offset 0,0.7 notitle, \
-     '' using ($0 + 0.17):3:(sprintf("%.2f", $3)) with labels offset 0,0.7 notitle
+plot '@DATA@' using 2:xtic(1) title "sense amplifiers" lc rgb "#4e79a7", \
+     '' using 3 title "replica and SAE" lc rgb "#f28e2b", \
+     '' using 4 title "controller and lines" lc rgb "#e15759", \
+     '' using 5 title "decoder and word line" lc rgb "#76b7b2", \
+     '' using 6 title "slices, no amplifiers" lc rgb "#59a14f", \
+     '' using 7 title "array cells" lc rgb "#edc948", \
+     '' using ($0):8:(sprintf("%.2f", $8)) with labels offset 0,0.7 notitle
 }]
 
 # ------------------------------------------------------------------------------

@@ -10,10 +10,12 @@ watbank is a 256-bit synchronous SRAM hard macro on SKY130 1.8 V devices, for th
 sequencer scratchpad and fault log of a power-management chip. The array holds 16
 rows of 16 columns, organised as four 4-bit words a row with the bits of a word
 interleaved across four slices. Every access starts on the rising clock edge. The
-bit lines are precharged while the clock is low. A replica column times each read.
-It fires the sense amplifiers and withdraws the row decoder's enable, so the word
-line falls soon after the split has been sensed. DOUT holds the last read word until
-the next read. The macro is specified to read in 5 ns from the clock edge at the
+bit lines are precharged while the clock is low. A half-scale replica column times
+each read and takes no part in a write. It fires the sense amplifiers and withdraws
+the row decoder's enable, so the word line falls soon after the split has been
+sensed, and it is restored as soon as the word line is off, so the sense enable is a
+pulse and the amplifiers reset before the data lines are precharged. DOUT holds the
+last read word until the next read. The macro is specified to read in 5 ns from the clock edge at the
 worst corner, from 1.62 to 1.98 V and -40 to 105 C, with a 50 MHz clock.
 
 The analog blocks are hand-written SPICE subcircuits on sky130_fd_pr__nfet_01v8 and
@@ -45,10 +47,11 @@ replica column and the controller are shared.
                         |
               +---------v----------+   stop  +-----------------+
               |  controller        |<--------|  replica column |
-              |  (kit cells)       |   rwl   |  k = 6 cells,   |
-              |                    |-------->|  timing chain   |
-              +--+------+------+---+   we_q  |                 |
-                 |      |      |------------>|                 |
+              |  (kit cells)       |   rwl   |  half scale,    |
+              |                    |-------->|  k = 3 of 8,    |
+              +--+------+------+---+   we_q  |  read footer,   |
+                 |      |      |------------>|  timing chain   |
+                 |      +------|----wlen---->|                 |
             a[3:0]   wlen      |             +---+---------+---+
                  |      |      |          stop_b |         | sae
               +--v------v--+<--|-----------------+         |
@@ -74,79 +77,85 @@ replica column and the controller are shared.
 ## 3. Results
 
 Every figure below is from the CI run, which built everything from source in a fresh
-clone of main at commit 1e77ebf and ran the sign-off command on each configuration
-in signoff/. Its analog figures equal those of the earlier CI runs at cba3d0a,
-2abdbbc and 2cd133b, on the same drawn core. In the column
-headed Netlist, "extracted core" means that the bitcell and the bit slice (column
-precharges, column mux with its write buffer, data-line precharge and sense
-amplifier, with the slice's own wiring) came from their extracted layouts, while the
-row decoder, the replica column (on the extracted precharge), the controller (kit
-cells from their SPICE netlists) and the array wiring are schematics with estimated
-wire loads. signoff prints such rows as met "on the schematic", because some of
-their cells have no layout. The model's rows compare the model, on parameters from
-block simulations of the extracted core, with a transistor read of the extracted
-core. The rows of the drawn blocks' own configurations are in the watbank datasheet, section
-11.
+clone of main at commit 2c2e722 and ran the sign-off command on each configuration
+in signoff/. In the column headed Netlist, "extracted core" means that the bitcell
+and the bit slice (column precharges, column mux with its write buffer, data-line
+precharge and sense amplifier, with the slice's own wiring) came from their
+extracted layouts, while the row decoder, the replica column (on the extracted
+precharge), the controller (kit cells from their SPICE netlists) and the array
+wiring are schematics with estimated routes. signoff prints such rows as met "on
+the schematic", because some of their cells have no layout. The model's rows
+compare the model, on parameters from block simulations of the extracted core,
+with a transistor read of the extracted core. The rows of the drawn blocks' own
+configurations are in the watbank datasheet, section 11.
 
 | Row | Limit | Worst figure | At | Netlist | Run | State |
 |---|---|---|---|---|---|---|
 | function_typical | 0 errors | 0 errors | tt | extracted core | CI run | met |
 | function | 0 errors | 0 errors | all five corners | extracted core | CI run | met |
-| read_access | 5 ns | 3.80 ns | sf_cold | extracted core | CI run | met |
-| read_access_typical (stretch) | 3 ns | 2.52 ns | tt | extracted core | CI run | met |
-| dl_split | at least 60 mV | 270.6 mV | fs_hot | extracted core | CI run | met |
-| sa_offset | 6 mV sigma | 3.41 mV sigma, 30 samples | tt | extracted slice | CI run | met |
+| read_access | 5 ns | 3.82 ns | sf_cold | extracted core | CI run | met |
+| read_access_typical (stretch) | 3 ns | 2.55 ns | tt | extracted core | CI run | met |
+| dl_split | at least 60 mV | 167.9 mV | ss_hot | extracted core | CI run | met |
+| sa_offset | 6 mV sigma | 4.29 mV sigma, 30 samples | tt | extracted slice | CI run | met |
 | rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | CI run | met |
-| power | 250 uW | 328.1 uW | tt | extracted core | CI run | not met, pending |
-| leakage (stretch) | 1 nA a bit | 12.92 nA a bit | ff_cold at 105 C | extracted core | CI run | not met, pending |
-| model_delay | 15% | 3.18% | ff_cold | model against extracted core | CI run | met |
+| power | 250 uW | 255.6 uW | tt | extracted core | CI run | not met, pending |
+| leakage (stretch) | 1 nA a bit | 10.21 nA a bit | ff_cold at 105 C | extracted core | CI run | not met, pending |
+| model_delay | 15% | 2.75% | ff_cold | model against extracted core | CI run | met |
 | logic_failures | 0 | 0 | fast and slow timing sets | RTL in Icarus | CI run | met |
 | logic_reset | 0 | 0 | power-up | RTL and gate netlist in Icarus | CI run | met |
 | flow_violations | 0 | 0 | routed | routed controller | CI run | met |
-| flow_setup_slack | at least 0 ns | 1.085 ns | slow Liberty, 5% derate | routed controller | CI run | met |
-| flow_hold_slack | at least 0 ns | 0.192 ns | fast Liberty, 5% derate | routed controller | CI run | met |
-| write_flip (own) | 1 ns | 0.897 ns | ss_hot | extracted core | CI run | met |
+| flow_setup_slack | at least 0 ns | 0.928 ns | slow Liberty, 5% derate | routed controller | CI run | met |
+| flow_hold_slack | at least 0 ns | 0.165 ns | fast Liberty, 5% derate | routed controller | CI run | met |
+| write_flip (own) | 1 ns | 0.895 ns | ss_hot | extracted core | CI run | met |
 | write_hold (own) | 162 mV | 0.0002 mV | ss_hot | extracted core | CI run | met |
-| ctrl_order (own) | at least 0 ps | 195.5 ps | ff_cold | extracted core, schematic controller | CI run | met |
-| ctrl_order_cold (own) | at least 0 ps | 157.5 ps | ss at 1.62 V and -40 C | extracted core, schematic controller | CI run | met |
-| sae_in_write (own) | 10% of VDD | 1.69% | fs_hot | extracted core | CI run | met |
-| dout_hold (own) | 10% of VDD | 0.004% | fs_hot | extracted core | CI run | met |
-| flow_order (own) | at least 0 ps | 308.4 ps | fast Liberty | routed controller with its parasitics | CI run | met |
-| model_split (own, stretch) | 15% | 47.53% | fs_hot | model against extracted core | CI run | not met, pending |
-| split_over_offset (goal) | at least 6 | 79.4 | | extracted core | CI run | met |
-| split margin at each corner (goals) | at least 0 mV | 179.4 mV | fs_hot | extracted core | CI run | met |
+| ctrl_order (own) | at least 0 ps | 280.9 ps | ff_cold | extracted core, schematic controller | CI run | met |
+| ctrl_order_cold (own) | at least 0 ps | 388.8 ps | ss at 1.62 V and -40 C | extracted core, schematic controller | CI run | met |
+| sae_in_write (own) | 10% of VDD | 1.57% | fs_hot | extracted core | CI run | met |
+| dout_hold (own) | 10% of VDD | 0.011% | tt | extracted core | CI run | met |
+| flow_order (own) | at least 0 ps | 351 ps | fast Liberty | routed controller with its parasitics | CI run | met |
+| model_split (own, stretch) | 15% | 126.2% | ff_cold | model against extracted core | CI run | not met, pending |
+| split_over_offset (goal) | at least 6 | 39.1 | | extracted core | CI run | met |
+| split margin at each corner (goals) | at least 0 mV | 65.3 mV | fs_hot | extracted core | CI run | met |
 | fault bitcell_pass_gate_width | caught | caught by rsnm | | schematic half cell | CI run | met |
-| fault replica_sae_write_gate | caught | caught by sae_in_write | | extracted core | CI run | met |
+| fault replica_footer_gate | caught | caught by sae_in_write | | extracted core | CI run | met |
 | fault ctrl_precharge_early | caught | caught by logic_failures | | RTL in Icarus | CI run | met |
 
-The model's read delay is within 3.2% of a transistor read of the extracted core at
-every corner. Its split at SAE, the figure that the RC expression sets, is off by 6.6
-to 47.5% and misses the project's own 15% stretch row at four corners. The model,
+The power row is still missed, by 2.2%. The design is held to an energy budget by
+block at tt (watbank access design, section 4), and the read bench prints each
+block's energy of a read and of a write beside its share. A read and a write take
+5.88 and 4.43 pJ at tt in the read bench of the CI run, against 8.08 and 5.35 pJ
+before the repair, so the design target of 225 uW (9.0 pJ for a read and a write)
+is not reached either. The four sense amplifiers, whose input pairs keep 8 um2 a
+device for the offset, take 1.69 pJ of a read against their 1.0 pJ share, and the
+controller 1.52 and 1.65 pJ against 1.2 pJ. The design note Supply power above the
+limit on the drawn core records the four attempts and where the energy goes, and
+the row is listed in signoff/pending with the other open items.
+
+The model's read delay is within 2.75% of a transistor read of the extracted core at
+every corner. Its split at SAE, the figure that the RC expression sets, is off by
+29 to 126% and misses the project's own 15% stretch row at every corner. The model,
 its parameters and its records are in the watbank datasheet, section 9, and the
 controller's benches in section 10.
 
-The plots below are drawn from the run folder of the CI run at 2cd133b. The read
+The plots below are drawn from the run folder of the CI run at 2c2e722. The read
 access of the macro bench stands over the timing chain of the read bench, whose
-steps are each the largest over its reads. More than half of the read at tt is the
-clock to the word line (1.31 ns), which holds the two delay gates that keep WLEN
-behind the address, select and data (the ctrl_order rows). The split at SAE is shown
-against six offset sigmas plus the systematic offset of each corner.
+steps are each the largest over its reads. The split at SAE is shown against six
+offset sigmas plus the systematic offset of each corner, and the energy of a read
+and of a write by block.
 
 ![Read access at each corner](doc/plot_read_access.png)
 
 ![Data-line split at SAE at each corner](doc/plot_split.png)
 
-The power is the subject of the design note Supply power above the limit on the
-drawn core, with three recorded attempts, and its row is pending with the others in
-signoff/pending.
+![Energy a cycle by block at each corner](doc/plot_energy.png)
 
 ## 4. First run
 
 On a fresh machine with the tools of section 8 installed, the first command below
-builds everything from source and runs the read bench at typical. In about 4 CPU-min
-it prints the timing chain (clock to word line, word line to SAE, SAE to DOUT), the
-split at SAE and the energy of a read and of a write. The second runs the tests that
-CI runs.
+builds everything from source and runs the read bench at typical. In a few CPU-min
+it prints the timing chain by block (clock to WLEN, WLEN to word line, word line to
+SAE, SAE to DOUT), the split at SAE, and the energy of a read and of a write by
+block, each beside its budget at tt. The second runs the tests that CI runs.
 
 ```
 make && signoff sim signoff/watbank.toml read --corner tt
@@ -154,15 +163,16 @@ make test
 ```
 
 The macro bench, which writes and reads the whole checkerboard and gives the
-function, read access and power rows, takes about 35 CPU-min at tt (CI run):
+function, read access and power rows, takes about 28 CPU-min at tt (CI run at
+2c2e722):
 
 ```
 signoff sim signoff/watbank.toml macro --corner tt
 ```
 
 The model bench prints the model's read delay, split and energies beside those of
-a short transistor read, with every block parameter, in about 7 CPU-min at tt (CI
-run at 1e77ebf):
+a short transistor read, with every block parameter, in about 6 CPU-min at tt (CI
+run at 2c2e722):
 
 ```
 signoff sim signoff/watbank.toml model --corner tt
@@ -178,11 +188,11 @@ title names the run (`PLOT_OPTIONS='-label NAME'`, by default the commit of the
 clone that holds the folder) and the netlist. The butterfly needs the snm bench's
 curves, which `signoff sim signoff/watbank.toml snm --corner tt --samples 0` writes
 into build/signoff beside the sign-off folder. The committed plots came from the run
-folder of the CI run at 2cd133b and, for the butterfly, from that `signoff sim` run
-at commit 3bc5048, with the options below.
+folder of the CI run at 2c2e722 and, for the butterfly, from that `signoff sim` run
+on the same circuits, with the options below.
 
 ```
-make plots SIGNOFF_RUN=FOLDER PLOT_OPTIONS='-label "CI run at 2cd133b" -butterfly build/signoff -butterfly-label "run at 3bc5048"'
+make plots SIGNOFF_RUN=FOLDER PLOT_OPTIONS='-label "CI run at 2c2e722" -butterfly build/signoff -butterfly-label "run at 2c2e722"'
 ```
 
 ## 5. Layout
@@ -215,7 +225,9 @@ dl and dlb wiring is mirrored about the amplifier's axis, and the shield keeps t
 sae line's coupling equal on both lines (0.58 fF each, from `signoff extract` on the
 slice configuration at commit cba3d0a). The select, data, write-enable, sae and
 pre_b lines run across its width, so slices join them by abutment. DOUT leaves on
-metal3 at its bottom edge.
+metal3 at its bottom edge. The amplifier's own rail is a separate pin, vdd_sa, so
+the macro takes the amplifiers' supply current through a source of its own, and the
+other rails join vdd on a metal3 strap.
 
 The pictures are rendered from build/gds by `make pictures`.
 
@@ -245,23 +257,38 @@ that everything that failed is listed in signoff/pending, which CI prints.
 
 ## 7. Simulation cost
 
-The CPU times below are user and system time at tt of one `signoff sim` of each
-bench, with one ngspice thread and one job, measured with `/usr/bin/time` while up
-to seven of them shared the machine (run cpu-slice, at commit cba3d0a with the
-documents of the next commit). The macro and model benches' times are those of
-their ngspice processes in the CI run at 1e77ebf, sampled every 10 s, and the
-flow's is one `signoff sim` at commit 218dc4f.
+The CI run at 2c2e722 took 68 minutes on 8 cores (1:07:36 wall), and its
+processes used 329.8 CPU-min of user and system time, measured with
+`/usr/bin/time -v` around `bash .ci/run`. Its ngspice processes, sampled every
+10 s (runs shorter than the sampling interval are missed), add up to 296.6 CPU-min,
+split as below by bench. The faults check reran the read bench at the five
+corners on a copy with the replica fault, after the other benches had ended.
+
+| Configuration | Bench | Corners and samples | CPU-min |
+|---|---|---|---|
+| watbank | macro | 5 corners | 181.3 |
+| watbank | model | 5 corners | 35.1 |
+| watbank | read | 5 corners | 16.2 |
+| watbank | read, faults check | 5 corners | 17.7 |
+| watbank | ctrl_order | 5 corners and the cold crossing | 15.0 |
+| watbank | column | 3 samples at each of the 5 corners | 13.3 |
+| watbank | sa_offset | 30 samples at tt, 5 corners without mismatch | 11.7 |
+| slice | sa_offset | 30 samples at tt | 5.7 |
+| others | bitcell_write, leakage, snm, the drawn blocks' benches | | under 1 each |
+
+The CPU times of the shorter benches at tt, measured one `signoff sim` at a time
+in earlier runs (run cpu-slice at commit cba3d0a, the flow at commit 218dc4f), are
+below. The sa_offset bench now searches each sample twice, after a full read of
+each polarity, and the model's sense bench runs 107 ns in place of 40 ns; neither
+was timed alone again.
 
 | Configuration | Bench | CPU at tt | Runs in the CI run |
 |---|---|---|---|
-| watbank | macro | 36.9 min (98.7 points a cycle) | 5 corners |
-| watbank | model | 7.0 min: array 185 s, path 98 s, transistor read 128 s, sense 11 s | 5 corners |
 | watbank | logic | about 1 s, Icarus | once |
 | watbank | flow | about 1 min, OpenROAD on 2 threads | once |
 | watbank | read | 236 s | 5 corners |
 | watbank | ctrl_order | 305 s for its two runs (tt and -40 C) | 5 corners and the cold crossing |
 | watbank | column | 60 s a sample | 3 samples at each of the 5 corners |
-| watbank | sa_offset | 13 s a run | 5 corners without mismatch, 30 samples at tt |
 | watbank | snm | 0.4 s a sample | 30 samples at each of the 5 corners |
 | watbank | bitcell_write | 5.2 s | 5 corners |
 | watbank | leakage | 48 s (at 105 C) | ff_cold at 105 C |
@@ -269,33 +296,27 @@ flow's is one `signoff sim` at commit 218dc4f.
 | bitcell | bitline_cap | 3.8 s | 5 corners |
 | column_mux | bitcell_write | 5.9 s | 5 corners |
 | precharge | precharge | 2.1 s | 5 corners |
-| sense_amp | sa_offset | 13 s a run | 30 samples at tt |
-| slice | sa_offset | 13 s a run | 30 samples at tt |
 
 The macro bench is over its budget of 25 CPU-min a corner at every corner. Its
-points a cycle and the CPU time of its ngspice process, sampled every 10 s, are
-given below for each corner of the CI run at 1e77ebf. The CI run at cba3d0a gave
-the same points a cycle and 35.2, 32.2, 57.7, 53.9 and 31.9 CPU-min.
+points a cycle and the CPU time of its ngspice process in the CI run at 2c2e722
+are given below.
 
 | Corner | Points a cycle | CPU-min |
 |---|---|---|
-| tt | 98.7 | 36.9 |
-| ss_hot | 93.1 | 33.8 |
-| ff_cold | 115.7 | 59.9 |
-| sf_cold | 109.2 | 56.2 |
-| fs_hot | 94.0 | 33.4 |
+| tt | 90.2 | 27.9 |
+| ss_hot | 87.6 | 26.6 |
+| ff_cold | 105.1 | 51.7 |
+| sf_cold | 100.9 | 48.0 |
+| fs_hot | 88.3 | 27.1 |
 
-Its time-out is therefore 110 minutes. On the schematic its matrix had 15,344
-equations for 2877 MOSFETs, because the kit's models carry a body resistor network.
-The CI run at 1e77ebf took 76 minutes on 8 cores, within the 100 minutes allowed
-for the extracted views. Its ngspice processes, sampled every 10 s, add up to 341
-CPU-min, of which 220 are the macro bench and 35 the model bench (runs shorter than
-the sampling interval are missed). After the other benches had ended, the faults
-check reran the read bench at the five corners on a copy with the replica fault,
-and that took 11 of the 76 minutes. KLU, a 1 ns step cap, input edges moved onto the falling clock edge and a
-relative tolerance of 2e-3 were tried. The last gave two false read failures at tt
-and was dropped, and the input edges saved under 3%. The overrun is listed in
-signoff/pending.
+Its time-out therefore stays at 110 minutes. On the schematic its matrix had 15,344
+equations for 2877 MOSFETs, because the kit's models carry a body resistor
+network. KLU, a 1 ns step cap, input edges moved onto the falling clock edge and a
+relative tolerance of 2e-3 were tried earlier. The last gave two false read
+failures at tt and was dropped, and the input edges saved under 3%. The overrun is
+listed in signoff/pending. On a machine with 2 cores the same CPU time would take
+about 165 minutes against CI's limit of 120, which the trimming of repeated
+simulation still has to close.
 
 Each macro or read simulation holds about 2.3 GB, so CI runs seven at once.
 

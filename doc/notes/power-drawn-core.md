@@ -76,3 +76,56 @@ slice wiring, and the read bench 8.09 pJ a read and 5.25 pJ a write at tt agains
 7.90 and 5.11 pJ. The slice's select, data and write-enable lines run 17.28 um,
 where the leaves' mux was 12.8 um wide; how much of the rise each line carries was
 not split out. This is no new attempt on the row, which stays pending.
+
+## Fourth attempt: an energy budget by block
+
+The macro was given an energy budget by block at tt (watbank access design,
+section 4), and each block's supply now runs through its own 0 V source, so
+the read bench prints the energy of a read and of a write by block. The
+runs below are `signoff sim` runs of the read bench at tt on the extracted
+bitcell and slice, named by their run folders; r9-tt is the tree after the
+first step, f-read-tt the tree committed as 2c2e722.
+
+| Step | Read (pJ) | Write (pJ) | Run |
+|---|---|---|---|
+| drawn core before the repair (design review table) | 8.08 | 5.35 | scratch copy at b3cd7d7 |
+| routes only to the nearest slice | 7.86 | 5.04 | r9-tt |
+| resized amplifier, read footer and SAE from DONE, replica k = 6 | 6.76 | 4.40 | i1-tt |
+| equaliser between the amplifier's internal nodes | 6.60 | 4.41 | i3-tt |
+| replica precharged by RWL, so the amplifiers reset before the data lines | 5.94 | 4.41 | p6-tt |
+| half-scale replica | 5.81 | 4.38 | p6b-tt |
+| replica precharge also waits for WLEN, controller drivers final | 5.88 | 4.43 | f-read-tt |
+
+The macro bench at tt gave 251.0 uW on the design of run p6b-tt (run
+p6b-macro), against 250 uW. The WLEN gate on the replica's precharge, which
+keeps the word line from opening twice when stop_b returns (review finding P1),
+adds a 90 um route to wlen and about 0.04 pJ a cycle. The CI run at 2c2e722, on
+the design as committed, gave 255.6 uW, so the row stays pending with that
+figure.
+
+The figures by block at tt against the budget (run f-read-tt) show where the
+energy goes.
+
+| Block | Read (pJ) | Budget | Write (pJ) | Budget |
+|---|---|---|---|---|
+| four amplifiers | 1.69 | 1.0 | 0.05 | 0.05 |
+| replica, chain and SAE line | 0.76 | 0.6 | 0.03 | 0.15 |
+| controller and its lines | 1.52 | 1.2 | 1.65 | 1.2 |
+| decoder and word line | 0.56 | 0.6 | 0.57 | 0.6 |
+| slices without the amplifiers | 1.35 | 1.3 | 2.04 | 1.9 |
+| array cells | 0.00 | 0.1 | 0.09 | 0.1 |
+| total | 5.88 | 4.8 | 4.43 | 4.0 |
+
+The amplifiers cannot meet their share while the input pair keeps 8 um2 a
+device for the offset. A waveform of the read bench at tt (run w-i3) showed
+that 1.56 of their 2.32 pJ came after SAE fell, charging the input pair's
+channels and internal nodes back up with the data lines already precharged.
+Resetting the amplifiers before the data-line precharge (the pulsed SAE)
+removed 0.64 pJ of it. What is left is mostly the channel charge of the
+pair and the latch's own nodes. The controller's share is set by pre_b (about
+0.41 pJ a cycle) and by the data lines, which follow din in every read
+(design note on the controller's energy). The blocks that meet their shares
+do not make up the difference, so the design target of 225 uW is not reached,
+and a read and a write together take 10.3 pJ in the read bench at tt against
+9.0 pJ.
+

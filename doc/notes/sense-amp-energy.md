@@ -118,8 +118,10 @@ The SAE load of one amplifier is 26.3 fF with the slice's channel at tt.
 
 At tt the kept circuit draws 0.398 pJ a sense on the extracted slice, against
 0.584 pJ with the xl and xr resets and 0.707 pJ before the resizing, so four
-amplifiers take 1.59 pJ a read where they took 2.83 pJ. The budget of 1.0 pJ
-for four is not met.
+amplifiers take 1.59 pJ a read where they took 2.83 pJ. In the macro's read
+bench at tt, where SAE is a pulse and the amplifiers reset before the data lines
+are precharged, the four took 1.69 pJ a read with their DOUT loads (run
+f-read-tt). The budget of 1.0 pJ for four is not met.
 
 The input pair is the floor. Its channel fills while tail is low and empties
 as tail recharges from xl and xr, so about W*L*Cox*(vdd - Vt) of charge a device
