@@ -37,9 +37,10 @@ every corner and crossing.
 
 The replica's own precharge is gated by RWL and WLEN rather than by pre_b, so
 the replica bit line is restored as soon as both have fallen. WLEN falls first
-in a read, because stop clears start_q, and it must, since stop_b returns high
-with DONE and the decoder's enable would otherwise reopen the word line. DONE, SAE, stop and stop_b therefore
-fall again within about a nanosecond, and SAE is a pulse. The sense amplifiers
+in a read, because stop clears start_q. It must, because stop_b returns high
+with DONE, and the decoder's enable would otherwise reopen the word line. DONE,
+SAE, stop and stop_b therefore fall again within about a nanosecond, and SAE is
+a pulse. The sense amplifiers
 latch DOUT into their SR latches within the pulse and reset while the data
 lines still float at the level that the read and the amplifiers' kickback left.
 The charge that the input pair's channels took from the data lines then returns
@@ -49,12 +50,12 @@ precharged at the clock's fall, as before.
 
 In a write, wen = we_q AND WLEN AND RWL drives one data line of each slice low
 through the write stacks. The footer is off, so the replica bit line only
-shares its charge with the footer node and the cells' storage nodes (about
-0.2 V, against a trip level about 0.8 V below vdd). DONE, SAE and stop_b stay
-inactive, and the word line falls with
-the clock. stop_b keeps its own rd gate, so a replica that fired in a write by
-a fault could raise SAE but could never end the write word line early. A write ended by a delay chain after DONE was built and measured
-earlier. It raised the energy of every cycle, because the half-selected bit
+shares its charge with the footer node and the cells' storage nodes, at most
+about 0.3 V by hand estimate against a trip level about 0.8 V below vdd. DONE,
+SAE and stop_b stay inactive, and the word line falls with the clock. stop_b
+keeps its own rd gate, so a replica that fired in a write by a fault could raise
+SAE but could never end the write word line early. A write ended by a delay
+chain after DONE was built and measured earlier. It raised the energy of every cycle, because the half-selected bit
 lines are fully discharged within about 0.3 ns of the word line in either case,
 so writes keep the whole high phase. start_q stays set after a write, so the
 next WLEN waits on clk_d.
