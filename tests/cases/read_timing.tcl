@@ -20,6 +20,15 @@ proc block_load {read write} {
     return "pwl(0 $write 39.99n $write 40n $read 59.99n $read 60n $write 79.99n $write 80n $read 100n $read)"
 }
 
+# Loads of the six blocks in the read bench's order, as i_<block> waveforms
+proc block_loads {reads writes} {
+    set loads {}
+    foreach block {sa rep ctrl dec slice array} read $reads write $writes {
+        lappend loads i_$block [block_load $read $write]
+    }
+    return $loads
+}
+
 # Cycle 2 reads row 15: word line 41.0 to 42.0 ns, SAE at 41.5 ns, 200 mV on
 # the data lines. Cycle 4 reads row 14: word line 81.0 to 82.5 ns, SAE at
 # 81.8 ns, 150 mV of the other sign, DOUT falling from 82.0 to 82.2 ns.
@@ -27,12 +36,8 @@ proc block_load {read write} {
 # with wen rising at 21.2 and 61.3 ns.
 set base [dict create \
     wlen "pwl(0 0 40.75n 0 40.85n 1.8 42n 1.8 42.1n 0 80.55n 0 80.65n 1.8 82.5n 1.8 82.6n 0)" \
-    i_sa    [block_load 0.05m 0.10m] \
-    i_rep   [block_load 0.10m 0.05m] \
-    i_ctrl  [block_load 0.15m 0.30m] \
-    i_dec   [block_load 0.20m 0.20m] \
-    i_slice [block_load 0.25m 0.90m] \
-    i_array [block_load 0.30m 0.45m] \
+    {*}[block_loads {0.05m 0.10m 0.15m 0.20m 0.25m 0.30m} \
+                    {0.10m 0.05m 0.30m 0.20m 0.90m 0.45m}] \
     wl15 "pwl(0 0 20.95n 0 21.05n 1.8 22.45n 1.8 22.55n 0 40.95n 0 41.05n 1.8 41.95n 1.8 42.05n 0)" \
     wl14 "pwl(0 0 60.95n 0 61.05n 1.8 61.75n 1.8 61.85n 0 80.95n 0 81.05n 1.8 82.45n 1.8 82.55n 0)" \
     wen  "pwl(0 0 21.15n 0 21.25n 1.8 22.6n 1.8 22.7n 0 61.25n 0 61.35n 1.8 62n 1.8 62.1n 0)" \
@@ -83,14 +88,8 @@ set no_wordline [dict remove $base wl14]
 
 # Other loads, adding up to the whole 1 mA in the reads and to 2.1 mA in the
 # writes, so the writes now differ from the total, by 3.6 pJ
-set traded [dict merge $base [dict create \
-    i_sa    [block_load 0.10m 0.05m] \
-    i_rep   [block_load 0.05m 0.10m] \
-    i_ctrl  [block_load 0.15m 0.30m] \
-    i_dec   [block_load 0.20m 0.25m] \
-    i_slice [block_load 0.30m 0.90m] \
-    i_array [block_load 0.20m 0.50m] \
-]]
+set traded [dict merge $base [block_loads {0.10m 0.05m 0.15m 0.20m 0.30m 0.20m} \
+                                          {0.05m 0.10m 0.30m 0.25m 0.90m 0.50m}]]
 set traded_expected [dict merge $timing_expected [dict create \
     read_sa_pj 3.6 read_rep_pj 1.8 read_ctrl_pj 5.4 read_dec_pj 7.2 read_slice_pj 10.8 read_array_pj 7.2 \
     write_sa_pj 1.8 write_rep_pj 3.6 write_ctrl_pj 10.8 write_dec_pj 9.0 write_slice_pj 32.4 write_array_pj 18.0 \
