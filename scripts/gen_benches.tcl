@@ -292,9 +292,6 @@ proc write_macro {path} {
 # ------------------------------------------------------------------------------
 # Read bench
 # ------------------------------------------------------------------------------
-# Every event is searched inside its own cycle and stored under a name of that
-# cycle, so a missing word line, SAE or DOUT edge leaves an undefined vector
-# and voids the run instead of taking the next cycle's event.
 # Block supplies of the macro, each through a 0 V source vm_<name>, with the
 # budget of a read and of a write at tt in pJ
 set energy_blocks {
@@ -306,6 +303,9 @@ set energy_blocks {
     array array             0.1  0.1
 }
 
+# Every event is searched inside its own cycle and stored under a name of that
+# cycle, so a missing word line, SAE or DOUT edge leaves an undefined vector
+# and voids the run instead of taking the next cycle's event.
 proc write_read_timing {out accesses} {
     global sample_ns period_ns energy_blocks
     puts $out "meas tran supply find v(vdd) at=10n"
@@ -477,7 +477,8 @@ proc write_read {path {accesses ""} {title ""}} {
     # Only the vectors that the checks read are kept, so a run holds a few
     # hundred megabytes instead of about 2.5 GB.
     set saves {v(clk) v(vdd) i(vdd) v(xdut.sae) v(xdut.wen) v(xdut.wlen)}
-    foreach {block - - -} $::energy_blocks { lappend saves i(v.xdut.vm_$block) }
+    global energy_blocks
+    foreach {block - - -} $energy_blocks { lappend saves i(v.xdut.vm_$block) }
     for {set r 0} {$r < 16} {incr r} { lappend saves v(xdut.wl$r) }
     for {set b 0} {$b < 4} {incr b} {
         lappend saves v(dout$b) v(xdut.xs$b.dl) v(xdut.xs$b.dlb)
