@@ -585,8 +585,10 @@ The table gives each finding, its fix and the run that covers it.
    * - R12
      - The model's read delay cannot fail on an error in its RC terms.
      - model checked on one figure
-     - Not part of this repair.
-     - Open, listed in signoff/pending with the model's split.
+     - Not part of this repair, so nothing is built for it yet.
+     - No run covers it. The model's split, which shows the gap, is the
+       stretch row model_split, missed in the CI run at 2c2e722 and listed in
+       signoff/pending.
    * - R13
      - Leakage 12.92 nA a bit at ff and 105 C, not split by block.
      - stretch

@@ -91,34 +91,34 @@ configurations are in the watbank datasheet, section 11.
 
 | Row | Limit | Worst figure | At | Netlist | Run | State |
 |---|---|---|---|---|---|---|
-| function_typical | 0 errors | 0 errors | tt | extracted core | CI run | met |
-| function | 0 errors | 0 errors | all five corners | extracted core | CI run | met |
-| read_access | 5 ns | 3.82 ns | sf_cold | extracted core | CI run | met |
-| read_access_typical (stretch) | 3 ns | 2.55 ns | tt | extracted core | CI run | met |
-| dl_split | at least 60 mV | 167.9 mV | ss_hot | extracted core | CI run | met |
-| sa_offset | 6 mV sigma | 4.29 mV sigma, 30 samples | tt | extracted slice | CI run | met |
-| rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | CI run | met |
-| power | 250 uW | 255.6 uW | tt | extracted core | CI run | not met, pending |
-| leakage (stretch) | 1 nA a bit | 10.21 nA a bit | ff_cold at 105 C | extracted core | CI run | not met, pending |
-| model_delay | 15% | 2.75% | ff_cold | model against extracted core | CI run | met |
-| logic_failures | 0 | 0 | fast and slow timing sets | RTL in Icarus | CI run | met |
-| logic_reset | 0 | 0 | power-up | RTL and gate netlist in Icarus | CI run | met |
-| flow_violations | 0 | 0 | routed | routed controller | CI run | met |
-| flow_setup_slack | at least 0 ns | 0.928 ns | slow Liberty, 5% derate | routed controller | CI run | met |
-| flow_hold_slack | at least 0 ns | 0.165 ns | fast Liberty, 5% derate | routed controller | CI run | met |
-| write_flip (own) | 1 ns | 0.895 ns | ss_hot | extracted core | CI run | met |
-| write_hold (own) | 162 mV | 0.0002 mV | ss_hot | extracted core | CI run | met |
-| ctrl_order (own) | at least 0 ps | 280.9 ps | ff_cold | extracted core, schematic controller | CI run | met |
-| ctrl_order_cold (own) | at least 0 ps | 388.8 ps | ss at 1.62 V and -40 C | extracted core, schematic controller | CI run | met |
-| sae_in_write (own) | 10% of VDD | 1.57% | fs_hot | extracted core | CI run | met |
-| dout_hold (own) | 10% of VDD | 0.011% | tt | extracted core | CI run | met |
-| flow_order (own) | at least 0 ps | 351 ps | fast Liberty | routed controller with its parasitics | CI run | met |
-| model_split (own, stretch) | 15% | 126.2% | ff_cold | model against extracted core | CI run | not met, pending |
-| split_over_offset (goal) | at least 6 | 39.1 | | extracted core | CI run | met |
-| split margin at each corner (goals) | at least 0 mV | 65.3 mV | fs_hot | extracted core | CI run | met |
-| fault bitcell_pass_gate_width | caught | caught by rsnm | | schematic half cell | CI run | met |
-| fault replica_footer_gate | caught | caught by sae_in_write | | extracted core | CI run | met |
-| fault ctrl_precharge_early | caught | caught by logic_failures | | RTL in Icarus | CI run | met |
+| function_typical | 0 errors | 0 errors | tt | extracted core | CI run at 2c2e722 | met |
+| function | 0 errors | 0 errors | all five corners | extracted core | CI run at 2c2e722 | met |
+| read_access | 5 ns | 3.82 ns | sf_cold | extracted core | CI run at 2c2e722 | met |
+| read_access_typical (stretch) | 3 ns | 2.55 ns | tt | extracted core | CI run at 2c2e722 | met |
+| dl_split | at least 60 mV | 167.9 mV | ss_hot | extracted core | CI run at 2c2e722 | met |
+| sa_offset | 6 mV sigma | 4.29 mV sigma, 30 samples | tt | extracted slice | CI run at 2c2e722 | met |
+| rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | CI run at 2c2e722 | met |
+| power | 250 uW | 255.6 uW | tt | extracted core | CI run at 2c2e722 | not met, pending |
+| leakage (stretch) | 1 nA a bit | 10.21 nA a bit | ff_cold at 105 C | extracted core | CI run at 2c2e722 | not met, pending |
+| model_delay | 15% | 2.75% | ff_cold | model against extracted core | CI run at 2c2e722 | met |
+| logic_failures | 0 | 0 | fast and slow timing sets | RTL in Icarus | CI run at 2c2e722 | met |
+| logic_reset | 0 | 0 | power-up | RTL and gate netlist in Icarus | CI run at 2c2e722 | met |
+| flow_violations | 0 | 0 | routed | routed controller | CI run at 2c2e722 | met |
+| flow_setup_slack | at least 0 ns | 0.928 ns | slow Liberty, 5% derate | routed controller | CI run at 2c2e722 | met |
+| flow_hold_slack | at least 0 ns | 0.165 ns | fast Liberty, 5% derate | routed controller | CI run at 2c2e722 | met |
+| write_flip (own) | 1 ns | 0.895 ns | ss_hot | extracted core | CI run at 2c2e722 | met |
+| write_hold (own) | 162 mV | 0.0002 mV | ss_hot | extracted core | CI run at 2c2e722 | met |
+| ctrl_order (own) | at least 0 ps | 280.9 ps | ff_cold | extracted core, schematic controller | CI run at 2c2e722 | met |
+| ctrl_order_cold (own) | at least 0 ps | 388.8 ps | ss at 1.62 V and -40 C | extracted core, schematic controller | CI run at 2c2e722 | met |
+| sae_in_write (own) | 10% of VDD | 1.57% | fs_hot | extracted core | CI run at 2c2e722 | met |
+| dout_hold (own) | 10% of VDD | 0.011% | tt | extracted core | CI run at 2c2e722 | met |
+| flow_order (own) | at least 0 ps | 351 ps | fast Liberty | routed controller with its parasitics | CI run at 2c2e722 | met |
+| model_split (own, stretch) | 15% | 126.2% | ff_cold | model against extracted core | CI run at 2c2e722 | not met, pending |
+| split_over_offset (goal) | at least 6 | 39.1 | | extracted core | CI run at 2c2e722 | met |
+| split margin at each corner (goals) | at least 0 mV | 65.3 mV | fs_hot | extracted core | CI run at 2c2e722 | met |
+| fault bitcell_pass_gate_width | caught | caught by rsnm | | schematic half cell | CI run at 2c2e722 | met |
+| fault replica_footer_gate | caught | caught by sae_in_write | | extracted core | CI run at 2c2e722 | met |
+| fault ctrl_precharge_early | caught | caught by logic_failures | | RTL in Icarus | CI run at 2c2e722 | met |
 
 The power row is still missed, by 2.2%. The design is held to an energy budget by
 block at tt (watbank access design, section 4), and the read bench prints each
