@@ -85,7 +85,7 @@ set path [simulate path [file join $root benches model path.sp] \
     [dict create cwl [dict get $array c_wl_ff]f csae [dict get $array c_sae_ff]f \
          cpre [dict get $array c_pre_ff]f] \
     {t_ck_ns t_dec_ns t_skew_ns t_rep_ns t_inv_ns t_chain_ns t_wl_read_ns
-     t_wl_write_ns v_trip e_path_read_pj e_path_write_pj}]
+     t_wl_write_ns v_trip e_path_read_pj e_path_write_pj c_rbl_ff c_rdl_ff}]
 
 # ------------------------------------------------------------------------------
 # Model

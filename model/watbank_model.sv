@@ -9,9 +9,7 @@ module watbank_model;
   // ---------------------------------------------------------------------------
   localparam int  SLICES            = 4;
   localparam int  WORDS_DRAWN       = 4;
-  // Three cells on the half-scale replica discharge it as six would a full
-  // bit line and data line, which the expression below takes.
-  localparam int  K_REPLICA         = 6;
+  localparam int  K_REPLICA         = 3;       // enabled replica cells
   localparam int  N_DL_PRECHARGE    = 2;
   localparam real V_RESTORE         = 0.010;   // precharge ends within 10 mV
   localparam real T_LOW             = 10.0e-9; // low phase at 50 MHz
@@ -20,10 +18,10 @@ module watbank_model;
   // Parameters from the block simulations, in SI units
   // ---------------------------------------------------------------------------
   real V_DD;
-  real C_BL, C_DL, C_WL;
+  real C_BL, C_DL, C_WL, C_RBL, C_RDL;
   real R_cell, R_col, R_PC;
   real I_PT;
-  real T_CK, T_DEC, T_SKEW, T_REP, T_INV, T_CHAIN;
+  real T_CK, T_DEC, T_SKEW, T_INV, T_CHAIN;
   real V_trip;
   real T_ON_read, T_ON_write;
   real T_SA_small, T_SA_large, dV_small, dV_large;
@@ -53,7 +51,7 @@ module watbank_model;
   // ---------------------------------------------------------------------------
   // Parameter file: one "name value" a line, every name required
   // ---------------------------------------------------------------------------
-  localparam int N_PARAMETERS = 24;
+  localparam int N_PARAMETERS = 25;
 
   string path;
   bit [N_PARAMETERS-1:0] found;
@@ -87,7 +85,8 @@ module watbank_model;
       "e_path_read_pj":  begin E_path_read  = value * 1e-12;  found[20] = 1; end
       "e_path_write_pj": begin E_path_write = value * 1e-12;  found[21] = 1; end
       "e_sa_pj":         begin E_SA         = value * 1e-12;  found[22] = 1; end
-      "t_rep_ns":        begin T_REP        = value * 1e-9;   found[23] = 1; end
+      "c_rbl_ff":        begin C_RBL        = value * 1e-15;  found[23] = 1; end
+      "c_rdl_ff":        begin C_RDL        = value * 1e-15;  found[24] = 1; end
       default:           ;
     endcase
   endtask
@@ -126,13 +125,14 @@ module watbank_model;
     // onto the bit line, then through the column mux onto the data line
     tau_read = R_cell * C_BL + (R_cell + R_col) * C_DL;
 
-    // Replica window, word line to SAE: the replica line falls to its first
-    // inverter's trip level (T_REP, from the replica's own simulation), then
-    // the inverters and the SAE gate. Equation 7 on the replica column, with
-    // K_REPLICA cells onto a bit line and a data line, is kept beside it.
-    tau_rep  = (R_cell / K_REPLICA) * C_BL + (R_cell / K_REPLICA + R_col) * C_DL;
+    // Replica window, word line to SAE: the replica bit line falls to its
+    // first inverter's trip level, then the inverters and the SAE gate.
+    // Equation 7 on the replica column with its K_REPLICA cells in parallel.
+    // The inverter reads the bit line, ahead of the replica's mux gate, so
+    // both line capacitances sit behind the cells' resistance alone.
+    tau_rep  = (R_cell / K_REPLICA) * (C_RBL + C_RDL);
     T_REP_RC = tau_rep * $ln(V_DD / V_trip);
-    T_WIN    = T_SKEW + T_REP + T_INV + T_CHAIN;
+    T_WIN    = T_SKEW + T_REP_RC + T_INV + T_CHAIN;
 
     // Split at SAE, equation 4's development term solved for the line
     dV_DL = V_DD * (1.0 - $exp(-T_WIN / tau_read));

@@ -46,6 +46,7 @@ proc variant {name pattern text} {
 # Known answers
 # ------------------------------------------------------------------------------
 # Worked by hand from the parameters of tests/cases/model_params_known.txt:
+#   replica  10k / 3 * (10f + 20f) * ln(1.8 / (1.8 / e))   = 0.1 ns
 #   window   0 + 0.1 + 0.1 + 0.3                          = 0.5 ns
 #   tau_read 10k * 20f + 15k * 40f                        = 0.8 ns
 #   split    1.8 * (1 - exp(-0.5 / 0.8))                  = 836.54 mV
@@ -59,6 +60,8 @@ proc variant {name pattern text} {
 #   write energy: 0.162 + 4 * 60f * 1.8^2 + 0.7776 + (2.5 - 0.162) = 4.0552 pJ
 #   with i_pt 20 uA the half-selected lines fall 0.7 V: read 4.556049 pJ
 #   with 8 words a row: word line 0.324, 28 half-selected 1.8144: 6.229849 pJ
+#   with a 50 fF replica data line: replica 0.2 ns, window 0.6 ns, split
+#   949.740 mV, T_SA 0.437623 ns, read 2.237623 ns
 set known {
     read_ns       2.146775
     split_mv      836.54
@@ -95,6 +98,21 @@ report model_partial_discharge \
     [expr {!$status && [string is double -strict $got] && abs($got - 4.556049) <= 4.6e-3}] \
     "$got against 4.556049"
 
+set path [variant replica_data_line {^c_rdl_ff } "c_rdl_ff 50"]
+lassign [run_model $path] status output
+set got [figure $output read_ns]
+report model_replica_data_line \
+    [expr {!$status && [string is double -strict $got] && abs($got - 2.237623) <= 2.3e-3}] \
+    "$got against 2.237623"
+
+# The replica's simulated fall time is printed beside the model, never used
+set path [variant replica_simulated_time {^vdd } "vdd 1.8\nt_rep_ns 5"]
+lassign [run_model $path] status output
+set got [figure $output read_ns]
+report model_replica_simulated_time \
+    [expr {!$status && [string is double -strict $got] && abs($got - 2.146775) <= 2.2e-3}] \
+    "$got against 2.146775"
+
 set status [catch {exec vvp -n $binary +params=tests/cases/model_params_known.txt +words=8 2>@1} output]
 set got [figure $output read_pj]
 report model_eight_words \
@@ -106,6 +124,7 @@ report model_eight_words \
 # ------------------------------------------------------------------------------
 set broken [list \
     [list model_missing_parameter {^t_chain_ns } ""] \
+    [list model_missing_replica   {^c_rbl_ff }   ""] \
     [list model_garbled_value     {^c_dl_ff }    "c_dl_ff 4O"] \
     [list model_no_value          {^r_pc_kohm }  "r_pc_kohm"]]
 foreach case $broken {

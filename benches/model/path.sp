@@ -106,7 +106,9 @@ cweq    we_q   vss 14f
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(clk) v(wlen) v(wl14) v(wl15) v(rwl) v(sae)
-save v(xrep.rbl) v(xrep.s1) v(xrep.done_b)
+save v(xrep.rbl) v(xrep.rdl) v(xrep.s1) v(xrep.done_b)
+save @m.xrep.xc0.xpg.msky130_fd_pr__nfet_01v8[id] @m.xrep.xc1.xpg.msky130_fd_pr__nfet_01v8[id]
+save @m.xrep.xc2.xpg.msky130_fd_pr__nfet_01v8[id]
 tran 0.01n 80n
 
 meas tran supply find v(vdd) at=10n
@@ -144,6 +146,28 @@ let t_chain_ns = max(sae_1 - done_1, sae_3 - done_3) * 1e9
 let t_wl_read_ns = max(wl_off_1 - wl_1, wl_off_3 - wl_3) * 1e9
 let v_trip = min(trip_1, trip_3)
 
+* Replica line capacitances from the charge that its k cells draw in the
+* read of cycle 3, up to the trip and up to the word line's fall. The
+* replica's mux gate holds most of the data line back until the trip, so the
+* two instants give the bit line and the data line apart.
+let i_rep = @m.xrep.xc0.xpg.msky130_fd_pr__nfet_01v8[id] + @m.xrep.xc1.xpg.msky130_fd_pr__nfet_01v8[id] + @m.xrep.xc2.xpg.msky130_fd_pr__nfet_01v8[id]
+meas tran rwl_off_3 when v(rwl)=$&half fall=1 from=60n to=70n
+meas tran q_trip integ i_rep from=$&rwl_3 to=$&start_3
+meas tran q_full integ i_rep from=$&rwl_3 to=$&rwl_off_3
+meas tran rbl_on find v(xrep.rbl) at=$&rwl_3
+meas tran rdl_on find v(xrep.rdl) at=$&rwl_3
+meas tran rbl_trip find v(xrep.rbl) at=$&start_3
+meas tran rdl_trip find v(xrep.rdl) at=$&start_3
+meas tran rbl_off find v(xrep.rbl) at=$&rwl_off_3
+meas tran rdl_off find v(xrep.rdl) at=$&rwl_off_3
+let fall_bl_trip = rbl_on - rbl_trip
+let fall_dl_trip = rdl_on - rdl_trip
+let fall_bl_full = rbl_on - rbl_off
+let fall_dl_full = rdl_on - rdl_off
+let determinant = fall_bl_trip * fall_dl_full - fall_dl_trip * fall_bl_full
+let c_rbl_ff = (q_trip * fall_dl_full - q_full * fall_dl_trip) / determinant * 1e15
+let c_rdl_ff = (q_full * fall_bl_trip - q_trip * fall_bl_full) / determinant * 1e15
+
 * Write in cycle 2: word-line pulse
 meas tran wl_2 when v(wl14)=$&half rise=1 from=40n to=50n
 meas tran wl_off_2 when v(wl14)=$&half fall=1 from=40n to=59n
@@ -156,6 +180,6 @@ let e_path_write_pj = abs(q_write) * supply * 1e12
 let e_path_read_pj = abs(q_read) * supply * 1e12
 
 print t_ck_ns t_dec_ns t_skew_ns t_rep_ns t_inv_ns t_chain_ns t_wl_read_ns t_wl_write_ns
-print v_trip e_path_read_pj e_path_write_pj
+print v_trip e_path_read_pj e_path_write_pj c_rbl_ff c_rdl_ff
 .endc
 .end
