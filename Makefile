@@ -66,9 +66,12 @@ array: cells/array.sp
 cells/array.sp: scripts/gen_array.tcl
 	$(TCLSH) scripts/gen_array.tcl $@
 
-benches: benches/macro.sp benches/read.sp benches/ctrl_order.sp benches/model_read.sp
+BENCHES := benches/macro.sp benches/read.sp benches/ctrl_order.sp benches/model_read.sp \
+            benches/measures/ctrl_order.sp
 
-benches/macro.sp benches/read.sp benches/ctrl_order.sp benches/model_read.sp &: scripts/gen_benches.tcl
+benches: $(BENCHES)
+
+$(BENCHES) &: scripts/gen_benches.tcl
 	$(TCLSH) scripts/gen_benches.tcl benches
 
 # ------------------------------------------------------------------------------
