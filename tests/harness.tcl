@@ -19,3 +19,13 @@ proc listed_misses {root} {
     close $file
     return $listed
 }
+
+# Every value printed under a name, in the order printed
+proc figures {log name} {
+    lmap {- value} [regexp -all -line -inline "^$name = (\\S+)" $log] { set value }
+}
+
+# An ngspice error, a failed measure or a vector that a line used and never got
+proc ngspice_failed {log} {
+    regexp -line {^Error|no such vector|failed!|is not available} $log
+}
