@@ -84,6 +84,7 @@ test: benches ctrl
 	$(TCLSH) tests/logic_timing.tcl
 	$(TCLSH) tests/model_equations.tcl
 	$(TCLSH) tests/ctrl_order.tcl
+	$(TCLSH) tests/precharge.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
