@@ -85,6 +85,7 @@ test: benches ctrl
 	$(TCLSH) tests/model_equations.tcl
 	$(TCLSH) tests/ctrl_order.tcl
 	$(TCLSH) tests/precharge.tcl
+	$(TCLSH) tests/bitcell_write.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
