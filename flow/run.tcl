@@ -7,6 +7,8 @@ package require json
 set here   [file dirname [file normalize [info script]]]
 set config $here/config.mk
 
+source $here/order.tcl
+
 proc fail {message} {
     puts stderr "flow: $message"
     exit 1
@@ -131,7 +133,9 @@ dict for {corner values} $figures {
 }
 puts [format "flow run took %.1f min" $minutes]
 
-set order [expr {min([worst outputs_ps], [worst wen_inputs_ps])}]
+if {[catch {flow_order_ps $figures} order]} {
+    fail $order
+}
 puts "route_violations = $violations"
 puts [format "setup_slack_ns = %.4f" [worst setup_ns]]
 puts [format "hold_slack_ns = %.4f"  [worst hold_ns]]

@@ -8,6 +8,7 @@ set results $::env(STA_RESULTS)
 set output  $::env(STA_OUTPUT)
 
 source $here/kit_cells.tcl
+source $here/order.tcl
 
 proc fail {message} {
     puts stderr "sta: $message"
@@ -91,26 +92,22 @@ proc path_at {pin args} {
     return [dict create time [dict get $times $pin] pins $pins times $times]
 }
 
-# Margin in ps from the latest arrival of one path to the earliest of another.
-# Both leave clk on its rising edge through the same non-inverting cells up to
-# their last shared pin, where one edge cannot be early and late at once, so
-# the derate's spread there is credited back, as the clock reconvergence
-# pessimism removal of a setup check would.
+proc latest_rise_ns {pin} {
+    dict get [path_at $pin -rise_through [get_pins $pin] -path_delay max] time
+}
+
 proc margin_ps {early late} {
-    set shared ""
-    foreach early_pin [dict get $early pins] late_pin [dict get $late pins] {
-        if {$early_pin ne $late_pin} break
-        set shared $early_pin
+    if {[catch {order_margin_ps $early $late latest_rise_ns} margin]} {
+        fail $margin
     }
-    set credit 0.0
-    if {$shared ne ""} {
-        if {![dict exists $early times $shared]} {
-            fail "no early arrival at the shared pin $shared"
-        }
-        set late_shared [path_at $shared -rise_through [get_pins $shared] -path_delay max]
-        set credit [expr {[dict get $late_shared time] - [dict get $early times $shared]}]
+    return $margin
+}
+
+proc earliest {margins} {
+    if {[catch {earliest_margin $margins} worst]} {
+        fail $worst
     }
-    return [expr {([dict get $early time] - [dict get $late time] + $credit) * 1000.0}]
+    return $worst
 }
 
 # ------------------------------------------------------------------------------
@@ -125,20 +122,16 @@ set wlen [path_at wlen -through [get_pins fine_delay/X] -rise_to [get_ports wlen
 # ------------------------------------------------------------------------------
 # Outputs settled before wlen rises
 # ------------------------------------------------------------------------------
-set outputs_ps  1e9
-set outputs_end ""
+set margins {}
 foreach port {a[0] a[1] a[2] a[3] sel[0] sel[1] sel[2] sel[3]
               sel_b[0] sel_b[1] sel_b[2] sel_b[3]
               din_q[0] din_q[1] din_q[2] din_q[3] we_q} {
     foreach edge {-rise_to -fall_to} {
         set late [path_at $port $edge [get_ports $port] -path_delay max]
-        set margin [margin_ps $wlen $late]
-        if {$margin < $outputs_ps} {
-            set outputs_ps  $margin
-            set outputs_end "$port [string range $edge 1 4]"
-        }
+        lappend margins "$port [string range $edge 1 4]" [margin_ps $wlen $late]
     }
 }
+lassign [earliest $margins] outputs_ps outputs_end
 
 # ------------------------------------------------------------------------------
 # Inputs of the wen gate settled before rwl rises
@@ -173,16 +166,12 @@ foreach role {rwl write enable} {
 # write_q settles on either edge before rwl can rise. A late wlen_int only
 # delays wen, so the enable input sets no order.
 set write_pin  [dict get $roles write]
-set gate_ps  1e9
-set gate_end ""
+set margins {}
 foreach {pin edge} [list $write_pin -rise_through $write_pin -fall_through] {
     set late [path_at $pin $edge [get_pins $pin] -to [get_ports wen] -path_delay max]
-    set margin [margin_ps $wlen $late]
-    if {$margin < $gate_ps} {
-        set gate_ps  $margin
-        set gate_end "$pin [string range $edge 1 4]"
-    }
+    lappend margins "$pin [string range $edge 1 4]" [margin_ps $wlen $late]
 }
+lassign [earliest $margins] gate_ps gate_end
 
 # ------------------------------------------------------------------------------
 # Results
