@@ -86,6 +86,7 @@ test: benches ctrl
 	$(TCLSH) tests/ctrl_order.tcl
 	$(TCLSH) tests/precharge.tcl
 	$(TCLSH) tests/bitcell_write.tcl
+	$(TCLSH) tests/flow_order.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
