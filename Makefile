@@ -66,9 +66,12 @@ array: cells/array.sp
 cells/array.sp: scripts/gen_array.tcl
 	$(TCLSH) scripts/gen_array.tcl $@
 
-benches: benches/macro.sp benches/read.sp benches/ctrl_order.sp benches/model_read.sp
+BENCHES := benches/macro.sp benches/read.sp benches/ctrl_order.sp benches/model_read.sp \
+            benches/measures/ctrl_order.sp
 
-benches/macro.sp benches/read.sp benches/ctrl_order.sp benches/model_read.sp &: scripts/gen_benches.tcl
+benches: $(BENCHES)
+
+$(BENCHES) &: scripts/gen_benches.tcl
 	$(TCLSH) scripts/gen_benches.tcl benches
 
 # ------------------------------------------------------------------------------
@@ -80,6 +83,10 @@ test: benches ctrl
 	$(TCLSH) tests/array_model.tcl
 	$(TCLSH) tests/logic_timing.tcl
 	$(TCLSH) tests/model_equations.tcl
+	$(TCLSH) tests/ctrl_order.tcl
+	$(TCLSH) tests/precharge.tcl
+	$(TCLSH) tests/bitcell_write.tcl
+	$(TCLSH) tests/flow_order.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
