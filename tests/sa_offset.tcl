@@ -1,0 +1,115 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# sa_offset.tcl  Runs the offset search on stand-in latches
+# ==============================================================================
+# Usage: tclsh tests/sa_offset.tcl
+# A case that misses is printed as MISS. It fails the run unless tests/misses
+# lists it with its reason.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/tests/harness.tcl
+source $root/tests/cases/sa_offset.tcl
+
+# ------------------------------------------------------------------------------
+# Deck around the bench's search
+# ------------------------------------------------------------------------------
+# The stand-in latch tracks the sign of dl - dlb against its flip point while
+# SAE is high and holds it while SAE is low. The flip point follows the data
+# held before SAE rose, so each search sees its own memory. Splits, SAE and
+# the amplifier supply are driven as in the bench, under the same names.
+proc write_case {path high low swing tau dout} {
+    global root
+    set out [open $path w]
+    puts $out "sa_offset search case"
+    puts $out ".param vdd        = 1.8"
+    puts $out ".param pre        = 0"
+    puts $out ".param test       = 0"
+    puts $out ".param after_high = $high"
+    puts $out ".param after_low  = $low"
+    puts $out ".param swing      = $swing"
+    puts $out ".param tau        = $tau"
+    puts $out ".func dlhigh(s) {vdd - 1m*(abs(s) - s)/2}"
+    puts $out ".func dllow(s)  {vdd - 1m*(abs(s) + s)/2}"
+    puts $out {
+.subckt case_latch dl dlb sae dout vdd
+bflip   flip   0 v = v(last) > 0.9 ? {1m*after_high} : {1m*after_low}
+btarget target 0 v = 0.9 + {swing}*(v(dl) - v(dlb) > v(flip) ? 0.9 : -0.9)
+bq      0 q      i = v(sae) > 0.9 ? 1m*(v(target) - v(q)) : 0
+cq      q 0      {tau/1k}
+rq      q 0      1g
+blast   0 last   i = v(sae) > 0.9 ? 0 : 1m*(v(q) - v(last))
+clast   last 0   10f
+rlast   last 0   1g
+boutl   outl 0   v = v(vdd) - v(q)
+boutr   outr 0   v = v(q)
+bdout   dout 0   v = v(q)
+.ends case_latch
+
+.subckt case_slice sae dout vdd
+vdl     dl  0 pwl(0 {dlhigh(pre)} 1.7n {dlhigh(pre)} 1.8n {dlhigh(test)})
+vdlb    dlb 0 pwl(0 {dllow(pre)}  1.7n {dllow(pre)}  1.8n {dllow(test)})
+xsa     dl dlb sae dout vdd case_latch
+.ends case_slice
+
+vdd     vdd    0 {vdd}
+vsa     vdd_sa 0 {vdd}
+rsa     vdd_sa 0 10k
+vsae    saebuf 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 10n 0 10.1n {vdd} 11.5n {vdd} 11.6n 0)
+vmsae   saebuf sae 0
+csae    sae 0 1f}
+    puts $out "xslice  sae $dout vdd case_slice"
+    puts $out "rdout   $dout 0 1meg"
+    puts $out ".control"
+    puts $out "set num_threads=1"
+    puts $out ".endc"
+    puts $out ".include [file join $root benches measures sa_offset.sp]"
+    puts $out ".end"
+    close $out
+}
+
+proc near {value want tolerance} {
+    expr {[string is double -strict $value] && abs($value - $want) <= $tolerance}
+}
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+set listed [listed_misses $root]
+
+set folder [file join $root build tests sa_offset]
+file mkdir $folder
+set misses 0
+set passed 0
+set failed 0
+foreach case $cases {
+    lassign $case name high low swing tau dout want
+    set deck [file join $folder $name.sp]
+    write_case $deck $high $low $swing $tau $dout
+    set status [catch {exec ngspice -b $deck 2>@1} log]
+    set errored [expr {$status != 0 || [regexp -line {^Error|no such vector} $log]}]
+    set offset [figure $log offset_mv]
+
+    if {$want eq "error"} {
+        set ok [expr {$errored && ![string is double -strict $offset]}]
+        set got [expr {$ok ? "no offset, an ngspice error" : "offset_mv '$offset', errored $errored"}]
+    } else {
+        set after_high [figure $log offset_after_high_mv]
+        set after_low  [figure $log offset_after_low_mv]
+        set memory     [figure $log memory_mv]
+        set ok [expr {!$errored
+                      && [near $offset $want 0.12]
+                      && [near $after_high $high 0.12]
+                      && [near $after_low $low 0.12]
+                      && [near $memory [expr {$high - $low}] 0.24]
+                      && [figure $log iterations] eq $iterations
+                      && [near [figure $log resolve_margin] $resolve_margin 0.001]
+                      && [near [figure $log sense_pj] $sense_pj 0.01]
+                      && [near [figure $log sae_ff] $sae_ff 0.01]}]
+        set got "offset_mv $offset, after high $after_high, after low $after_low, memory $memory"
+    }
+    puts [format "%-6s %-16s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
+    if {$ok} { incr passed } else { incr failed }
+    if {!$ok && $name ni $listed} { incr misses }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$misses > 0}]
