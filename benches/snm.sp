@@ -40,25 +40,15 @@ op
 let icell_ua = -(i(vbl) + i(vblb)) * 1e6
 print icell_ua
 
-* Side of the square is the qb distance between the curves along a line,
-* read in the upper lobe (offset above 0) and the lower lobe apart.
 dc vsweep -1 1 0.002
-let side  = v(qb_in) - v(qb_out)
-let upper = v(offset) gt 0
-let lower = v(offset) lt 0
-let snm_upper_mv = 1000 * vecmax(side * upper - (1 - upper))
-let snm_lower_mv = 1000 * vecmax(-side * lower - (1 - lower))
-let rsnm_mv = snm_upper_mv
-if snm_lower_mv < snm_upper_mv
-  let rsnm_mv = snm_lower_mv
-end
-print snm_upper_mv snm_lower_mv
-print rsnm_mv
 
 * Transfer curves for the datasheet's butterfly plot, into the run's own folder
 set wr_singlescale
 set wr_vecnames
 wrdata butterfly.txt v(q_out) v(qb_in) v(q_in) v(qb_out)
 .endc
+
+* Lobes of the butterfly
+.include measures/snm.sp
 
 .end
