@@ -80,6 +80,9 @@ test: benches ctrl
 	$(TCLSH) tests/array_model.tcl
 	$(TCLSH) tests/logic_timing.tcl
 	$(TCLSH) tests/model_equations.tcl
+	$(TCLSH) tests/sa_offset.tcl
+	$(TCLSH) tests/column.tcl
+	$(TCLSH) tests/snm.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
