@@ -17,7 +17,7 @@ source $root/tests/cases/sa_offset.tcl
 # SAE is high and holds it while SAE is low. The flip point follows the data
 # held before SAE rose, so each search sees its own memory. Splits, SAE and
 # the amplifier supply are driven as in the bench, under the same names.
-proc write_case {path high low swing tau dout} {
+proc write_case {path high low swing tau fault} {
     global root
     set out [open $path w]
     puts $out "sa_offset search case"
@@ -40,10 +40,10 @@ rq      q 0      1g
 blast   0 last   i = v(sae) > 0.9 ? 0 : 1m*(v(q) - v(last))
 clast   last 0   10f
 rlast   last 0   1g
-boutl   outl 0   v = v(vdd) - v(q)
 boutr   outr 0   v = v(q)
-bdout   dout 0   v = v(q)
-.ends case_latch
+bdout   dout 0   v = v(q)}
+    if {$fault ne "no_outl"} { puts $out "boutl   outl 0   v = v(vdd) - v(q)" }
+    puts $out {.ends case_latch
 
 .subckt case_slice sae dout vdd
 vdl     dl  0 pwl(0 {dlhigh(pre)} 1.7n {dlhigh(pre)} 1.8n {dlhigh(test)})
@@ -57,6 +57,7 @@ rsa     vdd_sa 0 10k
 vsae    saebuf 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 10n 0 10.1n {vdd} 11.5n {vdd} 11.6n 0)
 vmsae   saebuf sae 0
 csae    sae 0 1f}
+    set dout [expr {$fault eq "no_dout" ? "dout_nc" : "dout"}]
     puts $out "xslice  sae $dout vdd case_slice"
     puts $out "rdout   $dout 0 1meg"
     puts $out ".control"
@@ -82,9 +83,9 @@ set misses 0
 set passed 0
 set failed 0
 foreach case $cases {
-    lassign $case name high low swing tau dout want
+    lassign $case name high low swing tau fault want
     set deck [file join $folder $name.sp]
-    write_case $deck $high $low $swing $tau $dout
+    write_case $deck $high $low $swing $tau $fault
     set status [catch {exec ngspice -b $deck 2>@1} log]
     set errored [expr {$status != 0 || [regexp -line {^Error|no such vector} $log]}]
     set offset [figure $log offset_mv]

@@ -3,20 +3,21 @@
 # ==============================================================================
 # Each case: name, the stand-in's flip point after a read of high data and
 # after one of low data (mV, dl - dlb), its output swing as a fraction of the
-# rails, its time constant, the node that carries DOUT, then the offset_mv
-# expected, or "error" where the run must fail. A swing of 0 never resolves,
-# and 1 ns leaves the outputs about 70% of the way to the rails at the sample
-# time. The search ends within 0.12 mV of the flip point.
+# rails, its time constant, a node left out (no_dout, no_outl), then the
+# offset_mv expected, or "error" where the run must fail. A swing of 0 never
+# resolves, and 1 ns leaves the outputs about 70% of the way to the rails at
+# the sample time. The search ends within 0.12 mV of the flip point.
 
 set cases {
-    {high_larger      3.30   -1.40  1  10p  dout    3.30}
-    {low_larger       1.10   -4.60  1  10p  dout   -4.60}
-    {negative_tens  -27.50  -12.30  1  10p  dout  -27.50}
-    {positive_tenths  0.20    0.55  1  10p  dout    0.55}
-    {never_resolves   3.30   -1.40  0  10p  dout    error}
-    {slow_latch       3.30   -1.40  1  1n   dout    error}
-    {beyond_range    75.00   -1.40  1  10p  dout    error}
-    {missing_output   3.30   -1.40  1  10p  dout_nc error}
+    {high_larger      3.30   -1.40  1  10p  {}       3.30}
+    {low_larger       1.10   -4.60  1  10p  {}      -4.60}
+    {negative_tens  -27.50  -12.30  1  10p  {}     -27.50}
+    {positive_tenths  0.20    0.55  1  10p  {}       0.55}
+    {never_resolves   3.30   -1.40  0  10p  {}       error}
+    {slow_latch       3.30   -1.40  1  1n   {}       error}
+    {beyond_range    75.00   -1.40  1  10p  {}       error}
+    {missing_output   3.30   -1.40  1  10p  no_dout  error}
+    {missing_outl     3.30   -1.40  1  10p  no_outl  error}
 }
 
 # Figures of every resolved case: a stand-in that settles fully gives a
