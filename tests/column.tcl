@@ -71,7 +71,7 @@ proc write_case {path write_times read_values fault} {
         }
         set low [expr {1.75 - $split / 1000.0}]
         if {$data} {
-            lappend dl $cycle 1.75 
+            lappend dl $cycle 1.75
             lappend dlb $cycle $low
         } else {
             lappend dl $cycle $low
