@@ -87,6 +87,9 @@ test: benches ctrl
 	$(TCLSH) tests/precharge.tcl
 	$(TCLSH) tests/bitcell_write.tcl
 	$(TCLSH) tests/flow_order.tcl
+	$(TCLSH) tests/sa_offset.tcl
+	$(TCLSH) tests/column.tcl
+	$(TCLSH) tests/snm.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
