@@ -45,6 +45,11 @@ proc simulate {name source params figures} {
             }
             continue
         }
+        # The deck runs from the run folder, where its relative path is void
+        if {[regexp {^\.include\s+\S*measures/(\w+)\.sp} $line -> measure]} {
+            puts $out ".include [file join $root benches measures $measure.sp]"
+            continue
+        }
         puts $out $line
     }
     close $out
