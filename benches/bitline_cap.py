@@ -3,6 +3,7 @@
 # ==============================================================================
 """Bit-line capacitance of one column of 16 extracted bitcells."""
 
+import math
 import os
 import re
 import subprocess
@@ -12,6 +13,8 @@ ROWS      = 16
 FREQUENCY = 1.0e7
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DRIVER    = "sky130_fd_sc_hd__buf_2"
+MEASURE   = os.path.join(os.path.dirname(os.path.abspath(__file__)), "measures",
+                         "bitline_cap.sp")
 
 # ------------------------------------------------------------------------------
 # Netlist edits
@@ -96,11 +99,24 @@ vdlb dlb 0 {{vdd}}
 .control
 set num_threads=1
 ac lin 1 {frequency} {frequency}
-let c_ff = imag(-i(vbl)) / (2 * pi * {frequency}) * 1e15
-print c_ff
 .endc
+
+.include {measure}
 .end
 """
+
+
+def capacitance(output, returncode):
+    """c_ff printed by a run, or None when the run failed or printed none."""
+    match = re.search(r"^c_ff\s*=\s*(\S+)", output, re.MULTILINE)
+    if returncode != 0 or not match or re.search(r"^\s*Error", output,
+                                                 re.MULTILINE | re.IGNORECASE):
+        return None
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
 
 
 def simulate(workdir, variant, header, cells):
@@ -113,16 +129,38 @@ def simulate(workdir, variant, header, cells):
     with open(deck_path, "w") as handle:
         handle.write(DECK.format(variant=variant, header=header, cells=cells_path,
                                  driver=DRIVER, rows="\n".join(rows),
-                                 frequency="%g" % FREQUENCY))
+                                 frequency="%g" % FREQUENCY, measure=MEASURE))
     run = subprocess.run(["ngspice", "-b", deck_path], cwd=workdir,
                          capture_output=True, text=True, timeout=600)
     with open(os.path.join(workdir, "bitline_%s.log" % variant), "w") as handle:
         handle.write(run.stdout + run.stderr)
-    match = re.search(r"^c_ff\s*=\s*(\S+)", run.stdout, re.MULTILINE)
-    if run.returncode != 0 or not match or re.search(r"^Error", run.stdout + run.stderr,
-                                                     re.MULTILINE | re.IGNORECASE):
+    value = capacitance(run.stdout + run.stderr, run.returncode)
+    if value is None:
         sys.exit("bitline_cap: %s run failed, see bitline_%s.log" % (variant, variant))
-    return float(match.group(1))
+    return value
+
+# ------------------------------------------------------------------------------
+# Split
+# ------------------------------------------------------------------------------
+def split(c):
+    """Figures in fF from the capacitances of the four runs."""
+    metal    = c["full"] - c["no_wire"]
+    junction = c["no_wire"] - c["no_junction"]
+    access   = c["no_wire"] - c["no_access"]
+    if access <= 0:
+        raise ValueError("access-transistor junctions came out at %g fF" % access)
+    return {
+        "cbl_ff":             c["full"],
+        "cbl_junction_ff":    junction,
+        "cbl_metal_ff":       metal,
+        "cbl_other_ff":       c["full"] - junction - metal,
+        "access_junction_ff": access,
+        "metal_over_access":  metal / access,
+    }
+
+
+def report(figures):
+    return "\n".join("%s = %.4g" % (name, value) for name, value in figures.items())
 
 # ------------------------------------------------------------------------------
 # Main
@@ -158,18 +196,11 @@ def main():
     }
     c = {name: simulate(workdir, name, header, text) for name, text in variants.items()}
 
-    metal    = c["full"] - c["no_wire"]
-    junction = c["no_wire"] - c["no_junction"]
-    access   = c["no_wire"] - c["no_access"]
-    if access <= 0:
-        sys.exit("bitline_cap: access-transistor junctions came out at %g fF" % access)
-
-    print("cbl_ff = %.4g" % c["full"])
-    print("cbl_junction_ff = %.4g" % junction)
-    print("cbl_metal_ff = %.4g" % metal)
-    print("cbl_other_ff = %.4g" % (c["full"] - junction - metal))
-    print("access_junction_ff = %.4g" % access)
-    print("metal_over_access = %.4g" % (metal / access))
+    try:
+        figures = split(c)
+    except ValueError as error:
+        sys.exit("bitline_cap: %s" % error)
+    print(report(figures))
 
 
 if __name__ == "__main__":
