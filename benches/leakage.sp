@@ -44,34 +44,14 @@ cload3 dout3 0 10f
 * Run
 * ==============================================================================
 * Idle current comes from a transient after 200 ns of settling, because a
-* failed operating point would leave the latches undecided.
-*
-* Each block's share comes from its own 0 V supply source in the macro. The
-* bit lines' current through the idle cells enters through the slices'
-* precharge, so it shows as the array's vss current less its vdd current, and
-* the slices' own devices draw the rest of the slices' share.
+* failed operating point would leave the latches undecided. Each block's share
+* comes from its own 0 V supply source in the macro.
 .control
 set num_threads=1
 save i(vdd) i(v.xdut.vm_ctrl) i(v.xdut.vm_dec) i(v.xdut.vm_array) i(v.xdut.vm_avss)
 save i(v.xdut.vm_slice) i(v.xdut.vm_sa) i(v.xdut.vm_rep)
 tran 1n 220n
-meas tran idle_current avg i(vdd) from=200n to=220n
-let leak_na_per_bit = -idle_current / 256 * 1e9
-meas tran ctrl_current  avg i(v.xdut.vm_ctrl)  from=200n to=220n
-meas tran dec_current   avg i(v.xdut.vm_dec)   from=200n to=220n
-meas tran cell_current  avg i(v.xdut.vm_array) from=200n to=220n
-meas tran avss_current  avg i(v.xdut.vm_avss)  from=200n to=220n
-meas tran slice_current avg i(v.xdut.vm_slice) from=200n to=220n
-meas tran sa_current    avg i(v.xdut.vm_sa)    from=200n to=220n
-meas tran rep_current   avg i(v.xdut.vm_rep)   from=200n to=220n
-let leak_ctrl_na      = ctrl_current * 1e9
-let leak_dec_na       = dec_current * 1e9
-let leak_cells_na     = cell_current * 1e9
-let leak_bitlines_na  = (avss_current - cell_current) * 1e9
-let leak_slice_own_na = (slice_current - avss_current + cell_current) * 1e9
-let leak_sa_na        = sa_current * 1e9
-let leak_rep_na       = rep_current * 1e9
-print leak_na_per_bit
-print leak_ctrl_na leak_dec_na leak_cells_na leak_bitlines_na leak_slice_own_na leak_sa_na leak_rep_na
 .endc
+
+.include measures/leakage.sp
 .end
