@@ -80,6 +80,11 @@ test: benches ctrl
 	$(TCLSH) tests/array_model.tcl
 	$(TCLSH) tests/logic_timing.tcl
 	$(TCLSH) tests/model_equations.tcl
+	$(TCLSH) tests/model_array.tcl
+	$(TCLSH) tests/model_sense.tcl
+	$(TCLSH) tests/bitcell_read.tcl
+	$(TCLSH) tests/bitline_cap.tcl
+	$(TCLSH) tests/leakage.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
