@@ -48,7 +48,8 @@ proc write_case {path known changes stop} {
     set pc_delay   [expr {0.6931 * $r_pc_kohm * $c_bl_ff * 1e-3}]
     set col_delay  [expr {$r_col_kohm * $c_dl_ff * 1e-3}]
 
-    # blb1 falls at 2 V/ns from 25.5 ns and rises at 2 V/ns after 28.5 ns
+    # blb1 swings at 2 V/ns and crosses its thresholds the known delays after
+    # wl1 and pre_b cross half supply (25.5 and 28.5 ns)
     set slope 2.0
     set fall_start [expr {25.5 + $cell_delay - $half / $slope}]
     set fall_end   [expr {$fall_start + ($supply - $low) / $slope}]
@@ -60,7 +61,7 @@ proc write_case {path known changes stop} {
     set pre_b  "pwl(0 0 5n 0 5.2n $supply 20n $supply 20.2n 0 24n 0 24.2n $supply\
                 28.4n $supply 28.6n 0 32n 0 32.2n $supply)"
 
-    # dl falls at 0.3 V/ns from 37.01 ns, so 63% of 0.3 V takes col_delay
+    # dl falls from 37.01 ns at the slope that takes col_delay for 63% of 0.3 V
     set dl_slope [expr {0.3 * 0.6321 / $col_delay}]
     set dl_end [expr {$dl_start - 0.5}]
     set dl [format "pwl(0 %g 37.01n %g %gn %g)" $dl_start $dl_start \
