@@ -90,6 +90,11 @@ test: benches ctrl
 	$(TCLSH) tests/sa_offset.tcl
 	$(TCLSH) tests/column.tcl
 	$(TCLSH) tests/snm.tcl
+	$(TCLSH) tests/model_array.tcl
+	$(TCLSH) tests/model_sense.tcl
+	$(TCLSH) tests/bitcell_read.tcl
+	$(TCLSH) tests/bitline_cap.tcl
+	$(TCLSH) tests/leakage.tcl
 
 # Macro bench at tt on a copy with two data bits crossed, about 36 CPU-min
 din-swap: all
