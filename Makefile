@@ -12,7 +12,7 @@ CTRL_NET := build/ctrl/watbank_ctrl.sp
 LAYOUTS  := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all ctrl array benches layout pictures plots test din-swap clean
+.PHONY: all ctrl array benches layout pictures plots test din-swap model-sweep model-words model-sensitivity clean
 
 all: ctrl array benches layout
 
@@ -92,6 +92,7 @@ test: benches ctrl
 	$(TCLSH) tests/snm.tcl
 	$(TCLSH) tests/model_array.tcl
 	$(TCLSH) tests/model_sense.tcl
+	$(TCLSH) tests/model_path.tcl
 	$(TCLSH) tests/bitcell_read.tcl
 	$(TCLSH) tests/bitline_cap.tcl
 	$(TCLSH) tests/leakage.tcl
@@ -118,6 +119,12 @@ model-sweep: all
 model-words:
 	@mkdir -p doc/records
 	$(TCLSH) scripts/model_records.tcl words $(MODEL_RUN) doc/records/model_words.txt $(MODEL_LABEL)
+
+# Read bench at tt with every bit line loaded by a second C_BL, against the
+# model with C_BL doubled, about 15 CPU-min
+model-sensitivity: all
+	@mkdir -p doc/records
+	$(TCLSH) scripts/sensitivity.tcl doc/records/model_sensitivity.txt "$(MODEL_LABEL)"
 
 clean:
 	rm -rf build/ctrl build/gds
