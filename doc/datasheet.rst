@@ -907,6 +907,11 @@ The table below lists the parameters and the block simulation that gives each.
    * - C_WL
      - Word-line capacitance of a row of 16 cells
      - Array bench: charge of the word line from 0 V to VDD
+   * - C_RBL, C_RDL
+     - Replica bit line and replica data line
+     - Path bench: charge that the replica's three enabled cells draw in a
+       read, up to the first inverter's trip and up to the word line's fall,
+       against the fall of both lines at those two instants
    * - R_cell
      - Cell driver and access transistor in series
      - Array bench: half-swing time of a floating bit line after a word line
@@ -917,15 +922,18 @@ The table below lists the parameters and the block simulation that gives each.
    * - R_PC
      - Column precharge
      - Array bench: half-way restore time of a discharged bit line
+   * - V_trip
+     - Replica line level at which the first inverter's output leaves its rail
+     - Path bench
    * - I_PT
      - Cell read current at a bit line held at VDD
      - Array bench
    * - T_CK, T_DEC, T_SKEW
      - Clock to WLEN, WLEN to word line, word line to RWL
      - Path bench: controller, decoder and replica on their loads
-   * - T_REP, T_INV, T_CHAIN
-     - RWL to the replica's first inverter switching, that inverter and the
-       next, done_b to SAE
+   * - T_INV, T_CHAIN
+     - The replica's first two inverters once the line has reached V_trip,
+       and done_b to SAE
      - Path bench
    * - T_ON
      - Word-line pulse of a read and of a write
@@ -944,6 +952,17 @@ time:
 .. math::
 
    T_{read} = (T_{CK} + T_{DEC}) + (T_{SKEW} + T_{REP} + T_{INV} + T_{CHAIN}) + T_{SA}(\Delta V)
+
+The replica window T_REP is equation 7 of section V applied to the replica
+column. Its three enabled cells act in parallel, and its first inverter reads
+the replica bit line ahead of the replica's mux gate, so both of the replica's
+line capacitances sit behind the cells' resistance alone and the column-access
+term drops out:
+
+.. math::
+
+   \tau_{rep} = \frac{R_{cell}}{k} (C_{RBL} + C_{RDL}), \qquad
+   T_{REP} = \tau_{rep} \ln\frac{V_{DD}}{V_{trip}}, \qquad k = 3
 
 The split at SAE follows equation 7 of section V, with the cell onto the bit
 line and then through the mux onto the data line, over the window W from the
@@ -965,15 +984,68 @@ never moved. The half-selected bit lines fall by I_PT T_ON / C_BL, at most to 0
 V. The controller, decoder, replica and sense amplifiers are the macro's own
 terms.
 
-The replica is a half-scale copy of a bit line and its data line, on which three
-cells discharge the line as six would discharge a full copy. The model therefore
-keeps K_REPLICA = 6 and applies equation 7 with six cells onto C_BL and C_DL of
-the extracted bitcell and slice. That gives 0.39 ns at tt against 0.12 ns for the fall of the
-replica line simulated on the replica itself (run f-model2-tt). The resistances
-are fitted at half swing of one cell, and the replica's own lines are schematic
-estimates rather than the C_BL and C_DL that the expression takes. The replica
-window therefore comes from the replica's own simulation, and the RC expression
-is printed beside it.
+R_cell, R_col and R_PC are the equivalent resistances of section V. Equation 9
+gives them from each device's W/L, mobility and threshold with a factor of 2.5.
+Here each is fitted instead, at the same corner, as the resistance that gives
+the simulated time of its own transition in the linear RC network of Fig. 2 of
+that section. R_cell is taken from the half-swing time of one cell on a bit line
+(R = t / (0.69 C_BL)), R_col from the 63% time of the data line behind a step of
+its bit line, and R_PC from the half-way restore of a discharged bit line. Every
+capacitance is taken from charge, as the table gives. The replica's two lines
+are solved from two instants of its own read. At the trip the replica's mux gate
+has let the data line fall only about 0.2 V while the bit line has fallen about
+1 V, and at the word line's fall both lines are at 0 V, so the two charges give
+C_RBL and C_RDL apart.
+
+Four terms of the read remain simulated times, because section V has no
+expression for them. The reference's equation 4 takes T_SA as a given sense
+delay, and its read starts at the word line, so the clock-to-word-line path
+through the controller's flops and the decoder (T_CK and T_DEC), the skew from
+the selected word line to RWL (T_SKEW), the replica's inverters and SAE driver
+(T_INV and T_CHAIN) and the amplifier's regeneration (the two sense times that
+T_SA is fitted to) come from the block simulations at the same corner.
+
+The table below compares the replica window from equation 7 with the replica
+line's simulated fall to the first inverter's trip (path bench, signoff sim
+runs m7 at each corner, commit 8157b7c, schematic replica). The window from the
+equation is 6% long at tt, equal at ss_hot, 21% short at fs_hot and 55% long at
+sf_cold, where the first inverter
+trips lowest (0.48 V) and the line's fall runs deepest into the cells' linear
+region, where one resistance fitted at half swing is least accurate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C_RBL (fF)
+     - C_RDL (fF)
+     - Equation 7 (ns)
+     - Simulated fall (ns)
+   * - tt
+     - 9.36
+     - 25.22
+     - 0.130
+     - 0.123
+   * - ss_hot
+     - 9.67
+     - 25.73
+     - 0.201
+     - 0.201
+   * - ff_cold
+     - 9.05
+     - 24.77
+     - 0.081
+     - 0.075
+   * - sf_cold
+     - 8.58
+     - 25.14
+     - 0.257
+     - 0.165
+   * - fs_hot
+     - 9.90
+     - 25.94
+     - 0.138
+     - 0.174
 
 The sense bench reads every 20 ns, as the macro does at 50 MHz, because the
 amplifier's internal nodes become level again through its equaliser over most of
@@ -983,8 +1055,9 @@ a cycle. With reads 7 ns apart, its third read kept the previous read's data
 The model bench compares the model with a short transistor read of the whole
 macro (benches/model_read.sp: two writes and three reads in the two rows
 farthest from the sense amplifiers), from the clock to the last DOUT bit within
-10% of its rail. The table gives each corner (CI run at 2c2e722, extracted
-bitcell and slice, the rest schematic).
+10% of its rail. The table gives each corner with the replica window from
+equation 7 (signoff sim runs m7 at commit 8157b7c, extracted bitcell and slice,
+the rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1001,12 +1074,12 @@ bitcell and slice, the rest schematic).
      - Model write (pJ)
      - Transistor write (pJ)
    * - tt
-     - 2.34
+     - 2.35
      - 2.40
-     - 2.60
-     - 419.9
+     - 2.31
+     - 427.7
      - 197.3
-     - 112.8
+     - 116.8
      - 5.87
      - 5.46
      - 4.11
@@ -1021,55 +1094,60 @@ bitcell and slice, the rest schematic).
      - 4.88
      - 4.49
      - 3.45
-     - 3.56
+     - 3.57
    * - ff_cold
      - 1.69
      - 1.73
-     - 2.75
-     - 491.8
+     - 2.42
+     - 502.4
      - 217.4
-     - 126.2
+     - 131.1
      - 7.05
      - 6.55
      - 4.87
      - 5.18
    * - sf_cold
-     - 3.44
+     - 3.53
      - 3.50
-     - 1.65
-     - 364.9
+     - 0.89
+     - 423.7
      - 282.2
-     - 29.3
+     - 50.2
      - 4.25
      - 4.17
      - 3.01
      - 3.40
    * - fs_hot
-     - 2.84
+     - 2.81
      - 2.90
-     - 1.90
-     - 341.7
+     - 3.10
+     - 315.5
      - 173.1
-     - 97.4
+     - 82.3
      - 4.99
      - 4.62
      - 3.56
      - 3.66
 
-The read delay agrees within 2.75% at every corner (1.50% at ss_hot to 2.75%
-at ff_cold, CI run at 2c2e722) against the specification's 15%. It
-agrees this closely because the clock-to-word-line path and the replica window,
-which take about three quarters of the read, are taken from block simulations of
-the same circuits. The split at SAE is where the RC expression shows its limit.
-R_cell is one resistance for a current that falls as the bit line and the cell's
-internal node move. The model's split is 29.3% (sf_cold) to 126.2% (ff_cold)
-high and 112.8% at tt, where the window from the word line to SAE is now 0.34
-ns, against 17.2% at tt with the longer window of the previous replica (CI runs
-at 2c2e722 and 1e77ebf), and the cause of the larger error has not been
-analysed. The sense time depends only logarithmically on the
-split, so the delay hardly moves. The project's own stretch row model_split holds
-the split to the same 15% and is missed. The model's read energy is 2.1 to 8.8% above the transistors' and its write
-energy 2.6 to 11.5% below, over the five corners.
+The read delay agrees within 3.10% at every corner (0.89% at sf_cold to 3.10%
+at fs_hot) against the specification's 15%. The clock-to-word-line path, about
+60% of the read, is still a block simulation of the same circuits, so the
+agreement rests on the replica window and the sense time. Taking the window from
+equation 7 in place of the replica's simulated fall moved the delay error by at
+most 1.2 points (fs_hot, 1.90 to 3.10%), and its effect on the read is bounded
+by the sensitivity run below. The split at SAE is where the RC expression shows
+its limit. R_cell is one resistance for a current that falls as the bit line
+and the cell's internal node move, and the window is counted from the word
+line's half-supply crossing, where the access device has barely turned on. No
+run has yet separated these two causes. The model's split is 50.2% (sf_cold) to 131.1% (ff_cold) high and 116.8% at tt. The
+sense time depends only logarithmically on the split, so the delay hardly
+moves. The project's own stretch row model_split holds the split to the same
+15% and is missed. The model's read energy is 2.1 to 8.8% above the transistors'
+and its write energy 2.6 to 11.5% below, over the five corners.
+
+The sensitivity run (`make model-sensitivity`) loads every bit line of a copy
+of the macro with a second C_BL and runs the read bench at tt on it, beside the
+model with C_BL doubled. SENSITIVITY_TEXT
 
 Two records use the model, because they are too long for CI, and each is a make
 target whose output is kept in doc/records/. `make model-sweep` runs the model

@@ -234,8 +234,10 @@ their output folders under build/signoff.
        must each fail the run. All pass in the CI run at 1e77ebf. The offset bench's
        sense-time measures had the same fault and now search only within
        their read (design note on the offset bench's sense-time window),
-       shown on one scratch copy; its measures have no tests yet (pending
-       as bench-tests).
+       shown on one scratch copy. Its search and resolution check now have
+       known-answer cases in `make test` (tests/sa_offset.tcl), as do the
+       measures of every other bench (design note on measures that gave a
+       figure from a short run).
    * - R6
      - The write_flip bench writes through devices typed into the bench.
      - write margin unmeasured
@@ -491,8 +493,8 @@ findings, the fix, and the run that covers each.
    * - M1
      - The read delay takes the clock-to-word-line path and the replica window from block simulations, so model_delay moves by 0.4% when R_cell or the line capacitances double, and cannot catch an error in the RC terms.
      - model checked on one figure
-     - None to the delay. The split at SAE, which equation 7 sets, is compared with the transistor read as the stretch row model_split.
-     - model_split in the CI run at 1e77ebf: 6.6 to 47.5%, missed at four corners and pending.
+     - The replica window is taken from equation 7 (finding R12). The split at SAE is compared with the transistor read as the stretch row model_split.
+     - model_split 50.2 to 131.1% (signoff sim runs m7 at commit 8157b7c), missed at every corner and pending. The sensitivity run (datasheet, section 9) doubles C_BL in the model and on the transistors.
    * - M2
      - The replica fault is judged by sae_in_write alone, so no run shows the model figure that it moves.
      - claim not shown
@@ -585,10 +587,17 @@ The table gives each finding, its fix and the run that covers it.
    * - R12
      - The model's read delay cannot fail on an error in its RC terms.
      - model checked on one figure
-     - Not part of this repair, so nothing is built for it yet.
-     - No run covers it. The model's split, which shows the gap, is the
-       stretch row model_split, missed in the CI run at 2c2e722 and listed in
-       signoff/pending.
+     - The replica window is equation 7 on the replica column, its three
+       cells onto its own bit line and data line, whose capacitances the path
+       bench takes from the charge that the cells draw. The replica's
+       simulated fall is printed beside it and no longer used.
+     - `make test`: model_replica_data_line (a heavier replica data line must
+       lengthen the read by the worked answer) and
+       model_replica_simulated_time (the simulated fall must not move it), and
+       the path measures' cases. model_delay 0.89 to 3.10% at the five corners
+       (signoff sim runs m7 at commit 8157b7c). The clock-to-word-line path
+       and the sense time are still block simulations (datasheet, section 9),
+       and model_split stays missed and pending.
    * - R13
      - Leakage 12.92 nA a bit at ff and 105 C, not split by block.
      - stretch
