@@ -1147,7 +1147,40 @@ and its write energy 2.6 to 11.5% below, over the five corners.
 
 The sensitivity run (`make model-sensitivity`) loads every bit line of a copy
 of the macro with a second C_BL and runs the read bench at tt on it, beside the
-model with C_BL doubled. SENSITIVITY_TEXT
+model with C_BL doubled. Its record is doc/records/model_sensitivity.txt
+(commit 6d3d33a, extracted bitcell and slice, the rest schematic), and the
+table below gives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - C_BL (fF)
+     - Transistor read (ns)
+     - Model read (ns)
+     - Delay error (%)
+     - Transistor split (mV)
+     - Model split (mV)
+   * - Drawn
+     - 27.88
+     - 2.397
+     - 2.348
+     - 2.04
+     - 192.8
+     - 427.7
+   * - Doubled
+     - 55.76
+     - 2.408
+     - 2.351
+     - 2.36
+     - 139.3
+     - 344.3
+
+Doubling the bit-line load lengthens the transistor read by 11 ps and the
+model's by 3 ps. The replica sets the instant of SAE whatever the array's bit
+lines carry, so the load moves the read only through the split and the sense
+time's logarithm of it. The transistor split falls by 28% and the model's by
+19%, and the model stays within 15% of the transistors' delay at both loads.
 
 Two records use the model, because they are too long for CI, and each is a make
 target whose output is kept in doc/records/. `make model-sweep` runs the model
@@ -1165,9 +1198,11 @@ write energy the model takes: the read footer has its gate on vdd instead of rd,
 so the footer is on in every access. The replica line then falls in a write as in
 a read, and SAE fires on the data lines that the write buffer is driving. stop_b
 keeps its own rd gate, so the write word line still lasts the whole high phase.
-CI must catch it by the sae_in_write row. The fault has not been run on commit
-2c2e722, and the figures recorded for the earlier planted fault, on the SAE gate
-of the previous replica, no longer apply.
+CI must catch it by the sae_in_write row. The model bench on a copy with the
+fault applied (signoff sim run fault-model-tt at tt, commit d5c146b) gave a model
+write energy of 4.644 pJ against 4.107 pJ without it, and a transistor write of
+6.287 pJ against 4.289 pJ, so the fault moves a model figure as well. The
+model's read delay does not move, because the fault leaves reads as they are.
 
 10. Controller
 ==============

@@ -498,7 +498,7 @@ findings, the fix, and the run that covers each.
    * - M2
      - The replica fault is judged by sae_in_write alone, so no run shows the model figure that it moves.
      - claim not shown
-     - Runs model-base and fault-demo at tt: the model write energy moved from 4.22 to 12.25 pJ.
+     - Runs model-base and fault-demo at tt: the model write energy moved from 4.22 to 12.25 pJ. For the present fault, on the replica's read footer, the model bench at tt moved it from 4.107 to 4.644 pJ (signoff sim run fault-model-tt at commit d5c146b).
      - Ran outside CI (section 6). CI catches the fault by sae_in_write.
    * - M3
      - The sense energy window covered a read that pulls DOUT low and ended at the precharge, so the DOUT load and the reset were missed.
