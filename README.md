@@ -179,8 +179,11 @@ signoff sim signoff/watbank.toml model --corner tt
 ```
 
 `bash .ci/run` builds from source, prints signoff/pending, runs `signoff run` on
-each configuration in signoff/ and then `make test`. `make din-swap` reruns the
-macro bench at tt on a copy with two data bits crossed.
+each configuration in signoff/ and then `make test`. Every measure that a bench
+prints has known-answer cases in `make test`, which runs in seconds. `make
+din-swap` reruns the macro bench at tt on a copy with two data bits crossed, and
+`make model-sensitivity` runs the read bench at tt on a copy whose bit lines carry
+a second C_BL, beside the model with C_BL doubled (about 15 CPU-min).
 
 `make plots` draws the plots of this README and of the datasheet into doc/ with
 gnuplot, from a sign-off run folder (`SIGNOFF_RUN`, by default build/signoff). Every
