@@ -1006,8 +1006,8 @@ the selected word line to RWL (T_SKEW), the replica's inverters and SAE driver
 T_SA is fitted to) come from the block simulations at the same corner.
 
 The table below compares the replica window from equation 7 with the replica
-line's simulated fall to the first inverter's trip (path bench, signoff sim
-runs m7 at each corner, commit 8157b7c, schematic replica). The window from the
+line's simulated fall to the first inverter's trip (path bench, CI run at
+0902e39, schematic replica). The window from the
 equation is 6% long at tt, equal at ss_hot, 21% short at fs_hot and 55% long at
 sf_cold, where the first inverter
 trips lowest (0.48 V) and the line's fall runs deepest into the cells' linear
@@ -1056,8 +1056,8 @@ The model bench compares the model with a short transistor read of the whole
 macro (benches/model_read.sp: two writes and three reads in the two rows
 farthest from the sense amplifiers), from the clock to the last DOUT bit within
 10% of its rail. The table gives each corner with the replica window from
-equation 7 (signoff sim runs m7 at commit 8157b7c, extracted bitcell and slice,
-the rest schematic).
+equation 7 (CI run at 0902e39, extracted bitcell and slice, the rest schematic,
+the same figures as signoff sim runs m7 at commit 8157b7c).
 
 .. list-table::
    :header-rows: 1
@@ -1313,8 +1313,10 @@ margin is the project's own row flow_order.
 ===========
 
 The figures below are from the CI run, which builds everything from source in a
-fresh clone of main at commit 2c2e722 and runs `signoff run` on each configuration
-in signoff/. The plots of this datasheet are drawn from its run folder. In the
+fresh clone of main at commit 0902e39 and runs `signoff run` on each configuration
+in signoff/. The plots of this datasheet are drawn from the run folder of the CI
+run at 2c2e722 on the same circuits, which gave the same figures on every row but
+the model's two. In the
 column headed From, "extracted core" means that the bitcell and the bit slice
 came from their extracted layouts while the row decoder, the replica column, the
 controller and the array wiring are schematics with estimated routes. signoff
@@ -1401,8 +1403,8 @@ in signoff/pending.
      - not met, pending
    * - model_delay
      - 15%
-     - 2.75%
-     - ff_cold
+     - 3.10%
+     - fs_hot
      - model against extracted core
      - CI run
      - met
@@ -1492,7 +1494,7 @@ in signoff/pending.
      - met
    * - model_split (own, stretch)
      - 15%
-     - 126.2%
+     - 131.1%
      - ff_cold
      - model against extracted core
      - CI run

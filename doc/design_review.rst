@@ -354,6 +354,12 @@ no self-biased block, so no stability or start-up row applies. The run took 68
 minutes on 8 cores and 329.8 CPU-min, of which the macro bench's ngspice
 processes took 181.3.
 
+The CI run at 0902e39 followed the model's change to a replica window from
+equation 7 and the move of every bench's measures into files with known-answer
+tests. It gave the same figures on every row but the model's two, model_delay
+3.10% at fs_hot and model_split 131.1% at ff_cold, the same verdicts, and took
+68 minutes and 335.1 CPU-min. `make test` passed every case.
+
 Against the CI run at 1e77ebf, before the repair, the read at sf_cold moved from
 3.80 to 3.82 ns and at tt from 2.52 to 2.55 ns, the smallest split at SAE from
 270.6 to 167.9 mV, the offset sigma from 3.41 to 4.29 mV, the power from 328.1 to
@@ -494,7 +500,7 @@ findings, the fix, and the run that covers each.
      - The read delay takes the clock-to-word-line path and the replica window from block simulations, so model_delay moves by 0.4% when R_cell or the line capacitances double, and cannot catch an error in the RC terms.
      - model checked on one figure
      - The replica window is taken from equation 7 (finding R12). The split at SAE is compared with the transistor read as the stretch row model_split.
-     - model_split 50.2 to 131.1% (signoff sim runs m7 at commit 8157b7c), missed at every corner and pending. The sensitivity run (datasheet, section 9) doubles C_BL in the model and on the transistors.
+     - model_split 50.2 to 131.1% (CI run at 0902e39), missed at every corner and pending. The sensitivity run (datasheet, section 9) doubles C_BL in the model and on the transistors.
    * - M2
      - The replica fault is judged by sae_in_write alone, so no run shows the model figure that it moves.
      - claim not shown
@@ -595,7 +601,7 @@ The table gives each finding, its fix and the run that covers it.
        lengthen the read by the worked answer) and
        model_replica_simulated_time (the simulated fall must not move it), and
        the path measures' cases. model_delay 0.89 to 3.10% at the five corners
-       (signoff sim runs m7 at commit 8157b7c). The clock-to-word-line path
+       (CI run at 0902e39). The clock-to-word-line path
        and the sense time are still block simulations (datasheet, section 9),
        and model_split stays missed and pending.
    * - R13

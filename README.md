@@ -77,7 +77,7 @@ replica column and the controller are shared.
 ## 3. Results
 
 Every figure below is from the CI run, which built everything from source in a fresh
-clone of main at commit 2c2e722 and ran the sign-off command on each configuration
+clone of main at commit 0902e39 and ran the sign-off command on each configuration
 in signoff/. In the column headed Netlist, "extracted core" means that the bitcell
 and the bit slice (column precharges, column mux with its write buffer, data-line
 precharge and sense amplifier, with the slice's own wiring) came from their
@@ -91,34 +91,34 @@ configurations are in the watbank datasheet, section 11.
 
 | Row | Limit | Worst figure | At | Netlist | Run | State |
 |---|---|---|---|---|---|---|
-| function_typical | 0 errors | 0 errors | tt | extracted core | CI run at 2c2e722 | met |
-| function | 0 errors | 0 errors | all five corners | extracted core | CI run at 2c2e722 | met |
-| read_access | 5 ns | 3.82 ns | sf_cold | extracted core | CI run at 2c2e722 | met |
-| read_access_typical (stretch) | 3 ns | 2.55 ns | tt | extracted core | CI run at 2c2e722 | met |
-| dl_split | at least 60 mV | 167.9 mV | ss_hot | extracted core | CI run at 2c2e722 | met |
-| sa_offset | 6 mV sigma | 4.29 mV sigma, 30 samples | tt | extracted slice | CI run at 2c2e722 | met |
-| rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | CI run at 2c2e722 | met |
-| power | 250 uW | 255.6 uW | tt | extracted core | CI run at 2c2e722 | not met, pending |
-| leakage (stretch) | 1 nA a bit | 10.21 nA a bit | ff_cold at 105 C | extracted core | CI run at 2c2e722 | not met, pending |
-| model_delay | 15% | 2.75% | ff_cold | model against extracted core | CI run at 2c2e722 | met |
-| logic_failures | 0 | 0 | fast and slow timing sets | RTL in Icarus | CI run at 2c2e722 | met |
-| logic_reset | 0 | 0 | power-up | RTL and gate netlist in Icarus | CI run at 2c2e722 | met |
-| flow_violations | 0 | 0 | routed | routed controller | CI run at 2c2e722 | met |
-| flow_setup_slack | at least 0 ns | 0.928 ns | slow Liberty, 5% derate | routed controller | CI run at 2c2e722 | met |
-| flow_hold_slack | at least 0 ns | 0.165 ns | fast Liberty, 5% derate | routed controller | CI run at 2c2e722 | met |
-| write_flip (own) | 1 ns | 0.895 ns | ss_hot | extracted core | CI run at 2c2e722 | met |
-| write_hold (own) | 162 mV | 0.0002 mV | ss_hot | extracted core | CI run at 2c2e722 | met |
-| ctrl_order (own) | at least 0 ps | 280.9 ps | ff_cold | extracted core, schematic controller | CI run at 2c2e722 | met |
-| ctrl_order_cold (own) | at least 0 ps | 388.8 ps | ss at 1.62 V and -40 C | extracted core, schematic controller | CI run at 2c2e722 | met |
-| sae_in_write (own) | 10% of VDD | 1.57% | fs_hot | extracted core | CI run at 2c2e722 | met |
-| dout_hold (own) | 10% of VDD | 0.011% | tt | extracted core | CI run at 2c2e722 | met |
-| flow_order (own) | at least 0 ps | 351 ps | fast Liberty | routed controller with its parasitics | CI run at 2c2e722 | met |
-| model_split (own, stretch) | 15% | 126.2% | ff_cold | model against extracted core | CI run at 2c2e722 | not met, pending |
-| split_over_offset (goal) | at least 6 | 39.1 | | extracted core | CI run at 2c2e722 | met |
-| split margin at each corner (goals) | at least 0 mV | 65.3 mV | fs_hot | extracted core | CI run at 2c2e722 | met |
-| fault bitcell_pass_gate_width | caught | caught by rsnm | | schematic half cell | CI run at 2c2e722 | met |
-| fault replica_footer_gate | caught | caught by sae_in_write | | extracted core | CI run at 2c2e722 | met |
-| fault ctrl_precharge_early | caught | caught by logic_failures | | RTL in Icarus | CI run at 2c2e722 | met |
+| function_typical | 0 errors | 0 errors | tt | extracted core | CI run at 0902e39 | met |
+| function | 0 errors | 0 errors | all five corners | extracted core | CI run at 0902e39 | met |
+| read_access | 5 ns | 3.82 ns | sf_cold | extracted core | CI run at 0902e39 | met |
+| read_access_typical (stretch) | 3 ns | 2.55 ns | tt | extracted core | CI run at 0902e39 | met |
+| dl_split | at least 60 mV | 167.9 mV | ss_hot | extracted core | CI run at 0902e39 | met |
+| sa_offset | 6 mV sigma | 4.29 mV sigma, 30 samples | tt | extracted slice | CI run at 0902e39 | met |
+| rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | CI run at 0902e39 | met |
+| power | 250 uW | 255.6 uW | tt | extracted core | CI run at 0902e39 | not met, pending |
+| leakage (stretch) | 1 nA a bit | 10.21 nA a bit | ff_cold at 105 C | extracted core | CI run at 0902e39 | not met, pending |
+| model_delay | 15% | 3.10% | fs_hot | model against extracted core | CI run at 0902e39 | met |
+| logic_failures | 0 | 0 | fast and slow timing sets | RTL in Icarus | CI run at 0902e39 | met |
+| logic_reset | 0 | 0 | power-up | RTL and gate netlist in Icarus | CI run at 0902e39 | met |
+| flow_violations | 0 | 0 | routed | routed controller | CI run at 0902e39 | met |
+| flow_setup_slack | at least 0 ns | 0.928 ns | slow Liberty, 5% derate | routed controller | CI run at 0902e39 | met |
+| flow_hold_slack | at least 0 ns | 0.165 ns | fast Liberty, 5% derate | routed controller | CI run at 0902e39 | met |
+| write_flip (own) | 1 ns | 0.895 ns | ss_hot | extracted core | CI run at 0902e39 | met |
+| write_hold (own) | 162 mV | 0.0002 mV | ss_hot | extracted core | CI run at 0902e39 | met |
+| ctrl_order (own) | at least 0 ps | 280.9 ps | ff_cold | extracted core, schematic controller | CI run at 0902e39 | met |
+| ctrl_order_cold (own) | at least 0 ps | 388.8 ps | ss at 1.62 V and -40 C | extracted core, schematic controller | CI run at 0902e39 | met |
+| sae_in_write (own) | 10% of VDD | 1.57% | fs_hot | extracted core | CI run at 0902e39 | met |
+| dout_hold (own) | 10% of VDD | 0.011% | tt | extracted core | CI run at 0902e39 | met |
+| flow_order (own) | at least 0 ps | 351 ps | fast Liberty | routed controller with its parasitics | CI run at 0902e39 | met |
+| model_split (own, stretch) | 15% | 131.1% | ff_cold | model against extracted core | CI run at 0902e39 | not met, pending |
+| split_over_offset (goal) | at least 6 | 39.1 | | extracted core | CI run at 0902e39 | met |
+| split margin at each corner (goals) | at least 0 mV | 65.3 mV | fs_hot | extracted core | CI run at 0902e39 | met |
+| fault bitcell_pass_gate_width | caught | caught by rsnm | | schematic half cell | CI run at 0902e39 | met |
+| fault replica_footer_gate | caught | caught by sae_in_write | | extracted core | CI run at 0902e39 | met |
+| fault ctrl_precharge_early | caught | caught by logic_failures | | RTL in Icarus | CI run at 0902e39 | met |
 
 The power row is still missed, by 2.2%. The design is held to an energy budget by
 block at tt (watbank access design, section 4), and the read bench prints each
@@ -131,9 +131,11 @@ controller 1.52 and 1.65 pJ against 1.2 pJ. The design note Supply power above t
 limit on the drawn core records the four attempts and where the energy goes, and
 the row is listed in signoff/pending with the other open items.
 
-The model's read delay is within 2.75% of a transistor read of the extracted core at
-every corner. Its split at SAE, the figure that the RC expression sets, is off by
-29 to 126% and misses the project's own 15% stretch row at every corner. The model,
+The model's read delay is within 3.10% of a transistor read of the extracted core at
+every corner, with the replica window from equation 7 on the replica's own lines.
+Its split at SAE, the figure that the RC expression sets, is off by 50 to 131% and
+misses the project's own 15% stretch row at every corner. With the bit-line load
+doubled, on the transistors and in the model, the delay still agrees within 2.36%. The model,
 its parameters and its records are in the watbank datasheet, section 9, and the
 controller's benches in section 10.
 
@@ -163,16 +165,16 @@ make test
 ```
 
 The macro bench, which writes and reads the whole checkerboard and gives the
-function, read access and power rows, takes about 28 CPU-min at tt (CI run at
-2c2e722):
+function, read access and power rows, takes about 30 CPU-min at tt (CI run at
+0902e39):
 
 ```
 signoff sim signoff/watbank.toml macro --corner tt
 ```
 
 The model bench prints the model's read delay, split and energies beside those of
-a short transistor read, with every block parameter, in about 6 CPU-min at tt (CI
-run at 2c2e722):
+a short transistor read, with every block parameter, in about 8 CPU-min at tt (CI
+run at 0902e39):
 
 ```
 signoff sim signoff/watbank.toml model --corner tt
@@ -260,66 +262,61 @@ that everything that failed is listed in signoff/pending, which CI prints.
 
 ## 7. Simulation cost
 
-The CI run at 2c2e722 took 68 minutes on 8 cores (1:07:36 wall), and its
-processes used 329.8 CPU-min of user and system time, measured with
-`/usr/bin/time -v` around `bash .ci/run`. Its ngspice processes, sampled every
-10 s (runs shorter than the sampling interval are missed), add up to 296.6 CPU-min,
-split as below by bench. The faults check reran the read bench at the five
-corners on a copy with the replica fault, after the other benches had ended.
+The CI run at 0902e39 took 68 minutes on 8 cores (1:07:42 wall), and its
+processes used 335.1 CPU-min of user and system time, measured with
+`/usr/bin/time -v` around `bash .ci/run`. Every ngspice process of that run was
+timed on its own, by an `ngspice` on the front of PATH that runs the installed one
+under `/usr/bin/time` and logs its deck. They add up to 332.3 CPU-min, split as
+below by bench. The faults check reran the read bench at the five corners on a
+copy with the replica fault, after the other benches had ended.
 
-| Configuration | Bench | Corners and samples | CPU-min |
-|---|---|---|---|
-| watbank | macro | 5 corners | 181.3 |
-| watbank | model | 5 corners | 35.1 |
-| watbank | read | 5 corners | 16.2 |
-| watbank | read, faults check | 5 corners | 17.7 |
-| watbank | ctrl_order | 5 corners and the cold crossing | 15.0 |
-| watbank | column | 3 samples at each of the 5 corners | 13.3 |
-| watbank | sa_offset | 30 samples at tt, 5 corners without mismatch | 11.7 |
-| slice | sa_offset | 30 samples at tt | 5.7 |
-| others | bitcell_write, leakage, snm, the drawn blocks' benches | | under 1 each |
-
-The CPU times of the shorter benches at tt, measured one `signoff sim` at a time
-in earlier runs (run cpu-slice at commit cba3d0a, the flow at commit 218dc4f), are
-below. The sa_offset bench now searches each sample twice, after a full read of
-each polarity, and the model's sense bench runs 107 ns in place of 40 ns; neither
-was timed alone again.
-
-| Configuration | Bench | CPU at tt | Runs in the CI run |
-|---|---|---|---|
-| watbank | logic | about 1 s, Icarus | once |
-| watbank | flow | about 1 min, OpenROAD on 2 threads | once |
-| watbank | read | 236 s | 5 corners |
-| watbank | ctrl_order | 305 s for its two runs (tt and -40 C) | 5 corners and the cold crossing |
-| watbank | column | 60 s a sample | 3 samples at each of the 5 corners |
-| watbank | snm | 0.4 s a sample | 30 samples at each of the 5 corners |
-| watbank | bitcell_write | 5.2 s | 5 corners |
-| watbank | leakage | 48 s (at 105 C) | ff_cold at 105 C |
-| bitcell | bitcell_read | 2.2 s | 5 corners |
-| bitcell | bitline_cap | 3.8 s | 5 corners |
-| column_mux | bitcell_write | 5.9 s | 5 corners |
-| precharge | precharge | 2.1 s | 5 corners |
+| Configuration | Bench | Corners and samples | ngspice runs | CPU-min |
+|---|---|---|---|---|
+| watbank | macro | 5 corners | 5 | 187.9 |
+| watbank | model | 5 corners, four decks each | 20 | 35.3 |
+| watbank | read | 5 corners | 5 | 19.4 |
+| watbank | read, faults check | 5 corners | 5 | 15.8 |
+| watbank | sa_offset | 30 samples at tt, 5 corners without mismatch | 35 | 15.0 |
+| sense_amp | sa_offset | 30 samples at tt | 30 | 14.4 |
+| watbank | column | 3 samples at each of the 5 corners | 15 | 14.2 |
+| watbank | ctrl_order | 5 corners and the cold crossing | 6 | 14.1 |
+| slice | sa_offset | 30 samples at tt | 30 | 13.0 |
+| watbank | snm, and its faults check | 30 samples at each of the 5 corners | 300 | 1.7 |
+| others | bitcell_write, leakage, the drawn blocks' benches, `make test` | | | under 1 each |
 
 The macro bench is over its budget of 25 CPU-min a corner at every corner. Its
-points a cycle and the CPU time of its ngspice process in the CI run at 2c2e722
+points a cycle and the CPU time of its ngspice process in the CI run at 0902e39
 are given below.
 
 | Corner | Points a cycle | CPU-min |
 |---|---|---|
-| tt | 90.2 | 27.9 |
-| ss_hot | 87.6 | 26.6 |
-| ff_cold | 105.1 | 51.7 |
-| sf_cold | 100.9 | 48.0 |
-| fs_hot | 88.3 | 27.1 |
+| tt | 90.2 | 30.2 |
+| ss_hot | 87.6 | 28.7 |
+| ff_cold | 105.1 | 51.1 |
+| sf_cold | 100.9 | 48.7 |
+| fs_hot | 88.3 | 29.4 |
 
 Its time-out therefore stays at 110 minutes. On the schematic its matrix had 15,344
 equations for 2877 MOSFETs, because the kit's models carry a body resistor
-network. KLU, a 1 ns step cap, input edges moved onto the falling clock edge and a
+network. Two causes were measured outside CI, on the macro bench's decks of the
+CI run at 2c2e722 cut to their first 800 ns and to 2 ns (runs mdiag). First, a
+simulation of the whole macro at tt spends about 3.3 CPU-min before its first
+time point, of which 45 s is netlist parsing, so the read and ctrl_order benches
+are mostly set-up, and the 27 simulations of the whole macro in CI carry about 90
+CPU-min of it. Second, at ff_cold each time
+point takes 7.9 Newton iterations against 5.2 at tt, with 16% more points. Gear
+integration and an iteration limit of 30 a point (itl4) did not lower the CPU
+time. KLU, a 1 ns step cap, input edges moved onto the falling clock edge and a
 relative tolerance of 2e-3 were tried earlier. The last gave two false read
-failures at tt and was dropped, and the input edges saved under 3%. The overrun is
-listed in signoff/pending. On a machine with 2 cores the same CPU time would take
-about 165 minutes against CI's limit of 120, which the trimming of repeated
-simulation still has to close.
+failures at tt and was dropped, and the input edges saved under 3%.
+
+Two repeats are known and not yet removed. The slice configuration's sa_offset row
+runs the same deck, extracted slice and 30 seeds as the watbank configuration's
+locked row, and gave the same figure (13.0 CPU-min). The read bench and the model
+bench's transistor read each simulate the whole macro for the same figures (read
+delay, split and energies) on two different access sequences. On a machine with 2
+cores the run would take about 170 minutes against CI's limit of 120. The overrun
+is listed in signoff/pending.
 
 Each macro or read simulation holds about 2.3 GB, so CI runs seven at once.
 
