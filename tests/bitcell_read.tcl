@@ -32,7 +32,7 @@ proc write_case {path waves stop} {
     puts $out ".control"
     puts $out "tran 5p $stop"
     puts $out ".endc"
-    puts $out ".include [file join $root benches measures bitcell_read.sp]"
+    puts $out ".include [measure_file $root bitcell_read.sp]"
     puts $out ".end"
     close $out
 }

@@ -8,9 +8,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tests/harness.tcl
+source $root/tests/known_answer.tcl
 source $root/tests/cases/bitcell_write.tcl
 
-set measures [file join $root benches measures bitcell_write.sp]
+set measures [measure_file $root bitcell_write.sp]
 
 # ------------------------------------------------------------------------------
 # Deck around the bench's checks
@@ -85,18 +86,10 @@ proc write_case {path pulses flips absent} {
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
-if {![file exists $measures]} {
-    puts "MISS   all              $measures is missing"
-    puts "0 passed, 1 failed"
-    exit 1
-}
 set listed [listed_misses $root]
 
 set folder [file join $root build tests bitcell_write]
 file mkdir $folder
-set misses 0
-set passed 0
-set failed 0
 foreach case $cases {
     lassign $case name pulses flips want absent
     set deck [file join $folder $name.sp]
@@ -122,9 +115,6 @@ foreach case $cases {
         }
         set got [join $got "; "]
     }
-    puts [format "%-6s %-17s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
-    if {$ok} { incr passed } else { incr failed }
-    if {!$ok && $name ni $listed} { incr misses }
+    tally $listed $name $ok $got
 }
-puts "$passed passed, $failed failed"
-exit [expr {$misses > 0}]
+finish

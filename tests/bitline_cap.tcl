@@ -61,7 +61,7 @@ foreach case $measure_cases {
     puts $out ".control"
     puts $out [expr {$analysis eq "ac" ? "ac lin 1 $frequency $frequency" : "op"}]
     puts $out ".endc"
-    puts $out ".include [file join $root benches measures bitline_cap.sp]"
+    puts $out ".include [measure_file $root bitline_cap.sp]"
     puts $out ".end"
     close $out
 

@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tests/harness.tcl
+source $root/tests/known_answer.tcl
 source $root/tests/cases/column.tcl
 
 # ------------------------------------------------------------------------------
@@ -97,13 +98,9 @@ proc write_case {path write_times read_values fault} {
     puts $out "set num_threads=1"
     puts $out "tran 0.05n 148n"
     puts $out ".endc"
-    puts $out ".include [file join $root benches measures column.sp]"
+    puts $out ".include [measure_file $root column.sp]"
     puts $out ".end"
     close $out
-}
-
-proc near {value want tolerance} {
-    expr {[string is double -strict $value] && abs($value - $want) <= $tolerance}
 }
 
 # ------------------------------------------------------------------------------
@@ -114,15 +111,12 @@ set names {split_mv wl_to_sae_ns wl_on_ns write_on_ns}
 
 set folder [file join $root build tests column]
 file mkdir $folder
-set misses 0
-set passed 0
-set failed 0
 foreach case $cases {
     lassign $case name write_times read_values fault want
     set deck [file join $folder $name.sp]
     write_case $deck $write_times $read_values $fault
     set status [catch {exec ngspice -b $deck 2>@1} log]
-    set errored [expr {$status != 0 || [regexp -line {^Error|no such vector} $log]}]
+    set errored [expr {$status != 0 || [ngspice_failed $log]}]
     set values {}
     foreach figure_name $names { lappend values [figure $log $figure_name] }
     lassign $values split to_sae on write_on
@@ -139,9 +133,6 @@ foreach case $cases {
                       && [near $write_on $want_write_on 0.001]}]
         set got "split_mv $split, wl_to_sae_ns $to_sae, wl_on_ns $on, write_on_ns $write_on"
     }
-    puts [format "%-6s %-16s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
-    if {$ok} { incr passed } else { incr failed }
-    if {!$ok && $name ni $listed} { incr misses }
+    tally $listed $name $ok $got
 }
-puts "$passed passed, $failed failed"
-exit [expr {$misses > 0}]
+finish

@@ -8,9 +8,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tests/harness.tcl
+source $root/tests/known_answer.tcl
 source $root/tests/cases/ctrl_order.tcl
 
-set measures [file join $root benches measures ctrl_order.sp]
+set measures [measure_file $root ctrl_order.sp]
 set outputs  {a0 a1 a2 a3 din_q0 din_q1 din_q2 din_q3
               sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3 we_q}
 set default  {clk 0.05 wlen 1.0 rwl 1.2 wen 1.5}
@@ -93,20 +94,12 @@ proc write_case {path moves absent} {
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
-if {![file exists $measures]} {
-    puts "MISS   all             $measures is missing"
-    puts "0 passed, 1 failed"
-    exit 1
-}
 set listed [listed_misses $root]
 set names     {order_ps clk_q_ns wlen_ns wen_after_rwl_ps}
 set tolerance {2 0.002 0.002 2}
 
 set folder [file join $root build tests ctrl_order]
 file mkdir $folder
-set misses 0
-set passed 0
-set failed 0
 foreach case $cases {
     lassign $case name moves absent want
     set deck [file join $folder $name.sp]
@@ -129,9 +122,6 @@ foreach case $cases {
         }
         set got [join $got ", "]
     }
-    puts [format "%-6s %-18s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
-    if {$ok} { incr passed } else { incr failed }
-    if {!$ok && $name ni $listed} { incr misses }
+    tally $listed $name $ok $got
 }
-puts "$passed passed, $failed failed"
-exit [expr {$misses > 0}]
+finish

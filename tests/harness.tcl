@@ -27,5 +27,5 @@ proc figures {log name} {
 
 # An ngspice error, a failed measure or a vector that a line used and never got
 proc ngspice_failed {log} {
-    regexp -line {^Error|no such vector|failed!|is not available} $log
+    regexp -line {^\s*Error|no such vector|failed!|is not available} $log
 }

@@ -5,7 +5,7 @@
 # Expected figures are {name value tolerance} triples. An expectation of
 # {error name ...} needs an ngspice error and every named figure missing.
 proc judge {log wants} {
-    set errored [regexp -line {^\s*Error|no such vector|failed!} $log]
+    set errored [ngspice_failed $log]
 
     if {[lindex $wants 0] eq "error"} {
         set present {}
@@ -38,6 +38,23 @@ proc judge {log wants} {
     return [list $ok [join $got ", "]]
 }
 
+# Value within tolerance of the expected one, false for a missing figure
+proc near {value want tolerance} {
+    expr {[string is double -strict $value] && abs($value - $want) <= $tolerance}
+}
+
+# Path of a bench's measure file. A missing file fails the whole test, because
+# every case that must fail would pass on the include error alone.
+proc measure_file {root name} {
+    set path [file join $root benches measures $name]
+    if {![file exists $path]} {
+        puts "MISS   all                  $path is missing"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+    return $path
+}
+
 # ------------------------------------------------------------------------------
 # Tally
 # ------------------------------------------------------------------------------
@@ -56,4 +73,21 @@ proc finish {} {
     global passed failed misses
     puts "$passed passed, $failed failed"
     exit [expr {$misses > 0}]
+}
+
+# Cases of {name known changes stop wants}, each written by the caller's
+# write_case, run and judged
+proc run_known_cases {root test cases} {
+    set listed [listed_misses $root]
+    set folder [file join $root build tests $test]
+    file mkdir $folder
+    foreach case $cases {
+        lassign $case name known changes stop wants
+        set deck [file join $folder $name.sp]
+        write_case $deck $known $changes $stop
+        catch {exec ngspice -b $deck 2>@1} log
+        lassign [judge $log $wants] ok got
+        tally $listed $name $ok $got
+    }
+    finish
 }

@@ -34,7 +34,7 @@ proc write_case {path blocks other stop} {
     puts $out ".control"
     puts $out "tran 1n $stop"
     puts $out ".endc"
-    puts $out ".include [file join $root benches measures leakage.sp]"
+    puts $out ".include [measure_file $root leakage.sp]"
     puts $out ".end"
     close $out
 }

@@ -88,7 +88,7 @@ proc write_case {path known changes stop} {
     puts $out ".control"
     puts $out "tran 0.01n $stop"
     puts $out ".endc"
-    puts $out ".include [file join $root benches measures model_array.sp]"
+    puts $out ".include [measure_file $root model_array.sp]"
     puts $out ".end"
     close $out
 }
@@ -96,16 +96,4 @@ proc write_case {path known changes stop} {
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
-set listed [listed_misses $root]
-set folder [file join $root build tests model_array]
-file mkdir $folder
-
-foreach case $cases {
-    lassign $case name known changes stop wants
-    set deck [file join $folder $name.sp]
-    write_case $deck $known $changes $stop
-    catch {exec ngspice -b $deck 2>@1} log
-    lassign [judge $log $wants] ok got
-    tally $listed $name $ok $got
-}
-finish
+run_known_cases $root model_array $cases

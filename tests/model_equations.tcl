@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tests/harness.tcl
+source $root/tests/known_answer.tcl
 cd $root
 
 set folder [file join build tests model_equations]
@@ -72,52 +73,39 @@ set known {
 }
 
 set listed [listed_misses $root]
-set misses 0
-set passed 0
-set failed 0
 
 proc report {name ok got} {
-    global passed failed misses listed
-    puts [format "%-6s %-26s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
-    if {$ok} { incr passed } else { incr failed }
-    if {!$ok && $name ni $listed} { incr misses }
+    global listed
+    tally $listed $name $ok $got
 }
 
-lassign [run_model tests/cases/model_params_known.txt] status output
+# One figure of a model run against its worked answer
+proc check_figure {name run figure want tolerance} {
+    lassign $run status output
+    set got [figure $output $figure]
+    report $name [expr {!$status && [near $got $want $tolerance]}] "$got against $want"
+}
+
+set run [run_model tests/cases/model_params_known.txt]
 foreach {name want} $known {
-    set got [figure $output $name]
-    set ok [expr {!$status && [string is double -strict $got]
-                  && abs($got - $want) <= 1e-3 * abs($want)}]
-    report model_known_$name $ok "$got against $want"
+    check_figure model_known_$name $run $name $want [expr {1e-3 * abs($want)}]
 }
 
-set path [variant partial_discharge {^i_pt_ua } "i_pt_ua 20"]
-lassign [run_model $path] status output
-set got [figure $output read_pj]
-report model_partial_discharge \
-    [expr {!$status && [string is double -strict $got] && abs($got - 4.556049) <= 4.6e-3}] \
-    "$got against 4.556049"
+check_figure model_partial_discharge \
+    [run_model [variant partial_discharge {^i_pt_ua } "i_pt_ua 20"]] read_pj 4.556049 4.6e-3
 
-set path [variant replica_data_line {^c_rdl_ff } "c_rdl_ff 50"]
-lassign [run_model $path] status output
-set got [figure $output read_ns]
-report model_replica_data_line \
-    [expr {!$status && [string is double -strict $got] && abs($got - 2.237623) <= 2.3e-3}] \
-    "$got against 2.237623"
+check_figure model_replica_data_line \
+    [run_model [variant replica_data_line {^c_rdl_ff } "c_rdl_ff 50"]] read_ns 2.237623 2.3e-3
 
 # The replica's simulated fall time is printed beside the model, never used
-set path [variant replica_simulated_time {^vdd } "vdd 1.8\nt_rep_ns 5"]
-lassign [run_model $path] status output
-set got [figure $output read_ns]
-report model_replica_simulated_time \
-    [expr {!$status && [string is double -strict $got] && abs($got - 2.146775) <= 2.2e-3}] \
-    "$got against 2.146775"
+check_figure model_replica_simulated_time \
+    [run_model [variant replica_simulated_time {^vdd } "vdd 1.8\nt_rep_ns 5"]] \
+    read_ns 2.146775 2.2e-3
 
-set status [catch {exec vvp -n $binary +params=tests/cases/model_params_known.txt +words=8 2>@1} output]
-set got [figure $output read_pj]
-report model_eight_words \
-    [expr {!$status && [string is double -strict $got] && abs($got - 6.229849) <= 6.3e-3}] \
-    "$got against 6.229849"
+check_figure model_eight_words \
+    [list [catch {exec vvp -n $binary +params=tests/cases/model_params_known.txt +words=8 2>@1} output] \
+         $output] \
+    read_pj 6.229849 6.3e-3
 
 # ------------------------------------------------------------------------------
 # Broken parameter files must fail
@@ -137,5 +125,4 @@ lassign [run_model [file join $folder no_such_file.txt]] status output
 report model_missing_file [expr {$status != 0 || [regexp {FATAL|fatal} $output]}] \
     [expr {$status ? "exit non-zero" : "exit 0"}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$misses > 0}]
+finish

@@ -8,9 +8,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tests/harness.tcl
+source $root/tests/known_answer.tcl
 source $root/tests/cases/precharge.tcl
 
-set measures [file join $root benches measures precharge.sp]
+set measures [measure_file $root precharge.sp]
 
 # ------------------------------------------------------------------------------
 # Deck around the bench's checks
@@ -50,18 +51,10 @@ proc write_case {path pre lines} {
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
-if {![file exists $measures]} {
-    puts "MISS   all                 $measures is missing"
-    puts "0 passed, 1 failed"
-    exit 1
-}
 set listed [listed_misses $root]
 
 set folder [file join $root build tests precharge]
 file mkdir $folder
-set misses 0
-set passed 0
-set failed 0
 foreach case $cases {
     lassign $case name pre lines want
     set deck [file join $folder $name.sp]
@@ -81,9 +74,6 @@ foreach case $cases {
         }
         set got "restore_ns [join $values {, }]"
     }
-    puts [format "%-6s %-20s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
-    if {$ok} { incr passed } else { incr failed }
-    if {!$ok && $name ni $listed} { incr misses }
+    tally $listed $name $ok $got
 }
-puts "$passed passed, $failed failed"
-exit [expr {$misses > 0}]
+finish

@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tests/harness.tcl
+source $root/tests/known_answer.tcl
 source $root/tests/cases/sa_offset.tcl
 
 # ------------------------------------------------------------------------------
@@ -63,13 +64,9 @@ csae    sae 0 1f}
     puts $out ".control"
     puts $out "set num_threads=1"
     puts $out ".endc"
-    puts $out ".include [file join $root benches measures sa_offset.sp]"
+    puts $out ".include [measure_file $root sa_offset.sp]"
     puts $out ".end"
     close $out
-}
-
-proc near {value want tolerance} {
-    expr {[string is double -strict $value] && abs($value - $want) <= $tolerance}
 }
 
 # ------------------------------------------------------------------------------
@@ -79,15 +76,12 @@ set listed [listed_misses $root]
 
 set folder [file join $root build tests sa_offset]
 file mkdir $folder
-set misses 0
-set passed 0
-set failed 0
 foreach case $cases {
     lassign $case name high low swing tau fault want
     set deck [file join $folder $name.sp]
     write_case $deck $high $low $swing $tau $fault
     set status [catch {exec ngspice -b $deck 2>@1} log]
-    set errored [expr {$status != 0 || [regexp -line {^Error|no such vector} $log]}]
+    set errored [expr {$status != 0 || [ngspice_failed $log]}]
     set offset [figure $log offset_mv]
 
     if {$want eq "error"} {
@@ -108,9 +102,6 @@ foreach case $cases {
                       && [near [figure $log sae_ff] $sae_ff 0.01]}]
         set got "offset_mv $offset, after high $after_high, after low $after_low, memory $memory"
     }
-    puts [format "%-6s %-16s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
-    if {$ok} { incr passed } else { incr failed }
-    if {!$ok && $name ni $listed} { incr misses }
+    tally $listed $name $ok $got
 }
-puts "$passed passed, $failed failed"
-exit [expr {$misses > 0}]
+finish

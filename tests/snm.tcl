@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tests/harness.tcl
+source $root/tests/known_answer.tcl
 source $root/tests/cases/snm.tcl
 
 # ------------------------------------------------------------------------------
@@ -34,13 +35,9 @@ proc write_case {path name upper lower sweep} {
     puts $out "set num_threads=1"
     puts $out "dc vsweep $sweep"
     puts $out ".endc"
-    puts $out ".include [file join $root benches measures snm.sp]"
+    puts $out ".include [measure_file $root snm.sp]"
     puts $out ".end"
     close $out
-}
-
-proc near {value want tolerance} {
-    expr {[string is double -strict $value] && abs($value - $want) <= $tolerance}
 }
 
 # ------------------------------------------------------------------------------
@@ -50,15 +47,12 @@ set listed [listed_misses $root]
 
 set folder [file join $root build tests snm]
 file mkdir $folder
-set misses 0
-set passed 0
-set failed 0
 foreach case $cases {
     lassign $case name upper lower sweep want_upper want_lower want_rsnm
     set deck [file join $folder $name.sp]
     write_case $deck $name $upper $lower $sweep
     set status [catch {exec ngspice -b $deck 2>@1} log]
-    set errored [expr {$status != 0 || [regexp -line {^Error|no such vector} $log]}]
+    set errored [expr {$status != 0 || [ngspice_failed $log]}]
     set got_upper [figure $log snm_upper_mv]
     set got_lower [figure $log snm_lower_mv]
     set got_rsnm  [figure $log rsnm_mv]
@@ -73,9 +67,6 @@ foreach case $cases {
                       && [near $got_rsnm $want_rsnm 0.01]}]
         set got "upper $got_upper, lower $got_lower, rsnm_mv $got_rsnm"
     }
-    puts [format "%-6s %-16s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
-    if {$ok} { incr passed } else { incr failed }
-    if {!$ok && $name ni $listed} { incr misses }
+    tally $listed $name $ok $got
 }
-puts "$passed passed, $failed failed"
-exit [expr {$misses > 0}]
+finish
