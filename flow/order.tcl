@@ -61,16 +61,22 @@ proc earliest_margin {margins} {
     return $worst
 }
 
-# The flow's order_ps: the smaller of the output and wen-input margins at the
-# worst corner, from a dict of each corner's results
-proc flow_order_ps {figures} {
+# Smallest of some figures over every corner, from a dict of each corner's
+# results
+proc worst_over_corners {figures keys} {
     if {[dict size $figures] == 0} { error "no corner results" }
     set margins {}
     dict for {corner values} $figures {
-        foreach key {outputs_ps wen_inputs_ps} {
+        foreach key $keys {
             if {![dict exists $values $key]} { error "the $corner corner gives no $key" }
             lappend margins "$corner $key" [dict get $values $key]
         }
     }
     lindex [earliest_margin $margins] 0
+}
+
+# The flow's order_ps: the smaller of the output and wen-input margins at the
+# worst corner
+proc flow_order_ps {figures} {
+    worst_over_corners $figures {outputs_ps wen_inputs_ps}
 }

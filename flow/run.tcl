@@ -114,15 +114,6 @@ foreach corner $corners {
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-proc worst {key} {
-    global figures
-    set values {}
-    dict for {corner values_at} $figures {
-        lappend values [dict get $values_at $key]
-    }
-    return [tcl::mathfunc::min {*}$values]
-}
-
 dict for {corner values} $figures {
     dict with values {
         puts [format "%s corner: setup slack %.3f ns, hold slack %.3f ns, wlen rises at %.3f ns" \
@@ -133,10 +124,12 @@ dict for {corner values} $figures {
 }
 puts [format "flow run took %.1f min" $minutes]
 
-if {[catch {flow_order_ps $figures} order]} {
-    fail $order
+if {[catch {list [worst_over_corners $figures setup_ns] [worst_over_corners $figures hold_ns] \
+                [flow_order_ps $figures]} worst]} {
+    fail $worst
 }
+lassign $worst setup hold order
 puts "route_violations = $violations"
-puts [format "setup_slack_ns = %.4f" [worst setup_ns]]
-puts [format "hold_slack_ns = %.4f"  [worst hold_ns]]
+puts [format "setup_slack_ns = %.4f" $setup]
+puts [format "hold_slack_ns = %.4f"  $hold]
 puts [format "order_ps = %.1f"       $order]

@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/tests/harness.tcl
+source $root/tests/known_answer.tcl
 source $root/flow/order.tcl
 source $root/tests/cases/flow_order.tcl
 
@@ -25,6 +26,7 @@ proc evaluate {kind inputs} {
         }
         worst { return [earliest_margin [lindex $inputs 0]] }
         flow  { return [flow_order_ps [lindex $inputs 0]] }
+        slack { return [worst_over_corners [lindex $inputs 0] setup_ns] }
     }
     error "unknown case kind $kind"
 }
@@ -43,9 +45,6 @@ proc same {got want} {
 }
 
 set listed [listed_misses $root]
-set misses 0
-set passed 0
-set failed 0
 foreach case $cases {
     set kind [lindex $case 0]
     set name [lindex $case 1]
@@ -59,9 +58,6 @@ foreach case $cases {
         set ok [expr {!$raised && [same $result $want]}]
         set got [expr {$raised ? "error: $result" : $result}]
     }
-    puts [format "%-6s %-20s %s" [expr {$ok ? "pass" : "MISS"}] $name $got]
-    if {$ok} { incr passed } else { incr failed }
-    if {!$ok && $name ni $listed} { incr misses }
+    tally $listed $name $ok $got
 }
-puts "$passed passed, $failed failed"
-exit [expr {$misses > 0}]
+finish

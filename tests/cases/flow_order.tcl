@@ -6,7 +6,8 @@
 # the late side reaches at a pin, in ns, and expects ps. The wlen path shares
 # clk through clk_buf/X with the select path, where the late rise is 20 ps
 # after the early one. A worst case gives {label margin ...} and expects
-# {margin label}, and a flow case gives the results of each corner.
+# {margin label}. A flow case gives the results of each corner, and a slack
+# case the setup slack of each corner in ns.
 
 set wlen_path {
     time 0.90
@@ -49,4 +50,8 @@ set cases [list \
     [list flow missing_wen_inputs  {slow {outputs_ps 450 wen_inputs_ps 600}
                                     fast {outputs_ps 300}} error] \
     [list flow no_corner           {} error] \
+    [list slack slow_worst  {slow {setup_ns 0.93 hold_ns 0.40} fast {setup_ns 2.10 hold_ns 0.17}} 0.93] \
+    [list slack fast_worst  {slow {setup_ns 2.10 hold_ns 0.40} fast {setup_ns -0.25 hold_ns 0.17}} -0.25] \
+    [list slack no_setup    {slow {setup_ns 0.93} fast {hold_ns 0.17}} error] \
+    [list slack no_timing   {} error] \
 ]
