@@ -79,6 +79,7 @@ $(BENCHES) &: scripts/gen_benches.tcl
 # ------------------------------------------------------------------------------
 test: benches ctrl
 	$(TCLSH) tests/read_checks.tcl
+	$(TCLSH) tests/macro_power.tcl
 	$(TCLSH) tests/read_timing.tcl
 	$(TCLSH) tests/array_model.tcl
 	$(TCLSH) tests/logic_timing.tcl

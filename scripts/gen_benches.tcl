@@ -254,6 +254,20 @@ proc save_list {accesses} {
 # ------------------------------------------------------------------------------
 # Macro bench
 # ------------------------------------------------------------------------------
+# Mean supply power over a window, from the supply that the read checks
+# measured, and the time points a cycle. avg clips its window to the run
+# without an error, so a run that ends early drops the power.
+proc write_power_measure {out from_ns to_ns cycles} {
+    puts $out "* Supply power over the alternating reads and writes"
+    puts $out "meas tran supply_current avg i(vdd) from=${from_ns}n to=${to_ns}n"
+    puts $out "let power_uw = -supply_current * supply * 1e6"
+    puts $out "let points_per_cycle = length(time) / $cycles"
+    puts $out "if vecmax(time) < ${to_ns}n"
+    puts $out "  echo Error: the run ends before $to_ns ns"
+    puts $out "  unlet power_uw"
+    puts $out "end"
+}
+
 proc write_macro {path} {
     set accesses [macro_sequence]
     set cycles [llength $accesses]
@@ -279,10 +293,7 @@ proc write_macro {path} {
     puts $out ""
     write_read_checks $out $accesses
     puts $out ""
-    puts $out "* Supply power over the alternating reads and writes"
-    puts $out "meas tran supply_current avg i(vdd) from=${alternate_from}n to=${alternate_to}n"
-    puts $out "let power_uw = -supply_current * supply * 1e6"
-    puts $out "let points_per_cycle = length(time) / $cycles"
+    write_power_measure $out $alternate_from $alternate_to $cycles
     puts $out "print errors read_ns power_uw points_per_cycle"
     puts $out ".endc"
     puts $out ".end"

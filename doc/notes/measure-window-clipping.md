@@ -21,9 +21,11 @@ cycles' value in place.
 
 ## 3. Fix
 
-The leakage, model array, model sense and model path measures check the run's
-last time point and, when it ends before their last window, print an error and
-drop every figure. The offset bench's check is written so that false fails, and
+The leakage, model array, model sense and model path measures, and the macro
+bench's power, check the run's last time point and, when it ends before their
+last window, print an error and drop their figures. The macro bench's power had
+no test of its own until then, and its avg window has the same hazard, although
+a short macro run also fails the read checks of its later cycles. The offset bench's check is written so that false fails, and
 offset_mv is printed only when every read resolved. The column bench's figures
 are a chain through each of its cycles, so a failed cycle leaves nothing to
 print. signoff voids a run on any ngspice error, so no wrong figure reached a
