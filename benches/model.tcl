@@ -18,6 +18,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join $root benches measures model_error.tcl]
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -137,16 +139,17 @@ dict for {key value} $read { puts "transistor: $key $value" }
 
 set model_ns      [dict get $model read_ns]
 set transistor_ns [dict get $read read_ns]
-if {$transistor_ns <= 0} { fail "transistor read delay $transistor_ns ns" }
 if {![dict get $model precharge_in_low_phase]} {
     fail "precharge of [dict get $model precharge_ns] ns does not end within the low phase"
 }
 
-puts [format "delay_error_pct = %.2f" [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]]
 set model_mv      [dict get $model split_mv]
 set transistor_mv [dict get $read split_mv]
-if {$transistor_mv <= 0} { fail "transistor split $transistor_mv mV" }
-puts [format "split_error_pct = %.2f" [expr {100.0 * abs($model_mv - $transistor_mv) / $transistor_mv}]]
+if {[catch {list [error_pct $model_ns $transistor_ns] [error_pct $model_mv $transistor_mv]} errors]} {
+    fail "read delay or split: $errors"
+}
+puts [format "delay_error_pct = %.2f" [lindex $errors 0]]
+puts [format "split_error_pct = %.2f" [lindex $errors 1]]
 puts [format "model_read_ns = %.4f" $model_ns]
 puts [format "transistor_read_ns = %.4f" $transistor_ns]
 puts [format "model_split_mv = %.1f" [dict get $model split_mv]]

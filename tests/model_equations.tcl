@@ -108,6 +108,30 @@ check_figure model_eight_words \
     read_pj 6.229849 6.3e-3
 
 # ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+# The model bench's delay_error_pct and split_error_pct, in percent of the
+# transistor figure, so swapped arguments give another answer
+source benches/measures/model_error.tcl
+foreach {name model transistor want} {
+    model_error_slow   2.2 2.0 10.0
+    model_error_fast   1.8 2.0 10.0
+    model_error_double 4.0 2.0 100.0
+    model_error_order  2.0 2.2 9.0909
+} {
+    set raised [catch {error_pct $model $transistor} got]
+    report $name [expr {!$raised && [near $got $want 1e-3]}] "$got against $want"
+}
+foreach {name model transistor} {
+    model_error_no_transistor 2.0 0
+    model_error_garbled       2.0 n/a
+    model_error_no_model      {}  2.0
+} {
+    set raised [catch {error_pct $model $transistor} got]
+    report $name $raised [expr {$raised ? "error: $got" : "no error, $got"}]
+}
+
+# ------------------------------------------------------------------------------
 # Broken parameter files must fail
 # ------------------------------------------------------------------------------
 set broken [list \
