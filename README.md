@@ -181,8 +181,8 @@ signoff sim signoff/watbank.toml model --corner tt
 ```
 
 `bash .ci/run` builds from source, prints signoff/pending, runs `signoff run` on
-each configuration in signoff/ and then `make test`. Every measure that a bench
-prints has known-answer cases in `make test`, which runs in seconds. `make
+each configuration in signoff/ and then `make test`. Every measure behind a row
+has known-answer cases in `make test`, which runs in seconds. `make
 din-swap` reruns the macro bench at tt on a copy with two data bits crossed, and
 `make model-sensitivity` runs the read bench at tt on a copy whose bit lines carry
 a second C_BL, beside the model with C_BL doubled (about 15 CPU-min).
