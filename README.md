@@ -270,6 +270,15 @@ under `/usr/bin/time` and logs its deck. They add up to 332.3 CPU-min, split as
 below by bench. The faults check reran the read bench at the five corners on a
 copy with the replica fault, after the other benches had ended.
 
+The CI run at 45662d1 gave the same figures on every row of every configuration,
+with the same benches apart from the measure files' guards and tests. It took 97
+minutes (1:37:12 wall) and 422.4 CPU-min. The short benches' ngspice times stayed
+within 2% of the run at 0902e39 (the offset bench's samples, for example). The
+model bench's decks, unchanged, took 1.5 to 3 times as long, and the macro bench,
+whose deck gained only the power measure's guard after its analysis, about 20%
+longer (63.2 CPU-min at ff_cold). The cause was not found beyond that. The table
+below keeps the run at 0902e39.
+
 | Configuration | Bench | Corners and samples | ngspice runs | CPU-min |
 |---|---|---|---|---|
 | watbank | macro | 5 corners | 5 | 187.9 |
