@@ -232,7 +232,10 @@ farthest from the sense amplifiers and prints the timing chain of its reads by
 block. Each step of the chain is the largest over the bench's reads, so the steps
 need not add up to the bench's own read figure. The table gives the chain at
 every corner and crossing, each from a `signoff sim` run of the read bench on
-commit 2c2e722 with the extracted bitcell and slice and the rest schematic.
+commit 2c2e722 with the extracted bitcell and slice and the rest schematic. The
+controller's kit cells are simulated from the kit's schematic netlists, which
+carry no junction areas and none of the cells' layout parasitics, so on a chip
+the clock-to-WLEN step and the read access are longer than the table gives.
 
 .. list-table::
    :header-rows: 1
@@ -533,7 +536,9 @@ its reads and over its writes. The table gives both at every corner (CI run at
      - 3.77
 
 The specification's limit is 250 uW at tt, which allows 5.0 pJ a cycle, and the
-row is not met, by 2.2%. The read and write energies at tt average 5.15 pJ a
+row is not met. Like every figure of the whole macro, the power leaves out the
+junction areas and layout parasitics of the controller's kit cells, which are
+simulated from the kit's schematic netlists, so a chip draws more. The read and write energies at tt average 5.15 pJ a
 cycle, or 258 uW at 50 MHz, a little above the macro bench. The two benches
 differ in their access patterns: every read of the read bench changes DOUT, and
 most reads of the macro bench do not. Before the energy repair the macro bench
@@ -1319,7 +1324,10 @@ run at 2c2e722 on the same circuits, which gave the same figures on every row bu
 the model's two. In the
 column headed From, "extracted core" means that the bitcell and the bit slice
 came from their extracted layouts while the row decoder, the replica column, the
-controller and the array wiring are schematics with estimated routes. signoff
+controller and the array wiring are schematics with estimated routes. The
+controller's kit cells come from the kit's schematic netlists, without junction
+areas or layout parasitics, so the read_access rows give a shorter access than a
+chip has (section 4.2). signoff
 prints such rows as met on the schematic, because some of their cells have no
 layout. "Extracted" is a drawn block alone in its own configuration, and
 "schematic" is a figure from schematics alone. The model's rows compare the

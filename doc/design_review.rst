@@ -19,8 +19,9 @@ given only the specification and the changed design (findings A1 to A5,
 section 4). The model, logic and flow benches were read by one more reviewer
 (findings M1 to M7, section 7). The drawn core was then read again and the energy
 repair that followed was reviewed twice before it was built (findings R9 to R13,
-A6 to A10 and P1 to P3, section 8). Each finding is listed with the fix carried
-into the design and the bench or run that covers it.
+A6 to A10 and P1 to P3, section 8). Findings made after sign-off are in
+section 9. Each finding is listed with the fix carried into the design and the
+bench or run that covers it.
 
 Section 2 speaks of the schematic with estimated wire loads. The runs of
 sections 3 to 6 use the drawn bitcell, precharge, column mux and sense amplifier
@@ -676,3 +677,28 @@ The table gives each finding, its fix and the run that covers it.
      - documentation
      - Updated. The replica's pre_b port became wlen.
      - Read in the files.
+
+9. Later findings
+=================
+
+The findings below were made after the CI run at 0902e39, on the benches and
+documents as committed. The table gives each one with its fix and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and state
+   * - L1
+     - The benches of the whole macro take the controller's kit cells from the
+       kit's schematic netlists, with no junction areas or layout parasitics,
+       so the read access and power that they give are below a chip's.
+     - documentation
+     - Datasheet sections 4.2, 6 and 11, README section 3 and the power row of
+       signoff/pending state the omission.
+     - None. No bench simulates the kit cells' drawn layouts.

@@ -83,7 +83,11 @@ and the bit slice (column precharges, column mux with its write buffer, data-lin
 precharge and sense amplifier, with the slice's own wiring) came from their
 extracted layouts, while the row decoder, the replica column (on the extracted
 precharge), the controller (kit cells from their SPICE netlists) and the array
-wiring are schematics with estimated routes. signoff prints such rows as met "on
+wiring are schematics with estimated routes. The kit's schematic netlists of the
+controller's cells carry no junction areas and none of the cells' layout
+parasitics, so the clock to WLEN and the read access on a chip are longer than
+the read_access rows give, and the power row leaves out the same parasitics, so a
+chip draws more. signoff prints such rows as met "on
 the schematic", because some of their cells have no layout. The model's rows
 compare the model, on parameters from block simulations of the extracted core,
 with a transistor read of the extracted core. The rows of the drawn blocks' own
@@ -120,7 +124,7 @@ configurations are in the watbank datasheet, section 11.
 | fault replica_footer_gate | caught | caught by sae_in_write | | extracted core | CI run at 0902e39 | met |
 | fault ctrl_precharge_early | caught | caught by logic_failures | | RTL in Icarus | CI run at 0902e39 | met |
 
-The power row is still missed, by 2.2%. The design is held to an energy budget by
+The power row is not met. The design is held to an energy budget by
 block at tt (watbank access design, section 4), and the read bench prints each
 block's energy of a read and of a write beside its share. A read and a write take
 5.88 and 4.43 pJ at tt in the read bench of the CI run, against 8.08 and 5.35 pJ
