@@ -6,15 +6,18 @@ sa_offset: sense amplifier offset and speed in the bit slice
 * ------------------------------------------------------------------------------
 * Splits in mV, dl minus dlb
 * ------------------------------------------------------------------------------
-* The split before the first sense enable is pre, the one before the second
-* is test. The higher line always sits at vdd, as it does in a read.
+* pre is the split of the first read and test that of the second. Each is
+* drawn from the lower bit line by a current pulse sized for the nominal line
+* load, so the split that the amplifier sees differs from it by the load's
+* spread. The measure reads the real split on dl and dlb at SAE.
 .param pre     = 0
 .param test    = 0
-.param rsource = 10k
-.param cbl     = 20f
+.param cline   = 100f
+.param tpulse  = 0.35n
 
-.func dlhigh(s) {vdd - 1m*(abs(s) - s)/2}
-.func dllow(s)  {vdd - 1m*(abs(s) + s)/2}
+.func idraw(s) {cline*1m*s/tpulse}
+.func ibl(s)   {idraw((abs(s) - s)/2)}
+.func iblb(s)  {idraw((abs(s) + s)/2)}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -27,37 +30,56 @@ vsa    vdd_sa 0  {vdd}
 * ------------------------------------------------------------------------------
 * Selected column
 * ------------------------------------------------------------------------------
-* The split is set on bit lines of column 0 through a high source resistance,
-* so kickback moves the bit lines and the data lines as it does in a read.
-vbl    srcl   0  pwl(0 {dlhigh(pre)}  1.7n {dlhigh(pre)}  1.8n {dlhigh(test)})
-vblb   srcr   0  pwl(0 {dllow(pre)}   1.7n {dllow(pre)}   1.8n {dllow(test)})
-rbl    srcl   bl0   {rsource}
-rblb   srcr   blb0  {rsource}
-cbl0   bl0    vss   {cbl}
-cblb0  blb0   vss   {cbl}
+* Column 0 on its 16 cells with their word lines off. The lines float once
+* the precharge turns off, so kickback moves them as it does in a read.
+xc0  bl0 blb0 vss vdd vss bitcell
+xc1  bl0 blb0 vss vdd vss bitcell
+xc2  bl0 blb0 vss vdd vss bitcell
+xc3  bl0 blb0 vss vdd vss bitcell
+xc4  bl0 blb0 vss vdd vss bitcell
+xc5  bl0 blb0 vss vdd vss bitcell
+xc6  bl0 blb0 vss vdd vss bitcell
+xc7  bl0 blb0 vss vdd vss bitcell
+xc8  bl0 blb0 vss vdd vss bitcell
+xc9  bl0 blb0 vss vdd vss bitcell
+xc10 bl0 blb0 vss vdd vss bitcell
+xc11 bl0 blb0 vss vdd vss bitcell
+xc12 bl0 blb0 vss vdd vss bitcell
+xc13 bl0 blb0 vss vdd vss bitcell
+xc14 bl0 blb0 vss vdd vss bitcell
+xc15 bl0 blb0 vss vdd vss bitcell
+
+* The cell current of each read, 0.35 ns wide and ending 0.5 ns before SAE
+* is at half supply, so the split has settled onto the data lines
+ibl   bl0  vss pwl(0 0 2.55n 0 2.6n {ibl(pre)}  2.9n {ibl(pre)}  2.95n 0
++                  22.55n 0 22.6n {ibl(test)} 22.9n {ibl(test)} 22.95n 0)
+iblb  blb0 vss pwl(0 0 2.55n 0 2.6n {iblb(pre)} 2.9n {iblb(pre)} 2.95n 0
++                  22.55n 0 22.6n {iblb(test)} 22.9n {iblb(test)} 22.95n 0)
 
 * ------------------------------------------------------------------------------
 * Slice in the read state
 * ------------------------------------------------------------------------------
 * Column 0 selected, the other three held off with their bit lines at vdd,
-* precharge off, write drive off. The data lines, their precharge and the
-* amplifier are the slice's own, with its wiring where the slice is drawn.
-* ngspice includes the schematic; signoff drops it where the slice is drawn.
+* write drive off. ngspice includes the schematics; signoff drops them where
+* the blocks are drawn.
+.include ../cells/bitcell_half.sp
+.include ../cells/bitcell.sp
 .include ../cells/slice.sp
 xslice bl0 vdd vdd vdd blb0 vdd vdd vdd vbench vss vss vss
-+      vss vbench vbench vbench vss vss sae vbench dout vdd vdd_sa vss slice
++      vss vbench vbench vbench vss vss sae pre_b dout vdd vdd_sa vss slice
 
 * ------------------------------------------------------------------------------
-* Sense enable, two reads
+* Two read cycles, 20 ns apart
 * ------------------------------------------------------------------------------
-* The second read comes 8.3 ns after the split steps to its test value,
-* about seven time constants of the 10 k source on the lines, so they have
-* settled as the precharge of each cycle settles them in the macro. With
-* 3.4 ns the first read's kickback left about 0.5 mV on dl - dlb at the
-* second, and the flip point followed the first read's data.
-* The second sense enable falls after the sample time, so the sense-time runs,
-* which go on to 14 ns, also see the reset that closes the read.
-vsae   saein  0  pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 10n 0 10.1n {vdd} 11.5n {vdd} 11.6n 0)
+* Back-to-back reads at 50 MHz, clock edges at 1 ns and 21 ns. As in a read
+* of the macro at tt, the precharges turn off 0.6 ns after each edge and on
+* again 10.6 ns after it, and SAE rises in 0.3 ns. SAE stays high for 1.5 ns,
+* past the sample time 1.3 ns after it rises.
+vpre   prein  0  pwl(0 0 1.6n 0 1.7n {vdd} 11.6n {vdd} 11.7n 0
++                  21.6n 0 21.7n {vdd} 31.6n {vdd} 31.7n 0)
+xbpre  prein vss vss vbench vbench pre_b sky130_fd_sc_hd__buf_2
+vsae   saein  0  pwl(0 0 3.2n 0 3.5n {vdd} 4.9n {vdd} 5.0n 0
++                  23.2n 0 23.5n {vdd} 24.9n {vdd} 25.0n 0)
 xbsae  saein vss vss vbench vbench saebuf sky130_fd_sc_hd__buf_2
 vmsae  saebuf sae 0
 

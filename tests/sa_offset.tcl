@@ -16,9 +16,12 @@ source $root/tests/cases/sa_offset.tcl
 # ------------------------------------------------------------------------------
 # The stand-in latch tracks the sign of dl - dlb against its flip point while
 # SAE is high and holds it while SAE is low. The flip point follows the data
-# held before SAE rose, so each search sees its own memory. Splits, SAE and
-# the amplifier supply are driven as in the bench, under the same names.
-proc write_case {path high low swing tau fault} {
+# held before SAE rose, so each search sees its own memory. The lines take a
+# fraction gain of the drawn split, as a load other than the nominal one does,
+# so a search that reports the drawn split in place of the split on dl and dlb
+# misses. Splits, SAE and the amplifier supply are driven at the bench's times,
+# under its names.
+proc write_case {path high low swing tau gain fault} {
     global root
     set out [open $path w]
     puts $out "sa_offset search case"
@@ -29,8 +32,9 @@ proc write_case {path high low swing tau fault} {
     puts $out ".param after_low  = $low"
     puts $out ".param swing      = $swing"
     puts $out ".param tau        = $tau"
-    puts $out ".func dlhigh(s) {vdd - 1m*(abs(s) - s)/2}"
-    puts $out ".func dllow(s)  {vdd - 1m*(abs(s) + s)/2}"
+    puts $out ".param gain       = $gain"
+    puts $out ".func dlhigh(s) {vdd - 1m*gain*(abs(s) - s)/2}"
+    puts $out ".func dllow(s)  {vdd - 1m*gain*(abs(s) + s)/2}"
     puts $out {
 .subckt case_latch dl dlb sae dout vdd
 bflip   flip   0 v = v(last) > 0.9 ? {1m*after_high} : {1m*after_low}
@@ -47,15 +51,17 @@ bdout   dout 0   v = v(q)}
     puts $out {.ends case_latch
 
 .subckt case_slice sae dout vdd
-vdl     dl  0 pwl(0 {dlhigh(pre)} 1.7n {dlhigh(pre)} 1.8n {dlhigh(test)})
-vdlb    dlb 0 pwl(0 {dllow(pre)}  1.7n {dllow(pre)}  1.8n {dllow(test)})
+vdl     dl  0 pwl(0 {vdd} 2.6n {vdd} 2.9n {dlhigh(pre)} 12n {dlhigh(pre)} 12.1n {vdd}
++                22.6n {vdd} 22.9n {dlhigh(test)})
+vdlb    dlb 0 pwl(0 {vdd} 2.6n {vdd} 2.9n {dllow(pre)}  12n {dllow(pre)}  12.1n {vdd}
++                22.6n {vdd} 22.9n {dllow(test)})
 xsa     dl dlb sae dout vdd case_latch
 .ends case_slice
 
 vdd     vdd    0 {vdd}
 vsa     vdd_sa 0 {vdd}
 rsa     vdd_sa 0 10k
-vsae    saebuf 0 pwl(0 0 0.5n 0 0.6n {vdd} 1.5n {vdd} 1.6n 0 10n 0 10.1n {vdd} 11.5n {vdd} 11.6n 0)
+vsae    saebuf 0 pwl(0 0 3.2n 0 3.5n {vdd} 4.9n {vdd} 5.0n 0 23.2n 0 23.5n {vdd} 24.9n {vdd} 25.0n 0)
 vmsae   saebuf sae 0
 csae    sae 0 1f}
     set dout [expr {$fault eq "no_dout" ? "dout_nc" : "dout"}]
@@ -77,9 +83,9 @@ set listed [listed_misses $root]
 set folder [file join $root build tests sa_offset]
 file mkdir $folder
 foreach case $cases {
-    lassign $case name high low swing tau fault want
+    lassign $case name high low swing tau gain fault want
     set deck [file join $folder $name.sp]
-    write_case $deck $high $low $swing $tau $fault
+    write_case $deck $high $low $swing $tau $gain $fault
     set status [catch {exec ngspice -b $deck 2>@1} log]
     set errored [expr {$status != 0 || [ngspice_failed $log]}]
     set offset [figure $log offset_mv]
@@ -88,14 +94,15 @@ foreach case $cases {
         set ok [expr {$errored && ![string is double -strict $offset]}]
         set got [expr {$ok ? "no offset, an ngspice error" : "offset_mv '$offset', errored $errored"}]
     } else {
+        set step [expr {0.12 * max($gain, 1.0)}]
         set after_high [figure $log offset_after_high_mv]
         set after_low  [figure $log offset_after_low_mv]
         set memory     [figure $log memory_mv]
         set ok [expr {!$errored
-                      && [near $offset $want 0.12]
-                      && [near $after_high $high 0.12]
-                      && [near $after_low $low 0.12]
-                      && [near $memory [expr {$high - $low}] 0.24]
+                      && [near $offset $want $step]
+                      && [near $after_high $high $step]
+                      && [near $after_low $low $step]
+                      && [near $memory [expr {$high - $low}] [expr {2 * $step}]]
                       && [figure $log iterations] eq $iterations
                       && [near [figure $log resolve_margin] $resolve_margin 0.001]
                       && [near [figure $log sense_pj] $sense_pj 0.01]

@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------------------
 * Resolution check
 * ------------------------------------------------------------------------------
-* A read is judged at 11.4 ns, 1.3 ns after the second sense enable. The latch
+* A read is judged at 24.75 ns, 1.3 ns after the second sense enable. The latch
 * has resolved when its outputs are half vdd apart and DOUT is within a tenth
 * of vdd of a rail. The +-60 mV reads and the reads 1 mV either side of each
 * flip point found by the search must resolve, and each such pair must give
@@ -20,53 +20,55 @@ set worst = 1
 * Each read is preceded by one of the opposite sign, so dout has to move
 * and must have held through the sense enable low phase before it. Every
 * tran opens a new plot, so results are carried in variables.
+* The step is capped at 20 ps. Against a 5 ps cap it moved flip points by at
+* most 0.15 mV, about the search's step, where a 50 ps cap moved one by 0.6 mV.
 * Each edge is searched only from the second sense enable to the sample
 * time, so an edge that does not come in its own read fails the run.
 alterparam pre = -100
 alterparam test = 60
 reset
-tran 5p 14n
+tran 5p 27n 0 20p
 let halfvdd = v(vdd)[0]/2
 set half = "$&halfvdd"
 let vsupply = v(vdd)[0]
 set supply = "$&vsupply"
-meas tran sae2 when v(sae)=$half rise=1 from=9.9n to=10.5n
+meas tran sae2 when v(sae)=$half rise=1 from=23.1n to=24n
 set s2 = "$&sae2"
-meas tran drise when v(dout)=$half rise=1 from=$s2 to=11.4n
-meas tran qrise when v(xslice.xsa.q)=$half rise=1 from=$s2 to=11.4n
+meas tran drise when v(dout)=$half rise=1 from=$s2 to=24.75n
+meas tran qrise when v(xslice.xsa.q)=$half rise=1 from=$s2 to=24.75n
 let trise = drise - sae2
 let tqrise = qrise - sae2
-meas tran sl find v(xslice.xsa.outl) at=11.4n
-meas tran sr find v(xslice.xsa.outr) at=11.4n
-meas tran so find v(dout) at=11.4n
+meas tran sl find v(xslice.xsa.outl) at=24.75n
+meas tran sr find v(xslice.xsa.outr) at=24.75n
+meas tran so find v(dout) at=24.75n
 let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
 let worst = min($worst, margin)
 set worst = "$&worst"
 set trise = "$&trise"
 set tqrise = "$&tqrise"
-meas tran qsa integ i(vsa) from=9.9n to=14n
-meas tran qsae integ i(vmsae) from=9.9n to=11.4n
+meas tran qsa integ i(vsa) from=23.1n to=27n
+meas tran qsae integ i(vmsae) from=23.1n to=24.75n
 set erise = "$&qsa"
 set qsae = "$&qsae"
 
 alterparam pre = 100
 alterparam test = -60
 reset
-tran 5p 14n
-meas tran sae2 when v(sae)=$half rise=1 from=9.9n to=10.5n
+tran 5p 27n 0 20p
+meas tran sae2 when v(sae)=$half rise=1 from=23.1n to=24n
 set s2 = "$&sae2"
-meas tran dfall when v(dout)=$half fall=1 from=$s2 to=11.4n
-meas tran qfall when v(xslice.xsa.q)=$half fall=1 from=$s2 to=11.4n
+meas tran dfall when v(dout)=$half fall=1 from=$s2 to=24.75n
+meas tran qfall when v(xslice.xsa.q)=$half fall=1 from=$s2 to=24.75n
 let tfall = dfall - sae2
 let tqfall = qfall - sae2
-meas tran sl find v(xslice.xsa.outl) at=11.4n
-meas tran sr find v(xslice.xsa.outr) at=11.4n
-meas tran so find v(dout) at=11.4n
+meas tran sl find v(xslice.xsa.outl) at=24.75n
+meas tran sr find v(xslice.xsa.outr) at=24.75n
+meas tran so find v(dout) at=24.75n
 let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
 let worst = min($worst, margin)
 set worst = "$&worst"
 
-meas tran qsa integ i(vsa) from=9.9n to=14n
+meas tran qsa integ i(vsa) from=23.1n to=27n
 
 let t_sa_ns = 1e9*max($trise, tfall)
 let t_latch_ns = 1e9*max($tqrise, tqfall)
@@ -88,6 +90,9 @@ echo "sae_ff = $&sae_ff"
 * ------------------------------------------------------------------------------
 * Offset search
 * ------------------------------------------------------------------------------
+* The search steps the drawn split of the second read; the offset is the
+* split on dl and dlb at SAE, read in the two reads either side of the flip
+* point and averaged.
 * The first read of each run is a full read at 60 mV, the floor of the data
 * line split at SAE, because in the macro every read that precedes another has
 * resolved. A first read at the searched split would sit near its own flip
@@ -109,9 +114,9 @@ foreach previous 60 -60
     alterparam pre = $previous
     alterparam test = $middle
     reset
-    tran 5p 11.5n
-    meas tran sp find v(dout) at=9.9n
-    meas tran so find v(dout) at=11.4n
+    tran 5p 24.8n 0 20p
+    meas tran sp find v(dout) at=23.2n
+    meas tran so find v(dout) at=24.75n
     if $previous > 0
       let firsts = $firsts + (sp gt $half)
     else
@@ -130,23 +135,28 @@ foreach previous 60 -60
   set flip = "$&flip"
 
   * Reads either side of the flip point
+  set read_splits = 0
   foreach step 1 -1
-    let split = $flip + $step
-    set split = "$&split"
+    let drawn = $flip + $step
+    set drawn = "$&drawn"
     alterparam pre = $previous
-    alterparam test = $split
+    alterparam test = $drawn
     reset
-    tran 5p 11.5n
-    meas tran sp find v(dout) at=9.9n
+    tran 5p 24.8n 0 20p
+    meas tran sp find v(dout) at=23.2n
     if $previous > 0
       let firsts = $firsts + (sp gt $half)
     else
       let firsts = $firsts + (sp lt $half)
     end
     set firsts = "$&firsts"
-    meas tran sl find v(xslice.xsa.outl) at=11.4n
-    meas tran sr find v(xslice.xsa.outr) at=11.4n
-    meas tran so find v(dout) at=11.4n
+    meas tran dls find v(xslice.dl) when v(sae)=$half rise=1 from=23.1n to=24n
+    meas tran dlbs find v(xslice.dlb) when v(sae)=$half rise=1 from=23.1n to=24n
+    let read_splits = $read_splits + 1000*(dls - dlbs)
+    set read_splits = "$&read_splits"
+    meas tran sl find v(xslice.xsa.outl) at=24.75n
+    meas tran sr find v(xslice.xsa.outr) at=24.75n
+    meas tran so find v(dout) at=24.75n
     let margin = min(abs(sl - sr)/$supply - 0.5, abs(so - $supply/2)/$supply - 0.4)
     let worst = min($worst, margin)
     set worst = "$&worst"
@@ -157,11 +167,13 @@ foreach previous 60 -60
     end
     set sides = "$&sides"
   end
+  let at_sae = $read_splits/2
+  set at_sae = "$&at_sae"
 
   if $previous > 0
-    set after_high = "$flip"
+    set after_high = "$at_sae"
   else
-    set after_low = "$flip"
+    set after_low = "$at_sae"
   end
 end
 
