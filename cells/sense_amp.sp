@@ -24,11 +24,15 @@ xinl   xl    dl   tail vss  sky130_fd_pr__nfet_01v8 w=16.0 l=0.50 nf=8 ad=2.32 a
 xinr   xr    dlb  tail vss  sky130_fd_pr__nfet_01v8 w=16.0 l=0.50 nf=8 ad=2.32 as=4.64 pd=18.32 ps=36.64
 
 * Cross-coupled latch
-* NMOS at 6/0.15, where 4/0.15 left 4.4 mV sigma on the schematic alone. The
-* PMOS only restores the high side once the NMOS have decided, so it is a
-* third as wide; halving it moved the sigma less than the spread of 30 samples.
-xnl    outl  outr xl   vss  sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-xnr    outr  outl xr   vss  sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* NMOS at 12/0.15 in two 6 um units. The latch NMOS set most of the offset at
+* the slow, hot corner, where a shift of their threshold moves the flip point
+* by about 0.7 of its size. Twice the width takes their mismatch from 5.8 to
+* 3.8 mV a device. A longer gate matched better but left the latch unresolved
+* 1.3 ns after SAE at sf_cold. The PMOS restore the high side only once the
+* NMOS have decided, and their mismatch moves the flip point by under a
+* fiftieth of its size.
+xnl    outl  outr xl   vss  sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xnr    outr  outl xr   vss  sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xpl    outl  outr vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 xpr    outr  outl vdd  vdd  sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 

@@ -871,16 +871,16 @@ in the CI run.
      - 17.28 x 22.75
      - 393.1
    * - sense amplifier
-     - 14.0 x 37.2
-     - 520.9
+     - 14.0 x 40.2
+     - 562.9
    * - bit slice
-     - 17.28 x 69.875
-     - 1207.4
+     - 17.28 x 72.875
+     - 1259.3
 
 The bitcell tiles with mirrored edges, so its bounding box of 9.37 um2 includes
 the n-well that overlaps the next cell. Tiled 16 by 16, the array would be 69.12
-um by 28.96 um (2002 um2), and four slices abut under it in the same width (4830
-um2). The slice is 18.9 um2 for each of the 64 bits of its four columns. The array
+um by 28.96 um (2002 um2), and four slices abut under it in the same width (5037
+um2). The slice is 19.7 um2 for each of the 64 bits of its four columns. The array
 and slice figures are computed from the pitches, because the array and the four
 slices have not been assembled into one layout. The row decoder, the replica
 column and the controller are not drawn, so the area of the whole macro is not

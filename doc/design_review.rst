@@ -702,3 +702,9 @@ run that covers it.
      - Datasheet sections 4.2, 6 and 11, README section 3 and the power row of
        signoff/pending state the omission.
      - None. No bench simulates the kit cells' drawn layouts.
+   * - L2
+     - The offset bench set its split behind 10 kOhm 8 ns before SAE and read
+       low; read as in the macro, ss_hot gave 6.10 mV sigma.
+     - misses sa_offset
+     - Bench reads as the macro; latch NMOS 12/0.15.
+     - sa_offset at every corner, CI run.

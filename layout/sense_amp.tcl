@@ -11,7 +11,7 @@
 # Rows from the bottom: vss rail and tap, tail, input rows, latch NMOS, tap,
 # latch PMOS with the reset devices (n-well), tap, then the SR latch and the
 # DOUT driver as NMOS and PMOS columns around a gate channel, and the vdd rail.
-# The block is 14.0 um wide and 37.2 um tall. Coordinates are in um.
+# The block is 14.0 um wide and 40.2 um tall. Coordinates are in um.
 
 # Generated device cells are written to a folder of their own, so that no
 # cell left by an earlier run is read back in its place.
@@ -60,6 +60,9 @@ proc hm2 {y x1 x2} { R metal2 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x2 
 proc seg {y x1 x2} { R metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}] }
 proc vli {x y1 y2} { R locali [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}] }
 proc hli {y x1 x2} { R locali [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}] }
+
+# Heights above the latch NMOS row, written for units of 3 um
+proc up {y} { expr {$y + $::lat_w - 3.0} }
 
 # ------------------------------------------------------------------------------
 # Devices from the kit's generator
@@ -305,6 +308,9 @@ vm2 $x_dlb 0 [tcl::mathfunc::max {*}$dlb_vias]
 # own track. vss shields separate the outl and outr tracks. The B units have
 # source and drain swapped, so the strips that face each other between units
 # carry outl and outr, never an output and the other side's xl or xr.
+# Units of 6 um, two a device, because the latch pair sets most of the
+# offset at the slow corners and the kit's mismatch grows for narrow units.
+set lat_w 6.0
 set lat_x {3.685 4.865 6.045 7.225 8.405 9.585}
 set y_nxl   12.55
 set y_nxr   12.98
@@ -337,17 +343,17 @@ proc sddown {d i y ylow} {
     mcon $x $y
 }
 
-set d [dev xnd0 nfet 3.0 0.15 1 [lindex $lat_x 0] $dy]
+set d [dev xnd0 nfet $lat_w 0.15 1 [lindex $lat_x 0] $dy]
 dummy $d
-set d [dev xnd1 nfet 3.0 0.15 1 [lindex $lat_x 5] $dy]
+set d [dev xnd1 nfet $lat_w 0.15 1 [lindex $lat_x 5] $dy]
 dummy $d
-set d [dev xnA0 nfet 3.0 0.15 1 [lindex $lat_x 1] $dy]
+set d [dev xnA0 nfet $lat_w 0.15 1 [lindex $lat_x 1] $dy]
 sddown $d 0 $y_nxl $y_nxl; sddown $d 1 $y_noutl $y_noutl; crossgate $d bar $y_noutr $y_noutl
-set d [dev xnB0 nfet 3.0 0.15 1 [lindex $lat_x 2] $dy]
+set d [dev xnB0 nfet $lat_w 0.15 1 [lindex $lat_x 2] $dy]
 sddown $d 0 $y_noutr $y_noutr; sddown $d 1 $y_nxr $y_nxr; crossgate $d bar $y_noutl $y_noutl
-set d [dev xnB1 nfet 3.0 0.15 1 [lindex $lat_x 3] $dy]
+set d [dev xnB1 nfet $lat_w 0.15 1 [lindex $lat_x 3] $dy]
 sddown $d 0 $y_nxr $y_nxr; sddown $d 1 $y_noutr $y_noutr; crossgate $d bar $y_noutl $y_noutl
-set d [dev xnA1 nfet 3.0 0.15 1 [lindex $lat_x 4] $dy]
+set d [dev xnA1 nfet $lat_w 0.15 1 [lindex $lat_x 4] $dy]
 sddown $d 0 $y_noutl $y_noutl; sddown $d 1 $y_nxl $y_nxl; crossgate $d bar $y_noutr $y_noutl
 foreach y [list $y_noutl $y_noutr] { hm1 $y 3.84 10.16 }
 
@@ -359,8 +365,8 @@ hm1 $y_nxl $x_xlup 10.16
 hm1 $y_nxr 3.84 $x_xrup
 via $x_xlup $y_nxl
 via $x_xrup $y_nxr
-vm2 $x_xlup $y_nxl 26.95
-vm2 $x_xrup $y_nxl 26.95
+vm2 $x_xlup $y_nxl [up 26.95]
+vm2 $x_xrup $y_nxl [up 26.95]
 foreach y [list $y_nsh1 $y_nsh2 $y_nsh3] {
     hm1 $y $x_vss $x_vdd
     via $x_vss $y
@@ -371,16 +377,16 @@ via $x_outl $y_noutl
 via $x_outr $y_noutr
 vm2 $x_xl 4.95 $y_nxr
 vm2 $x_xr 4.95 $y_nxr
-ptap 2.9 $dy 3.39 [expr {$dy + 3.0}]
-hli [expr {$dy + 1.5}] 3.1 3.8
-ptap 10.61 $dy 11.1 [expr {$dy + 3.0}]
-hli [expr {$dy + 1.5}] 10.2 10.9
+ptap 2.9 $dy 3.39 [expr {$dy + $lat_w}]
+hli [expr {$dy + $lat_w / 2}] 3.1 3.8
+ptap 10.61 $dy 11.1 [expr {$dy + $lat_w}]
+hli [expr {$dy + $lat_w / 2}] 10.2 10.9
 
 # Tap row between the latch NMOS and the n-well
-ptap 0.3 19.1 13.7 19.5
-R metal1 0.2 19.185 13.8 19.415
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 19.3 }
-via $x_vss 19.3
+ptap 0.3 [up 19.1] 13.7 [up 19.5]
+R metal1 0.2 [up 19.185] 13.8 [up 19.415]
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x [up 19.3] }
+via $x_vss [up 19.3]
 
 # ------------------------------------------------------------------------------
 # Latch PMOS, A B B A, and the resets
@@ -388,15 +394,15 @@ via $x_vss 19.3
 # Tracks under the units as in the NMOS rows, with a vdd shield between outl
 # and outr. The resets sit either side of the latch on the same tracks, and
 # the xl and xr track is split at the axis.
-R nwell 0 19.85 $W 28.75
-set y_pvdda 21.0
-set y_poutl 21.6
-set y_pvddm 22.2
-set y_poutr 22.8
-set y_pvddb 23.4
-set dy      23.75
-set y_pgate 25.45
-set y_psae  26.05
+R nwell 0 [up 19.85] $W [up 28.75]
+set y_pvdda [up 21.0]
+set y_poutl [up 21.6]
+set y_pvddm [up 22.2]
+set y_poutr [up 22.8]
+set y_pvddb [up 23.4]
+set dy      [up 23.75]
+set y_pgate [up 25.45]
+set y_psae  [up 26.05]
 set d [dev xpd0 pfet 1.0 0.15 1 [lindex $lat_x 0] $dy]
 dummy $d; sddown $d 0 $y_pvdda $y_pvdda
 set d [dev xpd1 pfet 1.0 0.15 1 [lindex $lat_x 5] $dy]
@@ -420,7 +426,7 @@ foreach d [list $rol $ror] { gateup $d $y_psae }
 
 # Equaliser on the axis above the sae track, its gate dropped onto the track
 # and its strips on one track, xl to the left and xr to the right
-set y_eq 26.95
+set y_eq [up 26.95]
 set eq [dev xeq pfet 0.42 0.15 1 6.635 [expr {$y_eq - 0.21}] bottom]
 set b [gatebar $eq]
 set xc [expr {([lindex $b 0] + [lindex $b 1]) / 2.0}]
@@ -451,10 +457,10 @@ vm2 $x_sae 0 $y_tsae
 vm2 $x_sael $y_tsae $y_psae
 vm2 $x_saer $y_tsae $y_psae
 # n-well tap
-ntap 0.3 28.05 13.7 28.45
-R metal1 0.2 28.135 13.8 28.365
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 28.25 }
-via $x_vdd 28.25
+ntap 0.3 [up 28.05] 13.7 [up 28.45]
+R metal1 0.2 [up 28.135] 13.8 [up 28.365]
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x [up 28.25] }
+via $x_vdd [up 28.25]
 
 # ------------------------------------------------------------------------------
 # SR latch and DOUT driver
@@ -462,18 +468,18 @@ via $x_vdd 28.25
 # Each column is an NMOS under a PMOS with one gate, contacted in the channel
 # between them. Columns: output buffers at the ends, the two NOR gates in
 # the middle, the DOUT driver on the right.
-ptap 0.3 29.15 13.7 29.55
-R metal1 0.2 29.235 13.8 29.465
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 29.35 }
-via $x_vss 29.35
+ptap 0.3 [up 29.15] 13.7 [up 29.55]
+R metal1 0.2 [up 29.235] 13.8 [up 29.465]
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x [up 29.35] }
+via $x_vss [up 29.35]
 
-set yn   31.15
-set yp   33.75
+set yn   [up 31.15]
+set yp   [up 33.75]
 set y_nv [expr {$yn - 0.65}]
 set y_nt [expr {$yn - 0.2}]
-set y_l1 31.9
-set y_l2 32.4
-set y_l3 32.9
+set y_l1 [up 31.9]
+set y_l2 [up 32.4]
+set y_l3 [up 32.9]
 set y_pb [expr {$yp + 0.2}]
 set y_pt [expr {$yp + 0.65}]
 
@@ -495,7 +501,7 @@ foreach c $cols x $cx {
     lappend nd [dev $nn nfet $nw 0.15 1 $x [expr {$yn - $nw}] top]
     lappend pd [dev $pn pfet $pw 0.15 1 $x $yp bottom]
 }
-R nwell 0 32.45 $W 37.05
+R nwell 0 [up 32.45] $W [up 37.05]
 
 # Gate bars through the channel
 set gxs {}
@@ -576,7 +582,7 @@ via $xol $y_l1
 hli $y_l1 $g5 $xor
 mcon $xor $y_l1
 via $xor $y_l1
-set y_jog 28.95
+set y_jog [up 28.95]
 vm2 $x_outl $y_noutl $y_jog
 vm2 $x_outr $y_noutl $y_jog
 hm2 $y_jog $xol $x_outl
@@ -588,14 +594,14 @@ vm2 $xor $y_jog $y_l1
 set xd [strip [lindex $nd 6] 0]
 
 # vdd rail and top tap
-ntap 0.3 36.25 13.7 36.65
-R metal1 0 36.15 $W 36.75
-foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x 36.45 }
-via $x_vdd 36.45
+ntap 0.3 [up 36.25] 13.7 [up 36.65]
+R metal1 0 [up 36.15] $W [up 36.75]
+foreach x {1.0 3.0 5.0 9.0 11.0 13.0} { mcon $x [up 36.45] }
+via $x_vdd [up 36.45]
 
 # Power columns
 vm2 $x_vss 0.35 $y_nv
-vm2 $x_vdd $y_pvdda 36.45
+vm2 $x_vdd $y_pvdda [up 36.45]
 
 # ------------------------------------------------------------------------------
 # Labels
@@ -609,7 +615,7 @@ pin dl   metal2 $x_dl  0.2   1
 pin dlb  metal2 $x_dlb 0.2   2
 pin sae  metal2 $x_sae 0.2   3
 pin dout metal1 $xd    $y_l2 4
-pin vdd  metal1 7.0    36.45 5
+pin vdd  metal1 7.0    [up 36.45] 5
 pin vss  metal1 7.0    0.35  6
 
 # Inner nets, for probes on the extracted netlist

@@ -110,11 +110,11 @@ set pitch  4.32
 set width  [expr {4 * $pitch}]
 set xc     [expr {$width / 2}]
 
-# Amplifier: 14.0 um wide, its box from -0.16 to 37.05 um, turned upside
+# Amplifier: 14.0 um wide, its box from -0.16 to 40.05 um, turned upside
 # down so that its top (vdd) rail lies at the slice's bottom edge. Its own x
 # runs from 0 to 14, with dl at 1.5, sae at 7.0 and dlb at 12.5 um.
 set x_sa   [expr {$xc - 7.0}]
-set y_sa   37.05
+set y_sa   40.05
 set sa_top [expr {$y_sa + 0.16}]
 set x_dl   [expr {$x_sa + 1.5}]
 set x_dlb  [expr {$x_sa + 12.5}]
@@ -242,7 +242,7 @@ foreach x $x_edge {
 # vdd
 # ------------------------------------------------------------------------------
 # Rails: data-line precharge, mux (its tap rail at 9.70 to 10.05 um), column
-# precharge. The amplifier's own rail (36.15 to 36.75 um) stays apart as
+# precharge. The amplifier's own rail (0.3 to 0.9 um) stays apart as
 # vdd_sa, so the macro can take the amplifiers' supply current on its own.
 set x_vdd 16.64
 set y_vdd_pd [expr {$y_pd - 1.225}]
@@ -263,11 +263,11 @@ via2 $x_vdd $y_vdd_pc
 # DOUT
 # ------------------------------------------------------------------------------
 # The driver's metal1 strap (the amplifier's own x = 11.885 to 12.175 um,
-# y = 30.835 um up) carries the dout pin; a via stack on it at y = 31.7 um,
-# below the metal2 line at 32.74 um, takes DOUT down to the bottom edge on
-# metal3.
+# from 6.215 um below its top edge towards it) carries the dout pin. A via
+# stack on it 5.35 um below that edge, clear of the amplifier's metal2 line
+# 4.31 um below it, takes DOUT down to the slice's bottom edge on metal3.
 set x_dout [expr {$x_sa + 12.03}]
-set y_dout [expr {$y_sa - 31.7}]
+set y_dout 5.35
 via12 $x_dout $y_dout
 m3v $x_dout 0 $y_dout
 
@@ -306,7 +306,7 @@ port_label sae   metal1 0.3 [expr {$y_sae - 0.16}] 0.6 [expr {$y_sae + 0.16}] 19
 port_label pre_b metal1 0.3 [expr {$y_pc + 0.625}] 0.6 [expr {$y_pc + 0.855}] 20
 port_label dout  metal3 [expr {$x_dout - 0.21}] 0 [expr {$x_dout + 0.21}] 0.3 21
 port_label vdd   metal1 [expr {$x_vdd - 0.2}] [expr {$y_pd - 1.40}] [expr {$x_vdd + 0.2}] [expr {$y_pd - 1.05}] 22
-port_label vdd_sa metal1 [expr {$x_sa + 13.0}] [expr {$y_sa - 36.75}] [expr {$x_sa + 13.4}] [expr {$y_sa - 36.15}] 23
+port_label vdd_sa metal1 [expr {$x_sa + 13.0}] 0.3 [expr {$x_sa + 13.4}] 0.9 23
 port_label vss   metal1 0.3 [expr {$y_sa - 0.6}] 0.6 [expr {$y_sa - 0.1}] 24
 
 # Inner nets, for probes on the extracted netlist
