@@ -64,9 +64,12 @@ xqb    qb q  setl vdd vss sa_nor2
 * ------------------------------------------------------------------------------
 * DOUT driver
 * ------------------------------------------------------------------------------
-* A buf_2 input and 10 fF of wire, about 0.1 ns from q at tt
+* A buf_2 input and 10 fF of wire, about 0.1 ns from q at tt. The PMOS at
+* 1.68/0.18 has half as much again the drive of 0.84/0.15, which the rising
+* edge after a late decision needs at ss, 1.62 V, -40 C, and off at ff and
+* 105 C it leaks 4 nA where 0.84/0.15 leaks 75 nA.
 xdn    dout  qb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdp    dout  qb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdp    dout  qb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
 .ends sense_amp
 
 * ------------------------------------------------------------------------------

@@ -704,7 +704,7 @@ run that covers it.
      - None. No bench simulates the kit cells' drawn layouts.
    * - L2
      - The offset bench set its split behind 10 kOhm 8 ns before SAE and read
-       low; read as in the macro, ss_hot gave 6.10 mV sigma.
+       low; as in the macro, ss_hot gave 6.10 mV.
      - misses sa_offset
-     - Bench reads as the macro; latch NMOS 12/0.15.
+     - Bench as the macro; latch NMOS 12/0.15, DOUT PMOS 1.68/0.18.
      - sa_offset at every corner, CI run.

@@ -493,13 +493,14 @@ set cols {
     {xna1 0.84 xpa1 1.68}
     {xnb1 0.84 xpb1 1.68}
     {xbnr 0.84 xbpr 0.84}
-    {xdn  0.84 xdp  0.84}
+    {xdn  0.84 xdp  1.68 0.18}
 }
 set nd {}; set pd {}
 foreach c $cols x $cx {
-    lassign $c nn nw pn pw
+    lassign $c nn nw pn pw pl
+    if {$pl eq ""} { set pl 0.15 }
     lappend nd [dev $nn nfet $nw 0.15 1 $x [expr {$yn - $nw}] top]
-    lappend pd [dev $pn pfet $pw 0.15 1 $x $yp bottom]
+    lappend pd [dev $pn pfet $pw $pl 1 $x $yp bottom]
 }
 R nwell 0 [up 32.45] $W [up 37.05]
 

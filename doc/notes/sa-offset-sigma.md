@@ -61,26 +61,43 @@ with the shifts above for its sensitivities (extracted, ss_hot). The estimate
 is the root sum of squares. The resolve margin is the bench's own check 1.3 ns
 after SAE, in fractions of VDD, on reads 1 mV either side of the flip point.
 
-| Attempt | Latch NMOS | Tail | Estimate at ss_hot (mV) | Resolve margin | Result |
+| Attempt | Latch NMOS | Tail | Estimate at ss_hot (mV) | Least resolve margin | Result |
 |---|---|---|---|---|---|
 | 1 | 10/0.25, two 5 um units | 4 um | 4.28 | -0.007 at ss_hot | DOUT at 89% of VDD |
 | 2 | 12/0.2, two 6 um units | 8 um | 4.27 | -0.29 at sf_cold | outputs 0.34 V apart |
-| 3 | 12/0.15, two 6 um units | 8 um | 4.45 | 0.045 at sf_cold | met, 4.59 mV at ss_hot over 30 samples |
-| 4 | 12/0.15, two 6 um units | 4 um | 4.30 | 0.044 at ss_hot | kept |
+| 3 | 12/0.15, two 6 um units | 8 um | 4.45 | 0.045 at sf_cold | 4.59 mV at ss_hot over 30 samples |
+| 4 | 12/0.15, two 6 um units | 4 um | 4.30 | 0.044 at ss_hot | -0.35 at ss, 1.62 V, -40 C |
+| 5 | as 4, DOUT driver PMOS 1.68/0.18 | 4 um | 4.30 | 0.034 at ss, 1.62 V, -40 C | kept |
 
 A longer gate lowers the kit's mismatch but raises the latch's share of the
 input and slows it, so at L = 0.25 and 0.2 um a split of 1 mV was not resolved
 in time at one of the slow corners. The fourth sizing keeps the tail, and so
-the SAE load, of the old design. Over seeds 1 to 30 on the extracted slice it
-gives 3.75 mV at tt, 4.19 mV at ss_hot, 3.17 mV at ff_cold, 2.96 mV at
-sf_cold and 4.03 mV at fs_hot (`signoff sim signoff/watbank.toml sa_offset`,
-run folder mcK4_all), with systematic offsets of 2.2 to 2.9 mV and every
-sample resolved. The sense time at a 60 mV split rose from 0.510 to 0.525 ns
-at tt and from 0.743 to 0.778 ns at ss_hot, and a sense takes 0.380 pJ at tt
-against 0.359 pJ.
+the SAE load, of the old design. At the slow, low-supply, cold crossing it
+decided late enough that DOUT had reached only 84% of VDD by the sample time
+after a rising edge (run folder x_xss), where the old amplifier had passed by
+0.016. The DOUT driver's PMOS went from 0.84/0.15 to 1.68/0.18, which gives
+half as much again of the drive and leaks 4 nA off at ff and 105 C against
+75 nA. A stronger latch PMOS or tail did not mend the crossing.
 
-The leakage bench's amplifier figure moved from 954 to 1252 nA with this
-change, because the SR latches of the four amplifiers came up from the
-operating point holding 0 instead of 1. With the latches set alike by an
-initial condition, the old and new amplifiers draw 954 and 952 nA holding 1,
-and 1254 and 1252 nA holding 0 (ff_cold at 105 C, run folders b_hi to k_lo).
+The fifth sizing resolves at every corner and both crossings, with margins of
+0.074 at ss_hot and 0.034 at the cold crossing, where the own row
+sa_resolve_cold now holds it. Over seeds 1 to 30 on the extracted slice the
+fourth sizing gave 3.75 mV at tt, 4.19 mV at ss_hot, 3.17 mV at ff_cold,
+2.96 mV at sf_cold and 4.03 mV at fs_hot (`signoff sim signoff/watbank.toml
+sa_offset`, run folder mcK4_all). The fifth sizing's figures are in the watbank
+datasheet, section 5. It gives systematic offsets of 2.0 to 2.9 mV, and the
+sense time at a 60 mV split rose from 0.510 to 0.541 ns at tt and from 0.743
+to 0.800 ns at ss_hot (run folder fin_corners). A sense takes 0.383 pJ at tt
+in the offset bench against 0.359 pJ. Over a whole read cycle of the read
+bench at tt the four amplifiers of the fourth sizing took 1.95 pJ against
+1.69 pJ (read bench in an unfinished CI run of the fourth sizing). The offset
+bench's energy window, which ends 3.5 ns after SAE, holds 0.09 pJ of that rise.
+
+The old amplifier's leakage at ff_cold and 105 C depended on the data held
+by its SR latch: the four DOUT drivers' PMOS at 0.84/0.15 leaked 75 nA each
+while DOUT was low, so the amplifiers drew 954 nA holding 1 and 1254 nA
+holding 0 (run folders b_hi and b_lo). The leakage bench reads whichever
+state the operating point gives, which was 1 for the old amplifier and 0 for
+the new one. With the 1.68/0.18 driver they draw 968 nA holding 0, and the
+macro 10.29 nA a bit, against the 10.21 nA a bit listed before (run folder
+fin_leak).
