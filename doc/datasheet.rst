@@ -109,10 +109,11 @@ the read access. The amplifier does not charge its internal nodes to VDD between
 reads. Its equaliser ties them together while they rise through the latch NMOS
 towards a threshold below VDD, the last part in subthreshold, so after a read
 they need time to become level again. At 50 MHz the amplifiers get about 18 ns
-from the end of one SAE pulse to the next SAE. The offset bench gives them 8.3 ns,
-and every read resolved there at the five corners without mismatch, with the flip
-point moving by up to 5.16 mV with the previous read's data at sf_cold (run
-eqb_corners, extracted slice). With 3.7 ns, a read of about 95 mV in the model's
+from the end of one SAE pulse to the next SAE. The offset bench gives them the
+same, as back-to-back reads do, and every read resolved there at the five corners
+and both crossings without mismatch, with the flip point moving by up to 2.19 mV
+with the previous read's data at ss, 1.62 V, -40 C (runs fin_corners and fin_xss,
+`signoff sim`, extracted slice). With 3.7 ns, a read of about 95 mV in the model's
 sense bench kept the previous read's data at tt (design note Wrong read in the
 model's sense bench after a short reset). The least reset interval has not been
 characterised, so no clock faster than 50 MHz is specified.
@@ -231,11 +232,12 @@ bit settled within 10% of its rail. The read bench writes and reads the words
 farthest from the sense amplifiers and prints the timing chain of its reads by
 block. Each step of the chain is the largest over the bench's reads, so the steps
 need not add up to the bench's own read figure. The table gives the chain at
-every corner and crossing, each from a `signoff sim` run of the read bench on
-commit 2c2e722 with the extracted bitcell and slice and the rest schematic. The
-controller's kit cells are simulated from the kit's schematic netlists, which
-carry no junction areas and none of the cells' layout parasitics, so on a chip
-the clock-to-WLEN step and the read access are longer than the table gives.
+every corner, from the CI run at 3f5d026, and at the two crossings, each from a
+`signoff sim` run of the read bench on the same commit, all with the extracted
+bitcell and slice and the rest schematic. The controller's kit cells are
+simulated from the kit's schematic netlists, which carry no junction areas and
+none of the cells' layout parasitics, so on a chip the clock-to-WLEN step and the
+read access are longer than the table gives.
 
 .. list-table::
    :header-rows: 1
@@ -250,72 +252,72 @@ the clock-to-WLEN step and the read access are longer than the table gives.
      - Read (ns)
      - Read word-line pulse (ns)
    * - tt
-     - f-read-tt
+     - CI run
      - 1.015
      - 0.483
      - 1.496
-     - 0.349
-     - 0.565
-     - 2.397
+     - 0.352
+     - 0.595
+     - 2.441
      - 0.706
    * - ss_hot
-     - f-read-ss_hot
+     - CI run
      - 1.274
      - 0.712
      - 1.984
-     - 0.497
-     - 0.811
-     - 3.288
+     - 0.501
+     - 0.866
+     - 3.346
      - 1.019
    * - ff_cold
-     - f-read-ff_cold
+     - CI run
      - 0.726
      - 0.359
      - 1.082
-     - 0.254
-     - 0.416
-     - 1.747
+     - 0.256
+     - 0.414
+     - 1.748
      - 0.513
    * - sf_cold
-     - f-read-sf_cold
+     - CI run
      - 1.589
      - 0.656
      - 2.242
-     - 0.487
-     - 0.769
-     - 3.487
+     - 0.492
+     - 0.759
+     - 3.485
      - 0.897
    * - fs_hot
-     - f-read-fs_hot
+     - CI run
      - 1.173
      - 0.601
      - 1.774
-     - 0.429
-     - 0.720
-     - 2.918
+     - 0.432
+     - 0.767
+     - 2.968
      - 0.892
    * - ss, 1.62 V, -40 C
-     - f-read-xss
+     - fin_read_xss
      - 1.342
      - 0.822
      - 2.163
-     - 0.558
-     - 0.835
-     - 3.549
+     - 0.563
+     - 0.866
+     - 3.586
      - 1.062
    * - ff, 1.62 V, 105 C
-     - f-read-xff
+     - fin_read_xff
      - 1.039
      - 0.481
      - 1.519
-     - 0.347
-     - 0.598
-     - 2.464
+     - 0.350
+     - 0.638
+     - 2.507
      - 0.723
 
 The specification's limit is 5 ns at every corner, and its stretch limit is 3 ns
-at tt. The read takes 2.40 ns at tt and 3.55 ns at the slow cold crossing, the
-slowest condition, which is 1.45 ns inside the limit. Every step is within its
+at tt. The read takes 2.44 ns at tt and 3.59 ns at the slow cold crossing, the
+slowest condition, which is 1.41 ns inside the limit. Every step is within its
 budget at tt and within the worst-corner budget at every corner and crossing
 (watbank access design, section 4). More than half of the read at tt is the clock
 to the word line, which holds the two delay gates that keep WLEN behind the
@@ -326,7 +328,7 @@ below sets it over the read bench's timing chain at each corner.
 .. figure:: plot_read_access.png
 
    Read access of the macro bench over the timing chain of the read bench at
-   each corner, CI run at 2c2e722, extracted bitcell and slice.
+   each corner, CI run at 3f5d026, extracted bitcell and slice.
 
 4.3 Write timing
 ----------------
@@ -379,105 +381,124 @@ the slowest flip.
 The replica must fire SAE only once the data-line split is at least 100 mV and at
 least six offset sigmas plus the amplifier's systematic offset, at every corner
 and crossing (watbank access design, section 1). The specification's floor is 60
-mV. The untrimmed offset sigma is 4.28 mV over 30 fixed-seed samples at tt on the
-extracted slice (run eqb_mc), so six sigmas are 25.7 mV. The offset bench finds
-each sample's flip point after a full read of +60 mV and after one of -60 mV and
-keeps the larger, so the memory of the previous read counts in the direction that
-hurts (design note Offset search after a near-metastable first read). Without
-mismatch the same bench gives the systematic offset and the sense time at a 60 mV
-split at each corner (run eqb_corners, extracted slice). The read bench gives the
-smallest split at SAE over its reads (runs f-read-tt to f-read-xff as in section
-4.2, extracted bitcell and slice, the rest schematic). The table gives each
-corner and crossing.
+mV.
+
+The offset bench reads as the macro does. It runs two read cycles 20 ns apart,
+as back-to-back reads at 50 MHz, with the column and data-line precharges turning
+off and on as in a read of the macro at tt. The selected bit lines float on their
+16 drawn cells, and a current pulse on the lower line, ending 0.5 ns before SAE,
+draws the split. The flip point of the second read is found after a full first
+read of +60 mV and after one of -60 mV, and the larger is kept, so the memory of
+the previous read counts in the direction that hurts (design note Offset search
+after a near-metastable first read). It is read as the split on dl and dlb at SAE,
+in the two reads either side of it. The untrimmed offset sigma over 30 fixed-seed
+samples on the extracted slice is at most 4.58 mV, at ss_hot, against the
+specification's 6 mV (CI run at 3f5d026). Without mismatch the same bench gives
+the systematic offset and the sense time at a 60 mV split at each corner (same CI
+run) and at the two crossings (runs fin_xss and fin_xff, `signoff sim` on the same
+commit). The read bench gives the smallest split at SAE over its reads (the runs
+of section 4.2). The table gives each corner and crossing.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Split at SAE, read bench (mV)
+     - Offset sigma (mV)
      - Systematic offset (mV)
      - Six sigmas plus offset (mV)
      - Sense time at 60 mV (ns)
      - Split above 100 mV (mV)
      - Split above six sigmas plus offset (mV)
    * - tt
-     - 192.8
-     - 1.76
-     - 27.4
-     - 0.496
-     - 92.8
-     - 165.4
+     - 196.6
+     - 4.04
+     - 2.87
+     - 27.1
+     - 0.541
+     - 96.6
+     - 169.5
    * - ss_hot
-     - 167.9
-     - 2.23
-     - 27.9
-     - 0.724
-     - 67.9
+     - 169.9
+     - 4.58
+     - 2.39
+     - 29.9
+     - 0.800
+     - 69.9
      - 140.0
    * - ff_cold
-     - 219.7
-     - 2.23
-     - 27.9
-     - 0.357
-     - 119.7
-     - 191.8
+     - 222.3
+     - 3.38
+     - 2.75
+     - 23.0
+     - 0.384
+     - 122.3
+     - 199.3
    * - sf_cold
-     - 289.4
-     - 3.63
-     - 29.3
-     - 0.658
-     - 189.4
-     - 260.1
+     - 295.3
+     - 3.17
+     - 1.99
+     - 21.0
+     - 0.727
+     - 195.3
+     - 274.3
    * - fs_hot
-     - 178.5
-     - 1.76
-     - 27.4
-     - 0.626
-     - 78.5
-     - 151.1
+     - 181.1
+     - 4.28
+     - 2.61
+     - 28.3
+     - 0.687
+     - 81.1
+     - 152.8
    * - ss, 1.62 V, -40 C
-     - 199.8
-     - not run, 3.63 taken
-     - 29.3
-     - not run
-     - 99.8
-     - 170.5
+     - 202.1
+     - not sampled, 4.58 taken
+     - 2.15
+     - 29.7
+     - 0.820
+     - 102.1
+     - 172.4
    * - ff, 1.62 V, 105 C
-     - 177.6
-     - not run, 3.63 taken
-     - 29.3
-     - not run
-     - 77.6
-     - 148.3
+     - 180.3
+     - not sampled, 4.58 taken
+     - 3.24
+     - 30.7
+     - 0.581
+     - 80.3
+     - 149.6
 
-The smallest split is 167.9 mV at ss_hot, 67.9 mV above the 100 mV floor, which
-binds at every condition because six sigmas and the offset come to at most 29.3
-mV. At tt the split is 192.8 mV, inside the design range of 100 to 300 mV. The
-sigma is sampled at tt alone, so the offset spread at the other corners is not
-judged. The offset bench was not run at the crossings, and the largest systematic
-offset of the five corners (sf_cold) is taken there. The sign of the systematic
-offset is dropped, which is the conservative side. The column bench samples mismatch in a slice's column group with the real
-decoder and replica. In the CI run at 2c2e722 its smallest split over three
-samples was 130.9 mV at tt, 105.0 mV at ss_hot, 159.4 mV at ff_cold, 171.6 mV at
-sf_cold and 92.8 mV at fs_hot, below the design floor of 100 mV at fs_hot and at
-least 65.3 mV above six sigmas plus the systematic offset at every corner.
+The smallest split is 169.9 mV at ss_hot, 69.9 mV above the 100 mV floor, which
+binds at every condition because six sigmas and the offset come to at most 30.7
+mV. At tt the split is 196.6 mV, inside the design range of 100 to 300 mV. The
+sigma was not sampled at the crossings, and the largest of the five corners
+(ss_hot) is taken there. The sign of the systematic offset is dropped, which is
+the conservative side. The column bench samples mismatch in a slice's column group
+with the real decoder and replica. In the CI run its smallest split over three
+samples was 134.7 mV at tt, 113.9 mV at ss_hot, 160.5 mV at ff_cold, 181.6 mV at
+sf_cold and 97.2 mV at fs_hot, below the design floor of 100 mV at fs_hot and at
+least 69.0 mV above six sigmas of its own corner plus the systematic offset at
+every corner.
 
 .. figure:: plot_split.png
 
    Smallest split at SAE of the column and read benches against six offset
-   sigmas plus the systematic offset at each corner, CI run at 2c2e722,
+   sigmas plus the systematic offset at each corner, CI run at 3f5d026,
    extracted bitcell and slice.
 
-The offset sigma is 4.07 mV in the sense amplifier's own configuration, whose
-slice wiring is schematic (run eqb_run_amp), and 4.28 mV on the extracted slice
-(runs eqb_mc and eqb_run_slice). The equaliser between the amplifier's internal
-nodes, which replaced their resets to VDD, holds the same sigma under the same
-search (4.22 mV with the resets, run eqb_today_mc on a scratch copy of the tree)
-and takes the energy of a sense at tt from 0.584 to 0.398 pJ (design note Sense
-latch equaliser and the previous read's split). Its flip point moves with the
-previous read's data by 0.23 mV at tt, 1.41 mV at ss_hot and 5.16 mV at sf_cold,
-where the internal nodes recover slowest, so sf_cold has the largest systematic
-offset.
+The offset sigma at tt is 4.09 mV in the sense amplifier's own configuration,
+whose slice wiring is schematic, and 4.02 mV in the slice's configuration (CI
+run). The latch NMOS set most of the spread: a threshold shift on one of them
+moves the flip point by about 0.7 of the shift at ss_hot, against about 1.07 for
+an input device and under 0.02 for every other device, and they are drawn as two
+6/0.15 units a device (design note Sense amplifier offset sigma above its limit).
+The equaliser between the amplifier's internal nodes, which replaced their resets
+to VDD, takes the energy of a sense at tt from 0.584 to 0.398 pJ (design note
+Sense latch equaliser and the previous read's split). The internal nodes recover
+slowest when cold, so the flip point moves with the previous read's data by up to
+0.52 mV at sf_cold and 2.19 mV at the slow cold crossing, and at none of the five
+corners by more than that. At the slow cold crossing the bench's reads 1 mV either
+side of the flip point resolve with the least margin, 0.034 of VDD, which the own
+row sa_resolve_cold holds.
 
 The read static noise margin is measured by the Seevinck method on the bitcell's
 half-cell schematic, with both bit lines at VDD and the word line on. Its mean
@@ -505,7 +526,7 @@ The power row is the average supply power of the macro bench, which alternates
 reads and writes at 50 MHz, and it is judged at tt. The read bench gives the
 energy drawn from VDD over a whole 20 ns cycle, precharge included, averaged over
 its reads and over its writes. The table gives both at every corner (CI run at
-2c2e722, extracted bitcell and slice, the rest schematic).
+3f5d026, extracted bitcell and slice, the rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -515,41 +536,43 @@ its reads and over its writes. The table gives both at every corner (CI run at
      - Energy a read (pJ)
      - Energy a write (pJ)
    * - tt
-     - 255.6
-     - 5.88
+     - 261.3
+     - 6.07
      - 4.43
    * - ss_hot
-     - 211.6
-     - 4.82
+     - 217.6
+     - 5.00
      - 3.68
    * - ff_cold
-     - 303.4
-     - 7.04
+     - 311.4
+     - 7.36
      - 5.37
    * - sf_cold
-     - 199.5
-     - 4.49
-     - 3.53
+     - 204.1
+     - 4.61
+     - 3.54
    * - fs_hot
-     - 215.3
-     - 4.84
+     - 222.2
+     - 5.10
      - 3.77
 
 The specification's limit is 250 uW at tt, which allows 5.0 pJ a cycle, and the
 row is not met. Like every figure of the whole macro, the power leaves out the
 junction areas and layout parasitics of the controller's kit cells, which are
-simulated from the kit's schematic netlists, so a chip draws more. The read and write energies at tt average 5.15 pJ a
-cycle, or 258 uW at 50 MHz, a little above the macro bench. The two benches
+simulated from the kit's schematic netlists, so a chip draws more. The read and
+write energies at tt average 5.25 pJ a cycle, or 263 uW at 50 MHz, a little above
+the macro bench. The two benches
 differ in their access patterns: every read of the read bench changes DOUT, and
 most reads of the macro bench do not. Before the energy repair the macro bench
-gave 328.1 uW (CI run at 1e77ebf). The design note Supply power above the limit on
-the drawn core records the four attempts, and section 6.1 splits the energy by
-block against the budget.
+gave 328.1 uW (CI run at 1e77ebf), and before the amplifier's latch NMOS were
+doubled for the offset at the slow corners 255.6 uW (CI run at 0902e39). The
+design note Supply power above the limit on the drawn core records the four
+attempts, and section 6.1 splits the energy by block against the budget.
 
 .. figure:: plot_energy.png
 
    Energy of a read and of a write by block at each corner from the read bench,
-   CI run at 2c2e722, extracted bitcell and slice.
+   CI run at 3f5d026, extracted bitcell and slice.
 
 6.1 Energy by block
 -------------------
@@ -562,8 +585,8 @@ replica's holds its timing chain and the SAE line. The controller's and the
 decoder's hold the lines that they drive, the word line included, the slices'
 hold the precharges, muxes, write buffers and data lines, and the array's is the
 cells' own supply. The table gives each block at tt beside its budget from the
-watbank access design, section 4 (run f-read-tt, `signoff sim` on commit 2c2e722,
-extracted bitcell and slice, the rest schematic).
+watbank access design, section 4 (CI run at 3f5d026, extracted bitcell and slice,
+the rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -574,17 +597,17 @@ extracted bitcell and slice, the rest schematic).
      - Write (pJ)
      - Write budget (pJ)
    * - sense amplifiers
-     - 1.687
+     - 1.865
      - 1.0
-     - 0.049
+     - 0.046
      - 0.05
    * - replica, timing chain and SAE line
-     - 0.758
+     - 0.775
      - 0.6
      - 0.028
      - 0.15
    * - controller and its lines
-     - 1.524
+     - 1.522
      - 1.2
      - 1.650
      - 1.2
@@ -594,9 +617,9 @@ extracted bitcell and slice, the rest schematic).
      - 0.575
      - 0.6
    * - slices without the amplifiers
-     - 1.346
+     - 1.349
      - 1.3
-     - 2.043
+     - 2.047
      - 1.9
    * - array cells
      - 0.000
@@ -604,19 +627,21 @@ extracted bitcell and slice, the rest schematic).
      - 0.087
      - 0.1
    * - total
-     - 5.878
+     - 6.074
      - 4.8
-     - 4.431
+     - 4.432
      - 4.0
 
-A read and a write together take 10.31 pJ at tt against the design's 9.0 pJ. The
+A read and a write together take 10.51 pJ at tt against the design's 9.0 pJ. The
 decoder and the array meet their shares, and so do the amplifiers and the replica
 in a write, where neither fires. Four blocks miss.
 
-- The sense amplifiers take 1.69 pJ a read against 1.0 pJ. Each draws about 0.40
+- The sense amplifiers take 1.87 pJ a read against 1.0 pJ. Each draws about 0.38
   pJ a sense on the offset bench at tt, mostly the channel charge of the input
   pair, which keeps 8 um2 a device for the offset sigma, and the charge of the
-  latch's own nodes and the drawn wiring. Resetting the amplifiers while the data
+  latch's own nodes and the drawn wiring. The latch NMOS, doubled to 12/0.15 for
+  the offset at the slow corners, raised a read from 1.69 pJ (design note Sense
+  amplifier offset sigma above its limit). Resetting the amplifiers while the data
   lines float removed 0.64 pJ of recharge after SAE, and what is left cannot be
   cut while the pair holds the offset (design notes Sense amplifier energy and
   sizing and Supply power above the limit on the drawn core).
@@ -626,11 +651,11 @@ in a write, where neither fires. Four blocks miss.
   Loading the data in writes alone would save about 0.3 pJ a read, but it needs a
   load enable that leaves din_q known after power-up (design note Controller
   energy over its budget).
-- The replica takes 0.76 pJ a read against 0.6 pJ. About 0.34 pJ of it is the
+- The replica takes 0.78 pJ a read against 0.6 pJ. About 0.34 pJ of it is the
   SAE line, which carries the four amplifiers' tail and reset gates (26.3 fF each
   at tt, design note Sense amplifier energy and sizing). The rest, its own line,
   chain and the stop and stop_b routes, was not split further.
-- The slices take 2.04 pJ a write against 1.9 pJ and 1.35 pJ a read against 1.3
+- The slices take 2.05 pJ a write against 1.9 pJ and 1.35 pJ a read against 1.3
   pJ. A write discharges the bit lines of every half-selected column of the row
   within about 0.3 ns of the word line, about 0.9 pJ a write, and an early write
   end did not save it (design notes Supply power above the limit on the drawn
@@ -638,8 +663,8 @@ in a write, where neither fires. Four blocks miss.
   of 0.05 pJ was not split.
 
 The tables below give the energy by block of a read and of a write at every corner
-and crossing (runs f-read-tt to f-read-xff as in section 4.2, extracted bitcell
-and slice, the rest schematic). The budget is set at tt only.
+and crossing (the runs of section 4.2, extracted bitcell and slice, the rest
+schematic). The budget is set at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -653,61 +678,61 @@ and slice, the rest schematic). The budget is set at tt only.
      - Array
      - Total
    * - tt
-     - 1.687
-     - 0.758
-     - 1.524
+     - 1.865
+     - 0.775
+     - 1.522
      - 0.563
-     - 1.346
+     - 1.349
      - 0.000
-     - 5.878
+     - 6.074
    * - ss_hot
-     - 1.430
-     - 0.614
+     - 1.596
+     - 0.628
      - 1.226
      - 0.461
-     - 1.093
+     - 1.091
      - 0.000
-     - 4.825
+     - 5.001
    * - ff_cold
-     - 1.876
-     - 0.915
-     - 1.896
+     - 2.178
+     - 0.933
+     - 1.894
      - 0.683
-     - 1.668
-     - 0.000
-     - 7.039
+     - 1.669
+     - 0.001
+     - 7.358
    * - sf_cold
-     - 1.064
-     - 0.582
+     - 1.178
+     - 0.595
      - 1.180
      - 0.451
-     - 1.208
-     - 0.000
-     - 4.485
+     - 1.207
+     - -0.000
+     - 4.611
    * - fs_hot
-     - 1.418
-     - 0.626
+     - 1.667
+     - 0.640
      - 1.248
      - 0.482
-     - 1.062
+     - 1.059
      - 0.001
-     - 4.836
+     - 5.096
    * - ss, 1.62 V, -40 C
-     - 1.165
-     - 0.584
+     - 1.282
+     - 0.596
      - 1.156
      - 0.446
-     - 1.181
-     - 0.000
-     - 4.533
+     - 1.180
+     - -0.000
+     - 4.661
    * - ff, 1.62 V, 105 C
-     - 1.414
-     - 0.639
+     - 1.560
+     - 0.651
      - 1.293
      - 0.488
-     - 1.077
+     - 1.076
      - 0.001
-     - 4.913
+     - 5.069
 
 .. list-table::
    :header-rows: 1
@@ -721,69 +746,67 @@ and slice, the rest schematic). The budget is set at tt only.
      - Array
      - Total
    * - tt
-     - 0.049
+     - 0.046
      - 0.028
      - 1.650
      - 0.575
-     - 2.043
+     - 2.047
      - 0.087
-     - 4.431
+     - 4.432
    * - ss_hot
-     - 0.052
+     - 0.050
      - 0.025
      - 1.341
      - 0.466
-     - 1.748
+     - 1.751
      - 0.046
      - 3.678
    * - ff_cold
-     - 0.049
+     - 0.046
      - 0.035
      - 2.080
-     - 0.685
-     - 2.343
-     - 0.179
-     - 5.370
+     - 0.684
+     - 2.348
+     - 0.178
+     - 5.371
    * - sf_cold
-     - 0.037
+     - 0.034
      - 0.019
      - 1.282
      - 0.450
-     - 1.604
+     - 1.608
      - 0.142
-     - 3.534
+     - 3.535
    * - fs_hot
-     - 0.062
+     - 0.057
      - 0.042
      - 1.364
      - 0.490
-     - 1.776
+     - 1.779
      - 0.038
-     - 3.771
+     - 3.769
    * - ss, 1.62 V, -40 C
-     - 0.045
+     - 0.043
      - 0.021
      - 1.265
      - 0.450
-     - 1.751
+     - 1.754
      - 0.056
-     - 3.589
+     - 3.590
    * - ff, 1.62 V, 105 C
-     - 0.062
+     - 0.056
      - 0.055
      - 1.391
      - 0.504
-     - 1.649
+     - 1.652
      - 0.081
-     - 3.742
+     - 3.738
 
 The energy follows the supply, so ff_cold at 1.98 V draws the most, in every block
 of a read and in the total of a write.
-At tt the read bench's mean of 5.15 pJ a cycle would give about 258 uW at 50 MHz
-with reads and writes alternating, against the specification's 250 uW. The macro
-bench has not been run on commit 2c2e722. On a scratch copy without the WLEN gate
-on the replica's precharge, which adds about 0.04 pJ a cycle, it gave 251.0 uW at
-tt (run p6b-macro, extracted bitcell and slice, the rest schematic).
+At tt the read bench's mean of 5.25 pJ a cycle would give about 263 uW at 50 MHz
+with reads and writes alternating, against the specification's 250 uW, and the
+macro bench gives 261.3 uW.
 
 7. Leakage
 ==========
@@ -794,10 +817,9 @@ current by block through the macro's supply sources. The bit lines' current
 through the idle cells enters through the slices' precharge, so the bench takes
 it as the array's ground current less the cells' own supply current, and it
 counts the rest of the slices' current as their own devices. At ff_cold and 105 C
-the macro draws 2.61 uA, or 10.21 nA a bit, against the specification's stretch
-limit of 1 nA a bit, which is missed (run f-leak, `signoff sim` on commit
-2c2e722, extracted bitcell and slice, the rest schematic). No other corner was
-run. The table gives the split.
+the macro draws 2.63 uA, or 10.29 nA a bit, against the specification's stretch
+limit of 1 nA a bit, which is missed (CI run at 3f5d026, extracted bitcell and
+slice, the rest schematic). No other corner was run. The table gives the split.
 
 .. list-table::
    :header-rows: 1
@@ -806,8 +828,8 @@ run. The table gives the split.
      - Leakage (nA)
      - Leakage a bit of the macro (nA)
    * - sense amplifiers, four
-     - 953.7
-     - 3.73
+     - 968.4
+     - 3.78
    * - replica column
      - 895.0
      - 3.50
@@ -815,8 +837,8 @@ run. The table gives the split.
      - 721.5
      - 2.82
    * - array cells, own supply
-     - 33.0
-     - 0.13
+     - 35.6
+     - 0.14
    * - controller
      - 27.8
      - 0.11
@@ -824,19 +846,21 @@ run. The table gives the split.
      - 3.1
      - 0.01
    * - slices' own devices
-     - -20.2
-     - -0.08
+     - -18.3
+     - -0.07
    * - total
-     - 2613.8
-     - 10.21
+     - 2633.1
+     - 10.29
 
-The cells and bit lines draw 36.1 nA, or 0.14 nA a bit, so the array alone is
+The cells and bit lines draw 38.7 nA, or 0.15 nA a bit, so the array alone is
 well inside the limit. The amplifiers, the replica and the decoder draw 98% of the
 current, through their minimum-length (0.15 um) devices that sit off across the
 full supply in the idle state. In each amplifier SAE is low, so the 4 um tail NMOS
 is off with its drain held up by the input pair and the latch from the reset
-outputs, and each output buffer, latch gate and the DOUT driver holds one device
-off. In the replica the footer is on and the line precharged, so the SAE driver's
+outputs, and each output buffer and latch gate holds one device off. The DOUT
+driver's PMOS is 0.18 um long, so it leaks 4 nA off where a 0.15 um device of
+half its width leaks 75 nA, and the amplifiers draw 952 nA with DOUT high and
+968 nA with DOUT low (design note Sense amplifier offset sigma above its limit). In the replica the footer is on and the line precharged, so the SAE driver's
 6 um PMOS is off, the largest off device of the block, beside one device of each
 gate of the timing chain, the access end and the precharge enable. In the decoder
 every row and the dummy row is deselected, with the NMOS of the first inverter
@@ -844,7 +868,7 @@ off, and the address inverters and predecode gates each hold off devices. The
 word-line drivers' PMOS and the cells' pass gates are 0.18 um long and the cells'
 pull-ups 0.30 um. The split by device was not simulated.
 
-The slices' own devices show -20.2 nA, so the slices' supply returns a small
+The slices' own devices show -18.3 nA, so the slices' supply returns a small
 current to vdd. It must enter the slices' nets from lines driven by other blocks,
 and its path was not traced.
 
@@ -1061,8 +1085,7 @@ The model bench compares the model with a short transistor read of the whole
 macro (benches/model_read.sp: two writes and three reads in the two rows
 farthest from the sense amplifiers), from the clock to the last DOUT bit within
 10% of its rail. The table gives each corner with the replica window from
-equation 7 (CI run at 0902e39, extracted bitcell and slice, the rest schematic,
-the same figures as signoff sim runs m7 at commit 8157b7c).
+equation 7 (CI run at 3f5d026, extracted bitcell and slice, the rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1079,76 +1102,78 @@ the same figures as signoff sim runs m7 at commit 8157b7c).
      - Model write (pJ)
      - Transistor write (pJ)
    * - tt
-     - 2.35
-     - 2.40
-     - 2.31
-     - 427.7
-     - 197.3
-     - 116.8
-     - 5.87
-     - 5.46
-     - 4.11
+     - 2.36
+     - 2.42
+     - 2.51
+     - 453.9
+     - 200.0
+     - 127.0
+     - 6.30
+     - 5.81
+     - 4.19
      - 4.29
    * - ss_hot
-     - 3.22
-     - 3.27
-     - 1.50
-     - 352.0
-     - 161.5
-     - 117.9
-     - 4.88
-     - 4.49
-     - 3.45
-     - 3.57
+     - 3.26
+     - 3.32
+     - 1.90
+     - 373.2
+     - 163.9
+     - 127.8
+     - 5.25
+     - 4.80
+     - 3.52
+     - 3.56
    * - ff_cold
-     - 1.69
+     - 1.68
      - 1.73
      - 2.42
-     - 502.4
-     - 217.4
-     - 131.1
-     - 7.05
-     - 6.55
-     - 4.87
+     - 524.3
+     - 221.8
+     - 136.4
+     - 7.52
+     - 6.86
+     - 4.94
      - 5.18
    * - sf_cold
-     - 3.53
-     - 3.50
-     - 0.89
-     - 423.7
-     - 282.2
-     - 50.2
-     - 4.25
-     - 4.17
-     - 3.01
+     - 3.54
+     - 3.48
+     - 1.71
+     - 428.1
+     - 287.5
+     - 48.9
+     - 4.41
+     - 4.41
+     - 2.95
      - 3.40
    * - fs_hot
-     - 2.81
-     - 2.90
-     - 3.10
-     - 315.5
-     - 173.1
-     - 82.3
-     - 4.99
-     - 4.62
-     - 3.56
-     - 3.66
+     - 2.85
+     - 2.95
+     - 3.36
+     - 334.6
+     - 175.7
+     - 90.4
+     - 5.34
+     - 4.89
+     - 3.61
+     - 3.65
 
-The read delay agrees within 3.10% at every corner (0.89% at sf_cold to 3.10%
+The read delay agrees within 3.36% at every corner (1.71% at sf_cold to 3.36%
 at fs_hot) against the specification's 15%. The clock-to-word-line path, about
 60% of the read, is still a block simulation of the same circuits, so the
 agreement rests on the replica window and the sense time. Taking the window from
 equation 7 in place of the replica's simulated fall moved the delay error by at
-most 1.2 points (fs_hot, 1.90 to 3.10%), and its effect on the read is bounded
+most 1.2 points (fs_hot, 1.90 to 3.10%, in runs before the amplifier's latch NMOS
+were doubled), and its effect on the read is bounded
 by the sensitivity run below. The split at SAE is where the RC expression shows
 its limit. R_cell is one resistance for a current that falls as the bit line
 and the cell's internal node move, and the window is counted from the word
 line's half-supply crossing, where the access device has barely turned on. No
-run has yet separated these two causes. The model's split is 50.2% (sf_cold) to 131.1% (ff_cold) high and 116.8% at tt. The
+run has yet separated these two causes. The model's split is 48.9% (sf_cold) to
+136.4% (ff_cold) high and 127.0% at tt. The
 sense time depends only logarithmically on the split, so the delay hardly
 moves. The project's own stretch row model_split holds the split to the same
-15% and is missed. The model's read energy is 2.1 to 8.8% above the transistors'
-and its write energy 2.6 to 11.5% below, over the five corners.
+15% and is missed. The model's read energy is 0.0 to 9.5% above the transistors'
+and its write energy 1.1 to 13.2% below, over the five corners.
 
 The sensitivity run (`make model-sensitivity`) loads every bit line of a copy
 of the macro with a second C_BL and runs the read bench at tt on it, beside the
@@ -1318,22 +1343,19 @@ margin is the project's own row flow_order.
 ===========
 
 The figures below are from the CI run, which builds everything from source in a
-fresh clone of main at commit 0902e39 and runs `signoff run` on each configuration
-in signoff/. The plots of this datasheet are drawn from the run folder of the CI
-run at 2c2e722 on the same circuits, which gave the same figures on every row but
-the model's two. In the
+fresh clone of main at commit 3f5d026 and runs `signoff run` on each configuration
+in signoff/. The plots of this datasheet are drawn from its run folder. In the
 column headed From, "extracted core" means that the bitcell and the bit slice
 came from their extracted layouts while the row decoder, the replica column, the
 controller and the array wiring are schematics with estimated routes. The
 controller's kit cells come from the kit's schematic netlists, without junction
 areas or layout parasitics, so the read_access rows give a shorter access than a
-chip has (section 4.2). signoff
-prints such rows as met on the schematic, because some of their cells have no
-layout. "Extracted" is a drawn block alone in its own configuration, and
-"schematic" is a figure from schematics alone. The model's rows compare the
-model, on parameters from block simulations of the extracted core, with a
-transistor read of the extracted core. Rows that are pending have their reason
-in signoff/pending.
+chip has (section 4.2). signoff prints such rows as met on the schematic, because
+some of their cells have no layout. "Extracted" is a drawn block alone in its own
+configuration, and "schematic" is a figure from schematics alone. The model's rows
+compare the model, on parameters from block simulations of the extracted core,
+with a transistor read of the extracted core. Rows that are pending have their
+reason in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -1362,7 +1384,7 @@ in signoff/pending.
      - met
    * - read_access
      - 5 ns
-     - 3.82 ns
+     - 3.81 ns
      - sf_cold
      - extracted core
      - CI run
@@ -1376,15 +1398,15 @@ in signoff/pending.
      - met
    * - dl_split
      - at least 60 mV
-     - 167.9 mV
+     - 169.9 mV
      - ss_hot
      - extracted core
      - CI run
      - met
    * - sa_offset
      - 6 mV sigma
-     - 4.29 mV sigma, 30 samples
-     - tt
+     - 4.58 mV sigma, 30 samples
+     - ss_hot, worst of five corners
      - extracted core
      - CI run
      - met
@@ -1397,21 +1419,21 @@ in signoff/pending.
      - met
    * - power
      - 250 uW
-     - 255.6 uW
+     - 261.3 uW
      - tt
      - extracted core
      - CI run
      - not met, pending
    * - leakage (stretch)
      - 1 nA a bit
-     - 10.21 nA a bit
+     - 10.29 nA a bit
      - ff_cold at 105 C
      - extracted core
      - CI run
      - not met, pending
    * - model_delay
      - 15%
-     - 3.10%
+     - 3.36%
      - fs_hot
      - model against extracted core
      - CI run
@@ -1453,7 +1475,7 @@ in signoff/pending.
      - met
    * - write_flip (own)
      - 1 ns
-     - 0.895 ns
+     - 0.896 ns
      - ss_hot
      - extracted core
      - CI run
@@ -1479,16 +1501,23 @@ in signoff/pending.
      - extracted core, schematic controller
      - CI run
      - met
+   * - sa_resolve_cold (own)
+     - at least 0 of VDD
+     - 0.034 of VDD
+     - ss at 1.62 V and -40 C
+     - extracted core
+     - CI run
+     - met
    * - sae_in_write (own)
      - 10% of VDD
-     - 1.57%
+     - 1.50%
      - fs_hot
      - extracted core
      - CI run
      - met
    * - dout_hold (own)
      - 10% of VDD
-     - 0.011%
+     - 0.005%
      - tt
      - extracted core
      - CI run
@@ -1502,28 +1531,35 @@ in signoff/pending.
      - met
    * - model_split (own, stretch)
      - 15%
-     - 131.1%
+     - 136.4%
      - ff_cold
      - model against extracted core
      - CI run
      - not met, pending
    * - column split, worst of 3 samples (own)
      - at least 0 mV
-     - 92.8 mV
+     - 97.2 mV
      - fs_hot
      - extracted core
      - CI run
      - met
+   * - offset sigma by corner (own)
+     - no limit
+     - 4.04, 4.58, 3.38, 3.17 and 4.28 mV
+     - tt, ss_hot, ff_cold, sf_cold, fs_hot
+     - extracted core
+     - CI run
+     - measured
    * - split_over_offset (goal)
      - at least 6
-     - 39.1
+     - 37.0
      - 
      - extracted core
      - CI run
      - met
    * - split margin at each corner (goals)
      - at least 0 mV
-     - 65.3 mV
+     - 69.0 mV
      - fs_hot
      - extracted core
      - CI run
@@ -1572,16 +1608,16 @@ in signoff/pending.
      - met
    * - sa_offset (sense amplifier configuration)
      - 6 mV sigma
-     - 4.07 mV sigma, 30 samples
+     - 4.09 mV sigma, 30 samples
      - tt
-     - extracted amplifier, mux and precharge
+     - extracted amplifier, mux, precharge and bitcell
      - CI run
      - met
    * - sa_offset (slice configuration)
      - 6 mV sigma
-     - 4.28 mV sigma, 30 samples
+     - 4.02 mV sigma, 30 samples
      - tt
-     - extracted slice
+     - extracted slice and bitcell
      - CI run
      - met
    * - layout fault in the column mux
@@ -1594,12 +1630,12 @@ in signoff/pending.
 
 The design targets of the energy repair (watbank access design, section 4),
 which are not rows, were met in part. The split at SAE in the read bench is
-between 167.9 and 289.4 mV at every corner and 192.8 mV at tt, within the target
+between 169.9 and 295.3 mV at every corner and 196.6 mV at tt, within the target
 of at least 100 mV and at most 300 mV at tt, but the column bench's worst of three
-mismatch samples fell to 92.8 mV at fs_hot and 105.0 mV at ss_hot. The read
-takes 2.40 ns at tt in the read bench against the budget of 2.55 ns. The power is
-255.6 uW against the design target of 225 uW, and a read and a write take 10.31
-pJ together in the read bench at tt against 9.0 pJ.
+mismatch samples fell to 97.2 mV at fs_hot. The read takes 2.44 ns at tt in the
+read bench against the budget of 2.55 ns. The power is 261.3 uW against the
+design target of 225 uW, and a read and a write take 10.51 pJ together in the
+read bench at tt against 9.0 pJ.
 
 12. Changes from the reference design
 =====================================

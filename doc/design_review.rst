@@ -366,6 +366,14 @@ Against the CI run at 1e77ebf, before the repair, the read at sf_cold moved from
 270.6 to 167.9 mV, the offset sigma from 3.41 to 4.29 mV, the power from 328.1 to
 255.6 uW and the leakage from 12.92 to 10.21 nA a bit.
 
+The CI run at 3f5d026 followed the offset bench's change to read as the macro
+does, the locked offset row's move to all five corners, and the amplifier's
+resizing (finding L2). Every binding row at every corner was met but the power
+row, pending at 261.3 uW, and the stretch rows leakage and model_split were
+missed as before. The offset sigma was at most 4.58 mV (ss_hot), the read
+3.81 ns at sf_cold and the leakage 10.29 nA a bit. The run took 98 minutes and
+602.4 CPU-min, and `make test` passed every case.
+
 6. Runs outside CI
 ==================
 
@@ -481,6 +489,16 @@ read 3.55 ns (clock to WLEN 1.34, WLEN to word line 0.82, word line to SAE
 1.62 V and 105 C the split was 177.6 mV, the read 2.46 ns, and a read and a write
 took 4.91 and 3.74 pJ. The other benches were not rerun at the crossings after
 the repair.
+
+After the amplifier's resizing (finding L2), the offset bench without mismatch
+and the read bench ran at both crossings on the tree of commit 3f5d026 (runs
+fin_xss, fin_xff, fin_read_xss and fin_read_xff, extracted bitcell and slice). At
+ss, 1.62 V, -40 C the amplifier resolved the reads 1 mV either side of its flip
+point with a margin of 0.034 of VDD, its flip point moved by 2.19 mV with the
+previous read's data, and the read bench gave a split of 202.1 mV and a read of
+3.59 ns. At ff, 1.62 V, 105 C the margin was 0.100 of VDD, the split 180.3 mV
+and the read 2.51 ns. The other benches were not rerun at the crossings after
+the resizing.
 
 7. Review of the model, logic and flow benches
 ==============================================
@@ -703,8 +721,8 @@ run that covers it.
        signoff/pending state the omission.
      - None. No bench simulates the kit cells' drawn layouts.
    * - L2
-     - The offset bench set its split behind 10 kOhm 8 ns before SAE and read
-       low; as in the macro, ss_hot gave 6.10 mV.
+     - The offset bench set its split 8 ns before SAE behind 10 kOhm and read
+       low; read as in the macro, 6.10 mV at ss_hot.
      - misses sa_offset
      - Bench as the macro; latch NMOS 12/0.15, DOUT PMOS 1.68/0.18.
-     - sa_offset at every corner, CI run.
+     - sa_offset 4.58 mV at worst, CI at 3f5d026.

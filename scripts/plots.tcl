@@ -232,7 +232,6 @@ plot '@DATA@' using 2:xtic(1) title "clock to word line (read bench)" lc rgb "#4
 # ------------------------------------------------------------------------------
 # Data-line split at SAE against the offset
 # ------------------------------------------------------------------------------
-set sigma [row_value $spec/values.csv sa_offset]
 set lines {}
 set counts {}
 foreach corner $corners {
@@ -244,6 +243,7 @@ foreach corner $corners {
         set split [figure $sample/run.log split_mv]
         if {$smallest eq "" || $split < $smallest} { set smallest $split }
     }
+    set sigma  [row_value $spec/values.csv sa_sigma_$corner]
     set offset [figure $spec/sa_offset/$corner/run.log offset_mv]
     set need [expr {$sigmas * $sigma + abs($offset)}]
     lappend lines [format "%-8s %8.1f %8.1f %8.1f" $corner $smallest \
@@ -254,7 +254,7 @@ set count [join [lsort -unique -integer $counts] " or "]
 
 plot plot_split [string map [list @DATA@ $data \
         @TITLE@ "Data-line split at SAE, $label, $netlist" \
-        @NEED@ [format "needed, %g x %.2f mV offset sigma + |systematic offset|" $sigmas $sigma] \
+        @NEED@ [format "needed, %g x offset sigma + |systematic offset|" $sigmas] \
         @COUNT@ $count] {
 set title "@TITLE@"
 set ylabel "mV"

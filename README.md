@@ -77,7 +77,7 @@ replica column and the controller are shared.
 ## 3. Results
 
 Every figure below is from the CI run, which built everything from source in a fresh
-clone of main at commit 0902e39 and ran the sign-off command on each configuration
+clone of main at commit 3f5d026 and ran the sign-off command on each configuration
 in signoff/. In the column headed Netlist, "extracted core" means that the bitcell
 and the bit slice (column precharges, column mux with its write buffer, data-line
 precharge and sense amplifier, with the slice's own wiring) came from their
@@ -87,63 +87,76 @@ wiring are schematics with estimated routes. The kit's schematic netlists of the
 controller's cells carry no junction areas and none of the cells' layout
 parasitics, so the clock to WLEN and the read access on a chip are longer than
 the read_access rows give, and the power row leaves out the same parasitics, so a
-chip draws more. signoff prints such rows as met "on
-the schematic", because some of their cells have no layout. The model's rows
-compare the model, on parameters from block simulations of the extracted core,
-with a transistor read of the extracted core. The rows of the drawn blocks' own
-configurations are in the watbank datasheet, section 11.
+chip draws more. signoff prints such rows as met "on the schematic", because some
+of their cells have no layout. The model's rows compare the model, on parameters
+from block simulations of the extracted core, with a transistor read of the
+extracted core. The rows of the drawn blocks' own configurations are in the
+watbank datasheet, section 11.
 
 | Row | Limit | Worst figure | At | Netlist | Run | State |
 |---|---|---|---|---|---|---|
-| function_typical | 0 errors | 0 errors | tt | extracted core | CI run at 0902e39 | met |
-| function | 0 errors | 0 errors | all five corners | extracted core | CI run at 0902e39 | met |
-| read_access | 5 ns | 3.82 ns | sf_cold | extracted core | CI run at 0902e39 | met |
-| read_access_typical (stretch) | 3 ns | 2.55 ns | tt | extracted core | CI run at 0902e39 | met |
-| dl_split | at least 60 mV | 167.9 mV | ss_hot | extracted core | CI run at 0902e39 | met |
-| sa_offset | 6 mV sigma | 4.29 mV sigma, 30 samples | tt | extracted slice | CI run at 0902e39 | met |
-| rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | CI run at 0902e39 | met |
-| power | 250 uW | 255.6 uW | tt | extracted core | CI run at 0902e39 | not met, pending |
-| leakage (stretch) | 1 nA a bit | 10.21 nA a bit | ff_cold at 105 C | extracted core | CI run at 0902e39 | not met, pending |
-| model_delay | 15% | 3.10% | fs_hot | model against extracted core | CI run at 0902e39 | met |
-| logic_failures | 0 | 0 | fast and slow timing sets | RTL in Icarus | CI run at 0902e39 | met |
-| logic_reset | 0 | 0 | power-up | RTL and gate netlist in Icarus | CI run at 0902e39 | met |
-| flow_violations | 0 | 0 | routed | routed controller | CI run at 0902e39 | met |
-| flow_setup_slack | at least 0 ns | 0.928 ns | slow Liberty, 5% derate | routed controller | CI run at 0902e39 | met |
-| flow_hold_slack | at least 0 ns | 0.165 ns | fast Liberty, 5% derate | routed controller | CI run at 0902e39 | met |
-| write_flip (own) | 1 ns | 0.895 ns | ss_hot | extracted core | CI run at 0902e39 | met |
-| write_hold (own) | 162 mV | 0.0002 mV | ss_hot | extracted core | CI run at 0902e39 | met |
-| ctrl_order (own) | at least 0 ps | 280.9 ps | ff_cold | extracted core, schematic controller | CI run at 0902e39 | met |
-| ctrl_order_cold (own) | at least 0 ps | 388.8 ps | ss at 1.62 V and -40 C | extracted core, schematic controller | CI run at 0902e39 | met |
-| sae_in_write (own) | 10% of VDD | 1.57% | fs_hot | extracted core | CI run at 0902e39 | met |
-| dout_hold (own) | 10% of VDD | 0.011% | tt | extracted core | CI run at 0902e39 | met |
-| flow_order (own) | at least 0 ps | 351 ps | fast Liberty | routed controller with its parasitics | CI run at 0902e39 | met |
-| model_split (own, stretch) | 15% | 131.1% | ff_cold | model against extracted core | CI run at 0902e39 | not met, pending |
-| split_over_offset (goal) | at least 6 | 39.1 | | extracted core | CI run at 0902e39 | met |
-| split margin at each corner (goals) | at least 0 mV | 65.3 mV | fs_hot | extracted core | CI run at 0902e39 | met |
-| fault bitcell_pass_gate_width | caught | caught by rsnm | | schematic half cell | CI run at 0902e39 | met |
-| fault replica_footer_gate | caught | caught by sae_in_write | | extracted core | CI run at 0902e39 | met |
-| fault ctrl_precharge_early | caught | caught by logic_failures | | RTL in Icarus | CI run at 0902e39 | met |
+| function_typical | 0 errors | 0 errors | tt | extracted core | CI run at 3f5d026 | met |
+| function | 0 errors | 0 errors | all five corners | extracted core | CI run at 3f5d026 | met |
+| read_access | 5 ns | 3.81 ns | sf_cold | extracted core | CI run at 3f5d026 | met |
+| read_access_typical (stretch) | 3 ns | 2.55 ns | tt | extracted core | CI run at 3f5d026 | met |
+| dl_split | at least 60 mV | 169.9 mV | ss_hot | extracted core | CI run at 3f5d026 | met |
+| sa_offset | 6 mV sigma | 4.58 mV sigma, 30 samples | ss_hot, worst of five corners | extracted slice | CI run at 3f5d026 | met |
+| rsnm | at least 100 mV, mean minus 3 sigma | 274.2 mV, 30 samples | sf_cold | schematic half cell | CI run at 3f5d026 | met |
+| power | 250 uW | 261.3 uW | tt | extracted core | CI run at 3f5d026 | not met, pending |
+| leakage (stretch) | 1 nA a bit | 10.29 nA a bit | ff_cold at 105 C | extracted core | CI run at 3f5d026 | not met, pending |
+| model_delay | 15% | 3.36% | fs_hot | model against extracted core | CI run at 3f5d026 | met |
+| logic_failures | 0 | 0 | fast and slow timing sets | RTL in Icarus | CI run at 3f5d026 | met |
+| logic_reset | 0 | 0 | power-up | RTL and gate netlist in Icarus | CI run at 3f5d026 | met |
+| flow_violations | 0 | 0 | routed | routed controller | CI run at 3f5d026 | met |
+| flow_setup_slack | at least 0 ns | 0.928 ns | slow Liberty, 5% derate | routed controller | CI run at 3f5d026 | met |
+| flow_hold_slack | at least 0 ns | 0.165 ns | fast Liberty, 5% derate | routed controller | CI run at 3f5d026 | met |
+| write_flip (own) | 1 ns | 0.896 ns | ss_hot | extracted core | CI run at 3f5d026 | met |
+| write_hold (own) | 162 mV | 0.0002 mV | ss_hot | extracted core | CI run at 3f5d026 | met |
+| ctrl_order (own) | at least 0 ps | 280.9 ps | ff_cold | extracted core, schematic controller | CI run at 3f5d026 | met |
+| ctrl_order_cold (own) | at least 0 ps | 388.8 ps | ss at 1.62 V and -40 C | extracted core, schematic controller | CI run at 3f5d026 | met |
+| sa_resolve_cold (own) | at least 0 of VDD | 0.034 of VDD | ss at 1.62 V and -40 C | extracted slice | CI run at 3f5d026 | met |
+| sae_in_write (own) | 10% of VDD | 1.50% | fs_hot | extracted core | CI run at 3f5d026 | met |
+| dout_hold (own) | 10% of VDD | 0.005% | tt | extracted core | CI run at 3f5d026 | met |
+| flow_order (own) | at least 0 ps | 351 ps | fast Liberty | routed controller with its parasitics | CI run at 3f5d026 | met |
+| model_split (own, stretch) | 15% | 136.4% | ff_cold | model against extracted core | CI run at 3f5d026 | not met, pending |
+| split_over_offset (goal) | at least 6 | 37.0 |  | extracted core | CI run at 3f5d026 | met |
+| split margin at each corner (goals) | at least 0 mV | 69.0 mV | fs_hot | extracted core | CI run at 3f5d026 | met |
+| fault bitcell_pass_gate_width | caught | caught by rsnm |  | schematic half cell | CI run at 3f5d026 | met |
+| fault replica_footer_gate | caught | caught by sae_in_write |  | extracted core | CI run at 3f5d026 | met |
+| fault ctrl_precharge_early | caught | caught by logic_failures |  | RTL in Icarus | CI run at 3f5d026 | met |
 
-The power row is not met. The design is held to an energy budget by
-block at tt (watbank access design, section 4), and the read bench prints each
-block's energy of a read and of a write beside its share. A read and a write take
-5.88 and 4.43 pJ at tt in the read bench of the CI run, against 8.08 and 5.35 pJ
-before the repair, so the design target of 225 uW (9.0 pJ for a read and a write)
-is not reached either. The four sense amplifiers, whose input pairs keep 8 um2 a
-device for the offset, take 1.69 pJ of a read against their 1.0 pJ share, and the
-controller 1.52 and 1.65 pJ against 1.2 pJ. The design note Supply power above the
-limit on the drawn core records the four attempts and where the energy goes, and
-the row is listed in signoff/pending with the other open items.
+The offset sigma is sampled over seeds 1 to 30 at every corner, on an offset bench
+that reads as the macro does: two read cycles 20 ns apart with the precharges
+cycling, and the split drawn on bit lines that float on their 16 drawn cells. It
+is 4.04, 4.58, 3.38, 3.17 and 4.28 mV at tt, ss_hot, ff_cold, sf_cold and fs_hot.
+The amplifier's latch NMOS, which set most of the spread at the slow corners, are
+12/0.15 in two 6 um units, and its DOUT driver's PMOS 1.68/0.18, so it resolves in
+time at the slow, low-supply, cold crossing (design note Sense amplifier offset
+sigma above its limit).
 
-The model's read delay is within 3.10% of a transistor read of the extracted core at
-every corner, with the replica window from equation 7 on the replica's own lines.
-Its split at SAE, the figure that the RC expression sets, is off by 50 to 131% and
-misses the project's own 15% stretch row at every corner. With the bit-line load
-doubled, on the transistors and in the model, the delay still agrees within 2.36%. The model,
-its parameters and its records are in the watbank datasheet, section 9, and the
-controller's benches in section 10.
+The power row is not met. The design is held to an energy budget by block at tt
+(watbank access design, section 4), and the read bench prints each block's energy
+of a read and of a write beside its share. A read and a write take 6.07 and 4.43
+pJ at tt in the read bench of the CI run, against 8.08 and 5.35 pJ before the
+energy repair, so the design target of 225 uW (9.0 pJ for a read and a write) is
+not reached either. The four sense amplifiers, whose input pairs keep 8 um2 a
+device and whose latch NMOS were doubled for the offset, take 1.87 pJ of a read
+against their 1.0 pJ share, and the controller 1.52 and 1.65 pJ against 1.2 pJ.
+Before the latch NMOS were doubled the macro bench gave 255.6 uW (CI run at
+0902e39). The design note Supply power above the limit on the drawn core records
+the four attempts and where the energy goes, and the row is listed in
+signoff/pending with the other open items.
 
-The plots below are drawn from the run folder of the CI run at 2c2e722. The read
+The model's read delay is within 3.36% of a transistor read of the extracted core
+at every corner, with the replica window from equation 7 on the replica's own
+lines. Its split at SAE, the figure that the RC expression sets, is off by 49 to
+136% and misses the project's own 15% stretch row at every corner. With the
+bit-line load doubled, on the transistors and in the model, the delay still
+agreed within 2.36% (record at commit 6d3d33a). The model, its parameters and its
+records are in the watbank datasheet, section 9, and the controller's benches in
+section 10.
+
+The plots below are drawn from the run folder of the CI run at 3f5d026. The read
 access of the macro bench stands over the timing chain of the read bench, whose
 steps are each the largest over its reads. The split at SAE is shown against six
 offset sigmas plus the systematic offset of each corner, and the energy of a read
@@ -196,12 +209,15 @@ gnuplot, from a sign-off run folder (`SIGNOFF_RUN`, by default build/signoff). E
 title names the run (`PLOT_OPTIONS='-label NAME'`, by default the commit of the
 clone that holds the folder) and the netlist. The butterfly needs the snm bench's
 curves, which `signoff sim signoff/watbank.toml snm --corner tt --samples 0` writes
-into build/signoff beside the sign-off folder. The committed plots came from the run
-folder of the CI run at 2c2e722 and, for the butterfly, from that `signoff sim` run
-on the same circuits, with the options below.
+into build/signoff beside the sign-off folder. The committed plots of the read
+access, the split and the energy came from the run folder of the CI run at
+3f5d026 with the command below. Its butterfly, drawn from the run's first
+mismatch sample for want of a run without mismatch, was not kept. The committed
+butterfly came from that `signoff sim` run without mismatch on the circuits of
+commit 2c2e722, whose bitcell is the same.
 
 ```
-make plots SIGNOFF_RUN=FOLDER PLOT_OPTIONS='-label "CI run at 2c2e722" -butterfly build/signoff -butterfly-label "run at 2c2e722"'
+make plots SIGNOFF_RUN=FOLDER PLOT_OPTIONS='-label "CI run at 3f5d026"'
 ```
 
 ## 5. Layout
@@ -324,12 +340,25 @@ relative tolerance of 2e-3 were tried earlier. The last gave two false read
 failures at tt and was dropped, and the input edges saved under 3%.
 
 Two repeats are known and not yet removed. The slice configuration's sa_offset row
-runs the same deck, extracted slice and 30 seeds as the watbank configuration's
-locked row, and gave the same figure (13.0 CPU-min). The read bench and the model
-bench's transistor read each simulate the whole macro for the same figures (read
-delay, split and energies) on two different access sequences. On a machine with 2
-cores the run would take about 170 minutes against CI's limit of 120. The overrun
-is listed in signoff/pending.
+runs the same deck on the same extracted slice and bitcell with the same 30 seeds
+as the watbank configuration's locked row does at tt, about 30 CPU-min, and gave
+4.02 against 4.04 mV in the CI run at 3f5d026, a difference that was not traced. The read bench and the model bench's transistor read
+each simulate the whole macro for the same figures (read delay, split and
+energies) on two different access sequences. On a machine with 2 cores the run
+would take about 300 minutes against CI's limit of 120. The overrun is listed in
+signoff/pending.
+
+The CI run at 3f5d026, after the offset bench was made to read as the macro does
+and the locked offset row to run at all five corners, took 98 minutes on 8 cores
+(1:38:00 wall) and 602.4 CPU-min, measured with `/usr/bin/time -v` around `bash
+.ci/run`. Its ngspice processes were not timed one by one. The offset bench now
+simulates two 20 ns read cycles, with 16 cells on each selected bit line, 24
+times a sample, and costs about one CPU-min a sample: its 155 runs in the watbank
+configuration (30 samples at each of five corners and one run without mismatch at
+each) took 155.6 CPU-min in a `signoff sim` run on 8 cores (run folder
+mcK4_all, 20.6 min wall). The sense amplifier and slice configurations run 30
+samples each at tt. The table above keeps the run at 0902e39, whose sa_offset rows
+cost 15.0, 14.4 and 13.0 CPU-min.
 
 Each macro or read simulation holds about 2.3 GB, so CI runs seven at once.
 

@@ -84,14 +84,15 @@ The fifth sizing resolves at every corner and both crossings, with margins of
 sa_resolve_cold now holds it. Over seeds 1 to 30 on the extracted slice the
 fourth sizing gave 3.75 mV at tt, 4.19 mV at ss_hot, 3.17 mV at ff_cold,
 2.96 mV at sf_cold and 4.03 mV at fs_hot (`signoff sim signoff/watbank.toml
-sa_offset`, run folder mcK4_all). The fifth sizing's figures are in the watbank
-datasheet, section 5. It gives systematic offsets of 2.0 to 2.9 mV, and the
-sense time at a 60 mV split rose from 0.510 to 0.541 ns at tt and from 0.743
-to 0.800 ns at ss_hot (run folder fin_corners). A sense takes 0.383 pJ at tt
-in the offset bench against 0.359 pJ. Over a whole read cycle of the read
-bench at tt the four amplifiers of the fourth sizing took 1.95 pJ against
-1.69 pJ (read bench in an unfinished CI run of the fourth sizing). The offset
-bench's energy window, which ends 3.5 ns after SAE, holds 0.09 pJ of that rise.
+sa_offset`, run folder mcK4_all), and the fifth 4.04, 4.58, 3.38, 3.17 and
+4.28 mV (CI run at 3f5d026). The fifth gives systematic offsets of 2.0 to
+2.9 mV, and the sense time at a 60 mV split rose from 0.510 to 0.541 ns at tt
+and from 0.743 to 0.800 ns at ss_hot (run folder fin_corners). A sense takes
+0.383 pJ at tt in the offset bench against 0.359 pJ. Over a whole read cycle of the read
+bench at tt the four amplifiers take 1.87 pJ against 1.69 pJ, and the macro
+bench gives 261.3 uW against 255.6 uW (CI runs at 3f5d026 and 0902e39). The
+offset bench's energy window, which ends 3.5 ns after SAE, holds about 0.1 pJ of
+that rise.
 
 The old amplifier's leakage at ff_cold and 105 C depended on the data held
 by its SR latch: the four DOUT drivers' PMOS at 0.84/0.15 leaked 75 nA each
