@@ -564,10 +564,9 @@ write energies at tt average 5.25 pJ a cycle, or 263 uW at 50 MHz, a little abov
 the macro bench. The two benches
 differ in their access patterns: every read of the read bench changes DOUT, and
 most reads of the macro bench do not. Before the energy repair the macro bench
-gave 328.1 uW (CI run at 1e77ebf), and before the amplifier's latch NMOS were
-doubled for the offset at the slow corners 255.6 uW (CI run at 0902e39). The
-design note Supply power above the limit on the drawn core records the four
-attempts, and section 6.1 splits the energy by block against the budget.
+gave 328.1 uW (CI run at 1e77ebf). The design note Supply power above the limit
+on the drawn core records the four attempts, and section 6.1 splits the energy by
+block against the budget.
 
 .. figure:: plot_energy.png
 
@@ -639,9 +638,9 @@ in a write, where neither fires. Four blocks miss.
 - The sense amplifiers take 1.87 pJ a read against 1.0 pJ. Each draws about 0.38
   pJ a sense on the offset bench at tt, mostly the channel charge of the input
   pair, which keeps 8 um2 a device for the offset sigma, and the charge of the
-  latch's own nodes and the drawn wiring. The latch NMOS, doubled to 12/0.15 for
-  the offset at the slow corners, raised a read from 1.69 pJ (design note Sense
-  amplifier offset sigma above its limit). Resetting the amplifiers while the data
+  latch's own nodes and the drawn wiring. The latch NMOS are 12/0.15 for the
+  offset at the slow corners (design note Sense amplifier offset sigma above its
+  limit). Resetting the amplifiers while the data
   lines float removed 0.64 pJ of recharge after SAE, and what is left cannot be
   cut while the pair holds the offset (design notes Sense amplifier energy and
   sizing and Supply power above the limit on the drawn core).
@@ -1162,9 +1161,8 @@ at fs_hot) against the specification's 15%. The clock-to-word-line path, about
 60% of the read, is still a block simulation of the same circuits, so the
 agreement rests on the replica window and the sense time. Taking the window from
 equation 7 in place of the replica's simulated fall moved the delay error by at
-most 1.2 points (fs_hot, 1.90 to 3.10%, in runs before the amplifier's latch NMOS
-were doubled), and its effect on the read is bounded
-by the sensitivity run below. The split at SAE is where the RC expression shows
+most 1.2 points (fs_hot, 1.90 to 3.10%, on the circuits of commit 0902e39), and
+its effect on the read is bounded by the sensitivity run below. The split at SAE is where the RC expression shows
 its limit. R_cell is one resistance for a current that falls as the bit line
 and the cell's internal node move, and the window is counted from the word
 line's half-supply crossing, where the access device has barely turned on. No

@@ -139,13 +139,11 @@ The power row is not met. The design is held to an energy budget by block at tt
 of a read and of a write beside its share. A read and a write take 6.07 and 4.43
 pJ at tt in the read bench of the CI run, against 8.08 and 5.35 pJ before the
 energy repair, so the design target of 225 uW (9.0 pJ for a read and a write) is
-not reached either. The four sense amplifiers, whose input pairs keep 8 um2 a
-device and whose latch NMOS were doubled for the offset, take 1.87 pJ of a read
-against their 1.0 pJ share, and the controller 1.52 and 1.65 pJ against 1.2 pJ.
-Before the latch NMOS were doubled the macro bench gave 255.6 uW (CI run at
-0902e39). The design note Supply power above the limit on the drawn core records
-the four attempts and where the energy goes, and the row is listed in
-signoff/pending with the other open items.
+not reached either. The four sense amplifiers, whose input pair and latch NMOS
+are sized for the offset, take 1.87 pJ of a read against their 1.0 pJ share, and
+the controller 1.52 and 1.65 pJ against 1.2 pJ. The design note Supply power above
+the limit on the drawn core records the four attempts and where the energy goes,
+and the row is listed in signoff/pending with the other open items.
 
 The model's read delay is within 3.36% of a transistor read of the extracted core
 at every corner, with the replica window from equation 7 on the replica's own
